@@ -1,0 +1,78 @@
+Characterisation method
+=======================
+
+We characterise at the typical corner: process tt from cornerMOSlv.lib (section mos_tt), 1.2 V and
+25 C, the conditions of the shipped header sg13g2_stdcell_typ_1p20V_25C. Units, thresholds, slew
+derate and operating conditions are read from that header. The kit's tables are never written
+into our files.
+
+Netlists and arcs
+-----------------
+
+Each cell is cut from the kit's sg13g2_stdcell.spice into build/netlists/. The function comes from
+the kit's Liberty and is confirmed by a DC truth table of the netlist (truth.sp) over every input
+vector before any transient runs. Side states are found by the Boolean difference of the function
+with respect to each input, and each state gives a sense.
+
+Verification never uses the cut netlists. Sign-off simulates the kit's SPICE, and the unseen-point
+runs include the kit's sg13g2_stdcell.spice directly.
+
+Delay and transition
+--------------------
+
+delay.sp holds one cell instance per load of the index, each with a current probe, all driven by
+one input ramp. The definitions are the following.
+
+- The input is a straight ramp. An index slew s is a trip-point time of s times the derate, so the
+  rail-to-rail ramp lasts s times derate over (upper minus lower threshold), s / 0.6 here.
+- Delay runs from the input's 50 % crossing to the output's 50 % crossing.
+- A transition value is the time between the output's 20 % and 80 % crossings divided by the
+  derate (trip-point time equals table value times derate).
+- Side inputs are tied to the rails, and the ramp starts after the DC operating point, so stacked
+  nodes start from the state the side inputs give.
+- The transient must end with every output within 0.1 % of its rail. A run that has not settled is
+  repeated with twice the window, at most three times, and then fails.
+- The maximum time step is a twentieth of the ramp, between 0.5 ps and 5 ps. In a one-off run of
+  three inv_2 A to Y fall decks (18.6, 329.4 and 2507.4 ps, the nine seeded loads) against a 0.2 ps
+  step, delays moved by at most 0.04 ps and transitions by at most 0.2 ps. A 100 ps maximum step put
+  the delay at 329.4 ps and 1 fF 22 ps low.
+
+A failed run or a failed measure is an error that names the run folder. Nothing is defaulted or
+retried with looser options.
+
+Pin capacitance
+---------------
+
+pincap.sp drives the pin through a full swing up and then down, with the other inputs at each side
+state, and integrates the current of a probe in series with the pin. Rise and fall capacitance are
+the charge of each edge over VDD. pincap_qs.sp gives the quasi-static value: the small-signal
+capacitance at 121 DC bias points of the input (1 MHz, output unloaded so that it follows the DC
+transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``). For inv_2 A
+both give 6.72 fF.
+
+Grids
+-----
+
+Each arc starts from the kit's index for that cell (7 slews, 7 loads) plus two loads at
+c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load. ``make grids`` simulates the
+midpoint of every interval in each axis and compares it with bilinear interpolation of its
+neighbours. A midpoint that misses half the bound (2.5 % or 1 ps, whichever is larger) in any table
+of any state joins the index, and only the new intervals are checked again. At most 6 points are
+added per axis. The refined indices are committed in grids/typ/ with the command that made them,
+and CI measures on them without refining.
+
+Unseen points
+-------------
+
+Every state-edge gets eight held-out points, drawn log-uniformly with a fixed seed: one in each of
+the four corner intervals, one off the grid in slew only, one in load only and two anywhere. Each is
+simulated on the kit's own netlist and compared with the written table, interpolated bilinearly as
+OpenSTA does. The worst error of each timing group must be within 5 % or 2 ps, whichever is larger.
+Refinement never sees these points. The gate runs in ``make check`` and fails CI when it is missed.
+
+CI
+--
+
+CI characterises every cell of the library on the committed grids and runs the gates and a whole
+sign-off on it. We keep all listed cells and corners in CI up to its 60-minute limit. If sampling is
+ever needed, every gate and a whole sign-off run on the full library before a release.

@@ -1,0 +1,296 @@
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from etalonlib import kit as kitmod
+from etalonlib.liberty import LibertyError
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def count_decks(build, stage, cell, decks):
+    path = Path(build) / "decks" / f"{stage}.{cell}.json"
+    write_json(path, {"stage": stage, "cell": cell, "decks": decks})
+    print(f"etalonlib {stage} {cell}: {decks} ngspice decks")
+
+
+def commit_label():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+# STEPS
+def cmd_kit(args):
+    paths = kitmod.kit_paths(args.kit, args.corner)
+    header = kitmod.read_header(paths["lib"], args.cells, args.corner)
+    write_json(Path(args.build) / "kit" / "header.json", header)
+    for cell in args.cells:
+        netlist = Path(args.build) / "netlists" / f"{cell}.sp"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(kitmod.cut_netlist(paths["spice"], cell))
+    print(f"etalonlib kit: header of {paths['lib'].name} and {len(args.cells)} netlists")
+
+
+def cmd_arcs(args):
+    from etalonlib.arcs import arcs_record
+    from etalonlib.measure.truth import check_truth
+
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    if args.cell not in header["cells"]:
+        raise kitmod.KitError(f"{args.cell} is not in the kit header of this build")
+    pins = header["cells"][args.cell]["pins"]
+    netlist = Path(args.build) / "netlists" / f"{args.cell}.sp"
+    netlist_text = netlist.read_text()
+    ports = kitmod.cell_ports(netlist_text, args.cell)
+    inputs = [pin for pin in ports if pins.get(pin, {}).get("direction") == "input"]
+    outputs = [pin for pin in ports if pins.get(pin, {}).get("direction") == "output"]
+    missing = set(pins) - set(inputs) - set(outputs)
+    if missing:
+        raise kitmod.KitError(f"{args.cell}: Liberty pins {sorted(missing)} are not netlist ports")
+    functions = {pin: pins[pin]["function"] for pin in outputs}
+    record = arcs_record(args.cell, inputs, outputs, functions)
+    truth = check_truth(args.cell, netlist_text, str(netlist.resolve()), inputs, functions,
+                        kitmod.CORNERS[args.corner]["vdd"],
+                        Path(args.build) / "runs" / args.cell / "truth")
+    write_json(Path(args.build) / "arcs" / f"{args.cell}.json", record)
+    write_json(Path(args.build) / "truth" / f"{args.cell}.json", truth)
+    count_decks(args.build, "truth", args.cell, 1)
+
+
+def cmd_grids(args):
+    from etalonlib.arcs import load_arcs
+    from etalonlib.measure.cell import ArcRunner, arc_key
+    from etalonlib.measure.grid import refine, seed_loads
+    from etalonlib.measure.nldm import Thresholds
+
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    record = load_arcs(Path(args.build) / "arcs" / f"{args.cell}.json")
+    netlist = (Path(args.build) / "netlists" / f"{args.cell}.sp").resolve()
+    thresholds = Thresholds.from_header(header, kitmod.CORNERS[args.corner]["vdd"])
+    grid = {"generator": f"etalonlib grids {args.cell} (make grids); generated, do not edit",
+            "cell": args.cell, "corner": args.corner, "units": "seconds and farads",
+            "bound": {"rel": args.rel, "abs_s": args.abs_s, "max_added": args.max_added},
+            "arcs": {}}
+    decks = 0
+    for arc in record["arcs"]:
+        key = arc_key(arc)
+        index = header["cells"][args.cell]["indices"].get(key)
+        if index is None:
+            raise kitmod.KitError(f"{args.cell}: the kit has no index for {key}")
+        runner = ArcRunner(args.cell, record, arc, netlist.read_text(), netlist, thresholds,
+                           Path(args.build) / "runs" / args.cell / "grid" / key.replace("->", "_"))
+        result = refine(index["slews"], seed_loads(index["loads"]), runner.tables,
+                        rel=args.rel, abs_s=args.abs_s, max_added=args.max_added)
+        grid["arcs"][key] = result.record()
+        decks += runner.decks
+        state = "converged" if result.converged else f"still misses: {result.open_miss}"
+        print(f"{args.cell} {key}: {len(result.slews)} slews, {len(result.loads)} loads, {state}")
+    write_json(Path(args.out) / f"{args.cell}.json", grid)
+    count_decks(args.build, "grids", args.cell, decks)
+
+
+def cmd_measure(args):
+    from etalonlib.arcs import load_arcs
+    from etalonlib.measure.cell import load_grid, measure_cell
+
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    record = load_arcs(Path(args.build) / "arcs" / f"{args.cell}.json")
+    grid = load_grid(Path(args.grids) / f"{args.cell}.json", args.cell)
+    netlist = (Path(args.build) / "netlists" / f"{args.cell}.sp").resolve()
+    meas = measure_cell(args.cell, record, grid, header, netlist,
+                        Path(args.build) / "runs" / args.cell / "measure", args.corner)
+    meas.update({key: record[key] for key in ("inputs", "outputs", "functions")})
+    meas["grid_converged"] = {key: entry["converged"] for key, entry in grid["arcs"].items()}
+    meas["grid_open_miss"] = {key: entry["open_miss"] for key, entry in grid["arcs"].items()}
+    write_json(Path(args.build) / "meas" / f"{args.cell}.json", meas)
+    count_decks(args.build, "measure", args.cell, meas["decks"]["delay"])
+    count_decks(args.build, "pincap", args.cell, meas["decks"]["pincap"])
+
+
+def cmd_model(args):
+    from etalonlib.liberty import write_file
+    from etalonlib.model import cell_library, load_measurements
+
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    meas = load_measurements(Path(args.build) / "meas" / f"{args.cell}.json")
+    out = Path(args.build) / "cells" / args.corner
+    out.mkdir(parents=True, exist_ok=True)
+    library_path = out / f"{args.cell}.lib"
+    omitted_path = out / f"{args.cell}.omitted"
+    for path in (library_path, omitted_path):
+        path.unlink(missing_ok=True)
+    misses = {key: meas["grid_open_miss"][key] for key, ok in meas["grid_converged"].items() if not ok}
+    if misses:
+        write_json(omitted_path, {"cell": args.cell, "reason": "grid misses half the bound at its cap",
+                                  "misses": misses})
+        print(f"{args.cell} left out of the library: {misses}")
+        return
+    write_file(cell_library(args.cell, meas, header, args.corner), library_path)
+
+
+def cmd_merge(args):
+    from etalonlib.liberty import parse_file, write_file
+    from etalonlib.liberty.ops import merge
+    from etalonlib.model import library_name
+
+    inputs = []
+    for path in map(Path, args.inputs):
+        if path.is_file():
+            inputs.append(path)
+        elif path.with_suffix(".omitted").is_file():
+            print(f"etalonlib merge: {path.stem} left out ({path.with_suffix('.omitted')})")
+        else:
+            raise LibertyError(f"{path}: no per-cell library and no record of leaving it out")
+    if not inputs:
+        raise LibertyError("no per-cell library to merge")
+    merged = merge([parse_file(path) for path in inputs], name=library_name(args.corner))
+    write_file(merged, args.output)
+    print(f"etalonlib merge: {len(inputs)} cells into {args.output}")
+
+
+def cmd_unseen(args):
+    from etalonlib.arcs import load_arcs
+    from etalonlib.measure.cell import load_grid
+    from etalonlib.measure.heldout import default_group_points, heldout_points, library_lookup
+    from etalonlib.unseen import compare, report_markdown
+
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    lookup, cells = library_lookup(args.lib)
+    if not cells:
+        raise LibertyError(f"{args.lib} holds no cell")
+    points, decks = [], 0
+    for cell in cells:
+        record = load_arcs(Path(args.build) / "arcs" / f"{cell}.json")
+        grid = load_grid(Path(args.grids) / f"{cell}.json", cell)
+        measured, count = heldout_points(cell, record, grid, header,
+                                         Path(args.build) / "runs" / "unseen", args.corner)
+        points += measured + default_group_points(measured, record, cell)
+        decks += count
+    write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
+    results = compare(points, lookup)
+    lines = [
+        f"Generated by `etalonlib unseen` (make unseen) at commit {commit_label()}; do not edit.",
+        f"Library {args.lib}, {len(cells)} cells, {decks} direct ngspice runs of the kit's "
+        "sg13g2_stdcell.spice at eight held-out points per state-edge (fixed seed).",
+        "Bound per timing group: worst error 5 % or 2 ps, whichever is larger.",
+    ]
+    report = report_markdown(results, lines)
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(report)
+    print(report)
+    count_decks(args.build, "unseen", "all", decks)
+    failed = [group for group, result in results.items() if not result["passed"]]
+    if failed:
+        print("unseen-point gate FAILED: " + ", ".join(failed))
+        return 1
+    print("unseen-point gate passed")
+    return 0
+
+
+def cmd_capcheck(args):
+    from etalonlib.measure.capacitance import check_pincap
+    from etalonlib.model import load_measurements
+
+    if not args.measurements:
+        raise kitmod.KitError("no measurement file given")
+    rows = check_pincap([load_measurements(path) for path in args.measurements])
+    print("| cell | pin | state | quasi-static fF | rise fF | fall fF | worst error % | pass |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['cell']} | {row['pin']} | {row['side'] or '-'} | {row['quasi_static'] * 1e15:.4f} "
+              f"| {row['rise'] * 1e15:.4f} | {row['fall'] * 1e15:.4f} | {row['error'] * 100:+.2f} "
+              f"({row['worst']}) | {'yes' if row['pass'] else 'NO'} |")
+    if not all(row["pass"] for row in rows):
+        print("pin capacitance check FAILED")
+        return 1
+    print("pin capacitance check passed")
+    return 0
+
+
+def cmd_decks(args):
+    totals = {}
+    for path in sorted((Path(args.build) / "decks").glob("*.json")):
+        entry = json.loads(path.read_text())
+        totals[entry["stage"]] = totals.get(entry["stage"], 0) + entry["decks"]
+    if not totals:
+        raise kitmod.KitError(f"no deck counts under {args.build}/decks")
+    for stage, count in totals.items():
+        print(f"ngspice decks, {stage}: {count}")
+
+
+# COMMAND LINE
+def parser():
+    top = argparse.ArgumentParser(prog="etalonlib", description="Liberty characterisation for IHP SG13G2")
+    top.add_argument("--build", default="build")
+    top.add_argument("--corner", default="typ")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("kit", help="read the kit header and cut the cell netlists")
+    command.add_argument("--kit", default=kitmod.KIT)
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=cmd_kit)
+
+    command = commands.add_parser("arcs", help="arcs, side states and the DC truth table")
+    command.add_argument("cell")
+    command.set_defaults(run=cmd_arcs)
+
+    command = commands.add_parser("grids", help="refine one cell's indices")
+    command.add_argument("cell")
+    command.add_argument("--out", default="grids/typ")
+    command.add_argument("--rel", type=float, default=0.025)
+    command.add_argument("--abs-s", type=float, default=1e-12)
+    command.add_argument("--max-added", type=int, default=6)
+    command.set_defaults(run=cmd_grids)
+
+    command = commands.add_parser("measure", help="delay, transition and pin capacitance on the grid")
+    command.add_argument("cell")
+    command.add_argument("--grids", default="grids/typ")
+    command.set_defaults(run=cmd_measure)
+
+    command = commands.add_parser("model", help="write one cell's Liberty")
+    command.add_argument("cell")
+    command.set_defaults(run=cmd_model)
+
+    command = commands.add_parser("merge", help="merge per-cell libraries")
+    command.add_argument("output")
+    command.add_argument("inputs", nargs="*")
+    command.set_defaults(run=cmd_merge)
+
+    command = commands.add_parser("unseen", help="unseen-point gate against direct kit runs")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--grids", default="grids/typ")
+    command.add_argument("--report", required=True)
+    command.set_defaults(run=cmd_unseen)
+
+    command = commands.add_parser("capcheck", help="pin capacitance against the quasi-static charge")
+    command.add_argument("measurements", nargs="*")
+    command.set_defaults(run=cmd_capcheck)
+
+    command = commands.add_parser("decks", help="ngspice deck counts of each stage")
+    command.set_defaults(run=cmd_decks)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except (kitmod.KitError, LibertyError, ValueError, RuntimeError, OSError) as error:
+        print(f"etalonlib {args.command}: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+import numpy as np
+
+from etalonlib.kit import CORNERS, cell_ports
+from etalonlib.measure.nldm import instance_line, side_mapping, state_label
+from etalonlib.spice import Deck, SpiceError, fill, run_batch
+
+PINCAP_SLEW = 96.6e-12        # 20-80 index slew of the swing; charge does not depend on it
+SETTLE = 4e-9                 # after each edge, for the output and the input charge to settle
+QS_POINTS = 121               # DC bias points over the swing, 10 mV apart at 1.2 V
+QS_FREQUENCY = 1e6            # low enough that the output follows the input
+
+
+def pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corner="typ"):
+    ports = cell_ports(netlist_text, cell)
+    ramp = PINCAP_SLEW / 0.6
+    t_rise_start = 20e-12
+    t_rise_end = t_rise_start + ramp
+    t_fall_start = t_rise_end + SETTLE
+    t_fall_end = t_fall_start + ramp
+    t_stop = t_fall_end + SETTLE
+    mapping = {"VDD": "vdd", "VSS": "vss", pin: "in"}
+    mapping.update(side_mapping(side))
+    for other in outputs:
+        mapping[other] = f"{other.lower()}_out"
+    spec = CORNERS[corner]
+    text = fill("pincap.sp", cell=cell, pin=pin, state=state_label(side), section=spec["section"],
+                netlist=netlist_path, temp=spec["temp"], vdd=vdd,
+                sides="\n".join(f"* {name} tied to {node}" for name, node in side_mapping(side).items()),
+                t_rise_start=f"{t_rise_start:.6e}", t_rise_end=f"{t_rise_end:.6e}",
+                t_fall_start=f"{t_fall_start:.6e}", t_fall_end=f"{t_fall_end:.6e}",
+                instance=instance_line(ports, cell, mapping, "dut"),
+                t_step="1e-12", t_stop=f"{t_stop:.6e}", t_max="2e-12",
+                t_rise_window="0", t_fall_window=f"{t_fall_start:.6e}")
+    return Deck(name=f"pincap_{pin}_{state_label(side)}", text=text, expect=["q_rise", "q_fall"],
+                meta={"pin": pin, "side": side})
+
+
+def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corner="typ"):
+    ports = cell_ports(netlist_text, cell)
+    instances, prints, expect = [], [], []
+    for index, bias in enumerate(np.linspace(0.0, vdd, QS_POINTS)):
+        mapping = {"VDD": "vdd", "VSS": "vss", pin: f"in_{index}"}
+        mapping.update(side_mapping(side))
+        for other in outputs:
+            mapping[other] = f"{other.lower()}_{index}"
+        instances.append(f"vin_{index} in_{index} 0 dc {bias:.6f} ac 1")
+        instances.append(instance_line(ports, cell, mapping, index))
+        prints.append(f"let c_{index} = -imag(i(vin_{index})) / (2 * pi * {QS_FREQUENCY:g})")
+        prints.append(f"print c_{index}")
+        expect.append(f"c_{index}")
+    spec = CORNERS[corner]
+    text = fill("pincap_qs.sp", cell=cell, pin=pin, state=state_label(side), section=spec["section"],
+                netlist=netlist_path, temp=spec["temp"], vdd=vdd,
+                sides="\n".join(f"* {name} tied to {node}" for name, node in side_mapping(side).items()),
+                instances="\n".join(instances), frequency=f"{QS_FREQUENCY:g}",
+                prints="\n".join(prints))
+    return Deck(name=f"pincap_qs_{pin}_{state_label(side)}", text=text, expect=expect,
+                meta={"pin": pin, "side": side, "bias": list(np.linspace(0.0, vdd, QS_POINTS))})
+
+
+def charge_capacitance(values, vdd):
+    """Rise and fall capacitance from the charge the input source delivers over a full swing."""
+    # i(vprobe) flows from the driver into the pin, so the rising edge delivers positive charge.
+    rise = values["q_rise"] / vdd
+    fall = -values["q_fall"] / vdd
+    if not (rise > 0 and fall > 0):
+        raise SpiceError(f"pin charge of the wrong sign: rise {rise:.4g} F, fall {fall:.4g} F")
+    return rise, fall
+
+
+def quasi_static_capacitance(deck, values, vdd):
+    """Charge over swing from small-signal capacitance integrated over the DC bias."""
+    bias = np.array(deck.meta["bias"])
+    capacitance = np.array([values[f"c_{index}"] for index in range(len(bias))])
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise SpiceError(f"{deck.name}: small-signal capacitance not positive at every bias")
+    return float(np.trapezoid(capacitance, bias) / vdd)
+
+
+def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, base, jobs=None):
+    """Pin capacitance of each input in each side state, by both methods."""
+    decks = []
+    for pin, states in pin_states.items():
+        for side in states:
+            decks.append(pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd))
+            decks.append(pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd))
+    values = run_batch(decks, base, jobs=jobs)
+    result = {}
+    for position in range(0, len(decks), 2):
+        charge_deck, qs_deck = decks[position], decks[position + 1]
+        rise, fall = charge_capacitance(values[position], vdd)
+        quasi_static = quasi_static_capacitance(qs_deck, values[position + 1], vdd)
+        result.setdefault(charge_deck.meta["pin"], []).append({
+            "side": charge_deck.meta["side"], "rise": rise, "fall": fall,
+            "quasi_static": quasi_static, "run": str(base / charge_deck.name),
+        })
+    return result
+
+
+# CHECK AGAINST THE QUASI-STATIC CHARGE
+def check_pincap(measurements, bound=0.05):
+    """Each pin's rise, fall and mean capacitance against its quasi-static charge over swing.
+
+    Returns one row per cell, pin and state with the worst of the three errors."""
+    rows = []
+    for meas in measurements:
+        pins = meas.get("pins")
+        if not pins:
+            raise ValueError(f"{meas.get('cell', '?')}: no pin capacitance in the measurements")
+        for pin, states in pins.items():
+            for state in states:
+                try:
+                    reference = float(state["quasi_static"])
+                    values = {"rise": float(state["rise"]), "fall": float(state["fall"])}
+                except (KeyError, TypeError, ValueError) as error:
+                    raise ValueError(f"{meas.get('cell', '?')}/{pin}: garbled pin capacitance") from error
+                values["mean"] = (values["rise"] + values["fall"]) / 2
+                if not (reference > 0 and all(value > 0 for value in values.values())):
+                    raise ValueError(f"{meas['cell']}/{pin}: capacitance not positive")
+                errors = {name: (value - reference) / reference for name, value in values.items()}
+                worst = max(errors, key=lambda name: abs(errors[name]))
+                rows.append({"cell": meas["cell"], "pin": pin, "side": state.get("side", {}),
+                             "quasi_static": reference, **values, "worst": worst,
+                             "error": errors[worst], "pass": abs(errors[worst]) <= bound})
+    if not rows:
+        raise ValueError("no pin capacitance to check")
+    return rows

@@ -1,0 +1,206 @@
+import hashlib
+from dataclasses import dataclass
+
+from etalonlib.kit import CORNERS, cell_ports
+from etalonlib.spice import Deck, SpiceError, fill, run_batch
+
+SETTLE_SHARE = 0.001          # output within 0.1 % of its final rail
+SETTLE_TRIES = 3              # each try doubles the settling window
+T_START = 20e-12              # ramp start, after the DC operating point
+SETTLE_WINDOW = 10e-9
+MAX_STEP_OVERRIDE = None
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    vdd: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    upper_rise: float
+    lower_fall: float
+    upper_fall: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, header, vdd):
+        numbers = header["numbers"]
+        return cls(vdd=vdd,
+                   input_rise=numbers["input_threshold_pct_rise"] / 100,
+                   input_fall=numbers["input_threshold_pct_fall"] / 100,
+                   output_rise=numbers["output_threshold_pct_rise"] / 100,
+                   output_fall=numbers["output_threshold_pct_fall"] / 100,
+                   lower_rise=numbers["slew_lower_threshold_pct_rise"] / 100,
+                   upper_rise=numbers["slew_upper_threshold_pct_rise"] / 100,
+                   lower_fall=numbers["slew_lower_threshold_pct_fall"] / 100,
+                   upper_fall=numbers["slew_upper_threshold_pct_fall"] / 100,
+                   derate=numbers["slew_derate_from_library"])
+
+    def slew_span(self, edge):
+        if edge == "rise":
+            return self.upper_rise - self.lower_rise
+        return self.upper_fall - self.lower_fall
+
+
+# DEFINITIONS
+def ramp_time(slew, derate, lower, upper):
+    """Rail-to-rail time of a straight ramp whose index slew is `slew`."""
+    return slew * derate / (upper - lower)
+
+
+def table_value(trip_time, derate):
+    """Table value of a trip-point time: trip-point time = table value x derate."""
+    return trip_time / derate
+
+
+def transition_value(times, edge, lower, upper, derate):
+    """Table transition from crossing times keyed by share of VDD."""
+    if edge == "rise":
+        trip = times[upper] - times[lower]
+    else:
+        trip = times[lower] - times[upper]
+    return table_value(trip, derate)
+
+
+# LEVELS MEASURED ON EVERY OUTPUT
+def output_levels(thresholds):
+    levels = {0.1, 0.2, 0.3, 0.7, 0.8, 0.9, thresholds.output_rise, thresholds.output_fall,
+              thresholds.lower_rise, thresholds.upper_rise,
+              thresholds.lower_fall, thresholds.upper_fall}
+    return sorted(levels)
+
+
+def level_name(prefix, level, index):
+    return f"{prefix}{round(level * 1000):04d}_{index}"
+
+
+def instance_line(ports, cell, mapping, name):
+    nodes = []
+    for port in ports:
+        if port not in mapping:
+            raise SpiceError(f"{cell}: port {port} has no connection")
+        nodes.append(mapping[port])
+    return f"x{name} {' '.join(nodes)} {cell}"
+
+
+def side_mapping(side):
+    return {pin: ("vdd" if value else "vss") for pin, value in side.items()}
+
+
+def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side, input_edge,
+               output_edge, slew, loads, thresholds, corner="typ", t_stop=None, name=None):
+    spec = CORNERS[corner]
+    vdd = thresholds.vdd
+    ports = cell_ports(netlist_text, cell)
+    ramp = ramp_time(slew, thresholds.derate, thresholds.lower_rise if input_edge == "rise"
+                     else thresholds.lower_fall,
+                     thresholds.upper_rise if input_edge == "rise" else thresholds.upper_fall)
+    t_end = T_START + ramp
+    t_stop = t_stop or (t_end + SETTLE_WINDOW)
+    v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+
+    instances, measures, expect = [], [], []
+    in_level = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
+    measures.append(f".meas tran tin when v(in)={in_level * vdd:.6g} {input_edge}=1")
+    expect.append("tin")
+    for index, load in enumerate(loads):
+        mapping = {"VDD": "vdd", "VSS": "vss", related_pin: f"in_{index}", pin: f"o_{index}"}
+        mapping.update(side_mapping(side))
+        for other in outputs:
+            mapping.setdefault(other, f"{other.lower()}_{index}")
+        instances.append(f"vpin_{index} in in_{index} 0")
+        instances.append(instance_line(ports, cell, mapping, index))
+        instances.append(f"vprobe_{index} o_{index} l_{index} 0")
+        instances.append(f"cload_{index} l_{index} 0 {load:.6e}")
+        for level in output_levels(thresholds):
+            label = level_name("t", level, index)
+            measures.append(f".meas tran {label} when v(o_{index})={level * vdd:.6g} "
+                            f"{output_edge}=1")
+            expect.append(label)
+        measures.append(f".meas tran vend_{index} find v(o_{index}) at={t_stop - 1e-12:.6e}")
+        expect.append(f"vend_{index}")
+
+    sides = "\n".join(f"* {pin_name} tied to {node}" for pin_name, node in side_mapping(side).items())
+    text = fill("delay.sp", cell=cell, related_pin=related_pin, pin=pin,
+                state=state_label(side), input_edge=input_edge, slew=f"{slew:.6e}",
+                section=spec["section"], netlist=netlist_path, temp=spec["temp"], vdd=vdd,
+                sides=sides, v_start=v_start, v_end=v_end, t_start=f"{T_START:.6e}",
+                t_end=f"{t_end:.6e}", instances="\n".join(instances),
+                t_step="1e-12", t_stop=f"{t_stop:.6e}", t_max=f"{max_step(ramp):.6e}",
+                measures="\n".join(measures))
+    meta = {"related_pin": related_pin, "pin": pin, "side": side, "input_edge": input_edge,
+            "output_edge": output_edge, "slew": slew, "loads": list(loads), "t_stop": t_stop}
+    return Deck(name=name or deck_name(related_pin, pin, side, output_edge, slew, loads),
+                text=text, expect=expect, meta=meta)
+
+
+def max_step(ramp):
+    return MAX_STEP_OVERRIDE or min(5e-12, max(ramp / 20, 0.5e-12))
+
+
+def state_label(side):
+    if not side:
+        return "nostate"
+    return "_".join(f"{pin}{value}" for pin, value in side.items())
+
+
+def deck_name(related_pin, pin, side, edge, slew, loads):
+    tag = hashlib.sha256(repr([float(load) for load in loads]).encode()).hexdigest()[:8]
+    return f"{related_pin}_{pin}_{state_label(side)}_{edge}_{slew * 1e12:.3f}ps_{tag}"
+
+
+def read_delay_values(deck, values, thresholds):
+    """Delay and transitions of each load of one deck, in seconds; raises when unsettled."""
+    meta = deck.meta
+    edge = meta["output_edge"]
+    rail = thresholds.vdd if edge == "rise" else 0.0
+    results = []
+    for index, _ in enumerate(meta["loads"]):
+        if abs(values[f"vend_{index}"] - rail) > SETTLE_SHARE * thresholds.vdd:
+            return None
+        times = {level: values[level_name("t", level, index)] for level in output_levels(thresholds)}
+        out_level = thresholds.output_rise if edge == "rise" else thresholds.output_fall
+        lower = thresholds.lower_rise if edge == "rise" else thresholds.lower_fall
+        upper = thresholds.upper_rise if edge == "rise" else thresholds.upper_fall
+        trip_1090 = times[0.9] - times[0.1] if edge == "rise" else times[0.1] - times[0.9]
+        trip_3070 = times[0.7] - times[0.3] if edge == "rise" else times[0.3] - times[0.7]
+        results.append({
+            "delay": times[out_level] - values["tin"],
+            "transition": transition_value(times, edge, lower, upper, thresholds.derate),
+            "trip_1090": trip_1090,
+            "trip_3070": trip_3070,
+        })
+    return results
+
+
+def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
+    """Run delay decks until every output has settled.
+
+    `requests` are dicts with the delay_deck arguments; the result list is aligned with them."""
+    pending = list(range(len(requests)))
+    results = [None] * len(requests)
+    t_stops = {}
+    for attempt in range(SETTLE_TRIES):
+        decks = []
+        for position in pending:
+            request = dict(requests[position])
+            if position in t_stops:
+                request["t_stop"] = t_stops[position]
+            decks.append(delay_deck(**request, thresholds=thresholds))
+        values = run_batch(decks, base, jobs=jobs)
+        still = []
+        for position, deck, deck_values in zip(pending, decks, values):
+            read = read_delay_values(deck, deck_values, thresholds)
+            if read is None:
+                still.append(position)
+                t_stops[position] = 2 * deck.meta["t_stop"]
+            else:
+                results[position] = read
+        pending = still
+        if not pending:
+            return results
+    names = ", ".join(str(base / delay_deck(**requests[p], thresholds=thresholds).name)
+                      for p in pending[:3])
+    raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {names}")

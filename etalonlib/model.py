@@ -1,0 +1,161 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from etalonlib.arcs import groups_for, record_arcs
+from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
+from etalonlib.liberty import Attribute, Group, set_table
+
+TABLE_FORMAT = "%.6g"
+VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def library_name(corner):
+    return f"etalonlib_{corner}"
+
+
+def number(value):
+    return TABLE_FORMAT % value
+
+
+# HEADER
+def header_group(header, corner):
+    """Library group with the shipped header's units, thresholds, derate and conditions."""
+    library = Group("library", [library_name(corner)])
+    library.set("delay_model", header.get("delay_model") or "table_lookup")
+    units = header["units"]
+    library.set_complex("capacitive_load_unit", units["capacitive_load_unit"], quoted=False)
+    for name in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit",
+                 "voltage_unit"):
+        library.set(name, units[name], quoted=True)
+    for name in NUMBER_ATTRIBUTES:
+        library.set(name, format(header["numbers"][name], "g"))
+
+    # OpenSTA's CCS delay calculators need the supply voltages, which the shipped header lacks.
+    conditions = header["operating_conditions"]
+    library.add(Attribute("voltage_map", args=["VDD", format(conditions["voltage"], "g")],
+                          args_quoted=[False, False]))
+    library.add(Attribute("voltage_map", args=["VSS", "0"], args_quoted=[False, False]))
+
+    operating = Group("operating_conditions", [conditions["name"]])
+    for name in ("process", "temperature", "voltage"):
+        operating.set(name, format(conditions[name], "g"))
+    library.add(operating)
+    library.set("default_operating_conditions", conditions["name"])
+    return library
+
+
+# CELL
+def template_name(cell, arc):
+    return f"delay_{cell}_{arc['related_pin']}_{arc['pin']}"
+
+
+def template_group(name, slews, loads, scale):
+    template = Group("lu_table_template", [name])
+    template.set("variable_1", VARIABLES[0])
+    template.set("variable_2", VARIABLES[1])
+    template.set_complex("index_1", [", ".join(number(s / scale["time"]) for s in slews)], quoted=True)
+    template.set_complex("index_2", [", ".join(number(c / scale["capacitance"]) for c in loads)],
+                         quoted=True)
+    return template
+
+
+def default_edge(states, edge):
+    """Delay and transition of the slowest state at each point, both from that one run."""
+    delays = np.array([state["edges"][edge]["delay"] for state in states])
+    transitions = np.array([state["edges"][edge]["transition"] for state in states])
+    slowest = np.argmax(delays, axis=0)
+    rows, columns = np.indices(slowest.shape)
+    return {"delay": delays[slowest, rows, columns], "transition": transitions[slowest, rows, columns]}
+
+
+def timing_group(cell, arc, group_spec, scale):
+    timing = Group("timing", [])
+    timing.set("related_pin", arc["related_pin"], quoted=True)
+    if group_spec["sdf_cond"]:
+        timing.set("sdf_cond", group_spec["sdf_cond"], quoted=True)
+    timing.set("timing_sense", group_spec["timing_sense"])
+    timing.set("timing_type", "combinational")
+    if group_spec["when"]:
+        timing.set("when", group_spec["when"], quoted=True)
+
+    states = [arc["states"][index] for index in group_spec["states"]]
+    slews = np.array(arc["slews"]) / scale["time"]
+    loads = np.array(arc["loads"]) / scale["capacitance"]
+    for edge in ("rise", "fall"):
+        if len(states) == 1:
+            tables = {name: np.array(states[0]["edges"][edge][name]) for name in ("delay", "transition")}
+        else:
+            tables = default_edge(states, edge)
+        delay_name, transition_name = TABLES[edge]
+        for table_name, quantity in ((delay_name, "delay"), (transition_name, "transition")):
+            table = Group(table_name, [template_name(cell, arc)])
+            set_table(table, slews, loads, tables[quantity] / scale["time"], fmt=TABLE_FORMAT)
+            timing.add(table)
+    return timing
+
+
+def cell_group(cell, meas, header):
+    scale = header["scale"]
+    kit_cell = header["cells"][cell]
+    group = Group("cell", [cell])
+    group.set("area", format(kit_cell["area"], "g"))
+    if kit_cell.get("footprint"):
+        group.set("cell_footprint", kit_cell["footprint"], quoted=True)
+
+    arcs_by_pin = {}
+    for arc in meas["arcs"]:
+        arcs_by_pin.setdefault(arc["pin"], []).append(arc)
+    arc_objects = {(arc.related_pin, arc.pin): arc for arc in record_arcs(meas)}
+
+    for pin_name, pin in kit_cell["pins"].items():
+        if pin["direction"] != "output":
+            continue
+        pin_group = Group("pin", [pin_name])
+        pin_group.set("direction", "output")
+        pin_group.set("function", pin["function"], quoted=True)
+        pin_group.set("max_capacitance", number(pin["max_capacitance"] / scale["capacitance"]))
+        for arc in arcs_by_pin.get(pin_name, []):
+            for group_spec in groups_for(arc_objects[(arc["related_pin"], arc["pin"])]):
+                pin_group.add(timing_group(cell, arc, group_spec, scale))
+        group.add(pin_group)
+
+    for pin_name, pin in kit_cell["pins"].items():
+        if pin["direction"] != "input":
+            continue
+        states = meas["pins"].get(pin_name)
+        if not states:
+            raise KitError(f"{cell}: no pin capacitance measured for {pin_name}")
+        rise = float(np.mean([state["rise"] for state in states])) / scale["capacitance"]
+        fall = float(np.mean([state["fall"] for state in states])) / scale["capacitance"]
+        pin_group = Group("pin", [pin_name])
+        pin_group.set("direction", "input")
+        pin_group.set("capacitance", number((rise + fall) / 2))
+        pin_group.set("rise_capacitance", number(rise))
+        pin_group.set("fall_capacitance", number(fall))
+        if "max_transition" in pin:
+            pin_group.set("max_transition", number(pin["max_transition"] / scale["time"]))
+        group.add(pin_group)
+    return group
+
+
+def cell_library(cell, meas, header, corner="typ"):
+    """A whole library holding one cell, so that each per-cell file reads on its own."""
+    library = header_group(header, corner)
+    for arc in meas["arcs"]:
+        library.add(template_group(template_name(cell, arc), arc["slews"], arc["loads"], header["scale"]))
+    library.add(cell_group(cell, meas, header))
+    return library
+
+
+def load_measurements(path):
+    try:
+        meas = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise KitError(f"cannot read measurements {path}: {error}") from error
+    for key in ("cell", "arcs", "pins", "inputs", "outputs", "functions"):
+        if key not in meas:
+            raise KitError(f"measurements {path} lack '{key}'")
+    return meas

@@ -1,0 +1,179 @@
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from etalonlib import interp
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FIELDS = ("group", "table", "slew", "load", "spice")
+CORNERS = {
+    "corner_first_first": ("first", "first"),
+    "corner_first_last": ("first", "last"),
+    "corner_last_first": ("last", "first"),
+    "corner_last_last": ("last", "last"),
+}
+
+
+# HELD-OUT POINTS
+
+def _draw_axis(values, name):
+    axis = np.asarray(values, dtype=float)
+    if axis.ndim != 1 or axis.size < 2:
+        raise ValueError(f"{name} needs at least two index values to draw between, got {values}")
+    if not np.all(np.isfinite(axis)) or np.any(axis <= 0):
+        raise ValueError(f"{name} must be finite and positive for a log-uniform draw: {values}")
+    if np.any(np.diff(axis) <= 0):
+        raise ValueError(f"{name} is not strictly increasing: {values}")
+    return axis
+
+
+def _key_number(key):
+    digest = hashlib.sha256(key.encode("utf-8")).digest()
+    return int.from_bytes(digest[:8], "big")
+
+
+def draw_heldout(slews, loads, key, seed=20261219):
+    slew_axis = _draw_axis(slews, "slews")
+    load_axis = _draw_axis(loads, "loads")
+    rng = np.random.default_rng([seed, _key_number(key)])
+
+    # Stay in the middle 80 % of the log interval to keep off index values
+    def inside(axis, interval):
+        low, high = math.log(axis[interval]), math.log(axis[interval + 1])
+        return float(math.exp(low + rng.uniform(0.1, 0.9) * (high - low)))
+
+    def interval(axis, which):
+        if which == "first":
+            return 0
+        if which == "last":
+            return axis.size - 2
+        return int(rng.integers(axis.size - 1))
+
+    def on_index(axis):
+        return float(axis[rng.integers(axis.size)])
+
+    points = []
+    for kind, (slew_end, load_end) in CORNERS.items():
+        points.append({"slew": inside(slew_axis, interval(slew_axis, slew_end)),
+                       "load": inside(load_axis, interval(load_axis, load_end)),
+                       "kind": kind})
+    points.append({"slew": inside(slew_axis, interval(slew_axis, "any")),
+                   "load": on_index(load_axis), "kind": "slew_only"})
+    points.append({"slew": on_index(slew_axis),
+                   "load": inside(load_axis, interval(load_axis, "any")), "kind": "load_only"})
+    for _ in range(2):
+        points.append({"slew": inside(slew_axis, interval(slew_axis, "any")),
+                       "load": inside(load_axis, interval(load_axis, "any")),
+                       "kind": "anywhere"})
+    return points
+
+
+# UNSEEN-POINT COMPARISON
+
+def _check_point(point, number):
+    if not isinstance(point, dict):
+        raise ValueError(f"point {number} is not an object: {point!r}")
+    missing = [name for name in FIELDS if name not in point]
+    if missing:
+        raise ValueError(f"point {number} lacks {', '.join(missing)}: {point!r}")
+    for name in ("group", "table"):
+        if not isinstance(point[name], str) or not point[name]:
+            raise ValueError(f"point {number}: {name} must be a non-empty string, got {point[name]!r}")
+    for name in ("slew", "load", "spice"):
+        value = point[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"point {number}: {name} must be a number, got {value!r}")
+    if point["table"] not in TABLES:
+        raise ValueError(f"point {number}: unknown table {point['table']!r}, expected one of {TABLES}")
+
+    # Relative error needs a positive measurement
+    spice = point["spice"]
+    if not math.isfinite(spice) or spice <= 0:
+        raise ValueError(f"point {number}: spice value {spice!r} of {point['group']} "
+                         f"{point['table']} is not a positive finite time")
+
+
+def compare(points, lookup, rel=0.05, abs_s=2e-12):
+    if not points:
+        raise ValueError("no points to compare")
+    if rel < 0 or abs_s < 0 or max(rel, abs_s) <= 0:
+        raise ValueError(f"bound must be positive, got rel={rel} abs_s={abs_s}")
+
+    results = {}
+    for number, point in enumerate(points):
+        _check_point(point, number)
+        group, table = point["group"], point["table"]
+        where = f"point {number} ({group} {table} at slew {point['slew']:.6g} s, load {point['load']:.6g} F)"
+
+        try:
+            arrays = lookup(group, table)
+        except LookupError as exc:
+            raise ValueError(f"{where}: no such table ({exc})") from exc
+        if not isinstance(arrays, (tuple, list)) or len(arrays) != 3 or arrays[1] is None:
+            raise ValueError(f"{where}: lookup gave no 2-D table")
+        index_1, index_2, values = arrays
+        try:
+            value = interp.lookup(index_1, index_2, values, point["slew"], point["load"])
+        except ValueError as exc:
+            raise type(exc)(f"{where}: {exc}") from exc
+
+        spice = point["spice"]
+        error = value - spice
+        allowed = max(rel * abs(spice), abs_s)
+        entry = {**point, "value": value, "error": error, "relative": error / spice,
+                 "allowed": allowed, "ratio": abs(error) / allowed}
+
+        result = results.setdefault(group, {"group": group, "points": 0, "worst": None,
+                                            "worst_relative": None, "worst_seconds": None,
+                                            "passed": True})
+        result["points"] += 1
+        result["passed"] = result["passed"] and entry["ratio"] <= 1
+
+        # Ties keep the first point
+        if result["worst"] is None or entry["ratio"] > result["worst"]["ratio"]:
+            result["worst"] = entry
+        if result["worst_relative"] is None or abs(entry["relative"]) > abs(result["worst_relative"]):
+            result["worst_relative"] = entry["relative"]
+        if result["worst_seconds"] is None or abs(error) > abs(result["worst_seconds"]):
+            result["worst_seconds"] = error
+    return results
+
+
+def load_points(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot read points file ({exc.strerror or exc})") from exc
+    except UnicodeDecodeError as exc:
+        raise ValueError(f"{path}: points file is not UTF-8 text") from exc
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise ValueError(f"{path}: garbled points file, line {exc.lineno} column {exc.colno}: {exc.msg}") from exc
+
+    if not isinstance(data, dict) or not isinstance(data.get("points"), list):
+        raise ValueError(f"{path}: points file must hold an object with a list under 'points'")
+    for number, point in enumerate(data["points"]):
+        try:
+            _check_point(point, number)
+        except ValueError as exc:
+            raise ValueError(f"{path}: {exc}") from exc
+    return data["points"]
+
+
+def report_markdown(results, header_lines):
+    lines = list(header_lines)
+    if lines:
+        lines.append("")
+    lines.append("| Group | Points | Worst error (%) | Worst error (ps) | Allowed (ps) | Pass |")
+    lines.append("|---|---|---|---|---|---|")
+    for result in results.values():
+        worst = result["worst"]
+        lines.append(f"| {result['group']} | {result['points']} | {100 * worst['relative']:+.2f} "
+                     f"| {worst['error'] * 1e12:+.2f} | {worst['allowed'] * 1e12:.2f} "
+                     f"| {'yes' if result['passed'] else 'no'} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,8 @@
+library (unterminated_string) {
+  cell (inv) {
+    pin (Y) {
+      function : "!(A);
+      direction : output;
+    }
+  }
+}

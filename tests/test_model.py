@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
+from etalonlib.liberty.ops import merge
+from etalonlib.model import cell_library, default_edge
+
+HEADER = {
+    "delay_model": "table_lookup",
+    "units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA",
+              "leakage_power_unit": "1pW", "pulling_resistance_unit": "1kohm",
+              "capacitive_load_unit": ["1", "pf"]},
+    "scale": {"time": 1e-9, "capacitance": 1e-12, "voltage": 1.0, "current": 1e-6},
+    "numbers": {"nom_process": 1, "nom_temperature": 25, "nom_voltage": 1.2,
+                "slew_derate_from_library": 1, "input_threshold_pct_rise": 50,
+                "input_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
+                "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_rise": 20,
+                "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_rise": 80,
+                "slew_upper_threshold_pct_fall": 80},
+    "operating_conditions": {"name": "typ_1p20V_25C", "process": 1, "temperature": 25, "voltage": 1.2},
+    "cells": {"cell_x": {"area": 7.2576, "footprint": "inv", "indices": {},
+                         "pins": {"Y": {"direction": "output", "function": "!(A)", "max_capacitance": 0.6e-12},
+                                  "A": {"direction": "input", "max_transition": 2.5074e-9}}}},
+}
+SLEWS = [18.6e-12, 100e-12, 2507.4e-12]
+LOADS = [1e-15, 10e-15, 600e-15]
+
+
+def edge_tables(offset):
+    delay = np.array([[15.38, 67.0, 673.2], [20.0, 80.0, 690.0], [111.7, 519.8, 1789.7]]) * 1e-12 + offset
+    return {"input_edge": "rise", "delay": delay.tolist(), "transition": (2 * delay).tolist()}
+
+
+def measurements(states):
+    return {"cell": "cell_x", "inputs": ["A"], "outputs": ["Y"], "functions": {"Y": "!(A)"},
+            "arcs": [{"pin": "Y", "related_pin": "A", "timing_sense": "negative_unate",
+                      "slews": SLEWS, "loads": LOADS, "states": states}],
+            "pins": {"A": [{"side": {}, "rise": 6.72e-15, "fall": 6.70e-15, "quasi_static": 6.72e-15}]}}
+
+
+def single_state():
+    return [{"side": {}, "sense": "negative_unate", "when": None, "sdf_cond": None,
+             "edges": {"rise": edge_tables(0.0), "fall": edge_tables(1e-12)}}]
+
+
+@pytest.fixture
+def library():
+    return parse_text(write_text(cell_library("cell_x", measurements(single_state()), HEADER)))
+
+
+def test_header_copies_units_thresholds_and_adds_voltage_map(library):
+    assert library.name == "etalonlib_typ"
+    assert library.get("time_unit") == "1ns"
+    assert library.complex("capacitive_load_unit") == ["1", "pf"]
+    assert library.get_float("slew_derate_from_library") == 1
+    maps = [child.args for child in library.attributes() if child.name == "voltage_map"]
+    assert maps == [["VDD", "1.2"], ["VSS", "0"]]
+    assert library.group("operating_conditions").get_float("voltage") == 1.2
+
+
+def test_tables_in_library_units(library):
+    timing = library.find("cell(cell_x)/pin(Y)/timing")
+    assert timing.get("related_pin") == "A"
+    assert timing.get("timing_sense") == "negative_unate"
+    assert timing.get("when") is None
+    index_1, index_2, values = table_arrays(timing.group("cell_rise"))
+    assert index_1[0] == pytest.approx(0.0186)
+    assert index_2[-1] == pytest.approx(0.6)
+    assert values[0, 0] == pytest.approx(0.01538)
+    _, _, fall = table_arrays(timing.group("cell_fall"))
+    assert fall[0, 0] == pytest.approx(0.01638)
+    _, _, transition = table_arrays(timing.group("rise_transition"))
+    assert transition[2, 2] == pytest.approx(2 * 1.7897)
+
+
+def test_pin_capacitance_in_library_units(library):
+    pin = library.find("cell(cell_x)/pin(A)")
+    assert pin.get_float("rise_capacitance") == pytest.approx(0.00672)
+    assert pin.get_float("fall_capacitance") == pytest.approx(0.0067)
+    assert pin.get_float("capacitance") == pytest.approx(0.00671)
+    assert library.find("cell(cell_x)").get_float("area") == pytest.approx(7.2576)
+
+
+def test_default_group_takes_the_slowest_state_whole():
+    slow_delay = {"delay": [[2.0, 1.0]], "transition": [[10.0, 20.0]]}
+    fast_delay = {"delay": [[1.0, 3.0]], "transition": [[30.0, 40.0]]}
+    for states in ([{"edges": {"rise": slow_delay}}, {"edges": {"rise": fast_delay}}],
+                   [{"edges": {"rise": fast_delay}}, {"edges": {"rise": slow_delay}}]):
+        tables = default_edge(states, "rise")
+        assert tables["delay"].tolist() == [[2.0, 3.0]]
+        assert tables["transition"].tolist() == [[10.0, 40.0]]
+
+
+def test_several_states_write_when_and_a_default_group():
+    states = [{"side": {"B": 0}, "sense": "positive_unate", "when": "!B", "sdf_cond": "B == 1'b0",
+               "edges": {"rise": edge_tables(0.0), "fall": edge_tables(0.0)}},
+              {"side": {"B": 1}, "sense": "negative_unate", "when": "B", "sdf_cond": "B == 1'b1",
+               "edges": {"rise": edge_tables(5e-12), "fall": edge_tables(-5e-12)}}]
+    meas = measurements(states)
+    meas["inputs"], meas["functions"] = ["A", "B"], {"Y": "(A^B)"}
+    meas["arcs"][0]["timing_sense"] = "non_unate"
+    header = dict(HEADER, cells={"cell_x": dict(HEADER["cells"]["cell_x"])})
+    library = parse_text(write_text(cell_library("cell_x", meas, header)))
+    timings = library.find("cell(cell_x)/pin(Y)").groups("timing")
+    assert [(t.get("when"), t.get("timing_sense")) for t in timings] == [
+        ("!B", "positive_unate"), ("B", "negative_unate"), (None, "non_unate")]
+    _, _, rise = table_arrays(timings[2].group("cell_rise"))
+    _, _, fall = table_arrays(timings[2].group("cell_fall"))
+    assert rise[0, 0] == pytest.approx(0.02038)
+    assert fall[0, 0] == pytest.approx(0.01538)
+
+
+# MERGE
+def test_merge_collapses_identical_duplicates(library):
+    merged = merge([library, parse_text(write_text(library))])
+    assert len(merged.groups("cell")) == 1
+    assert len(merged.groups("lu_table_template")) == 1
+
+
+def test_merge_fails_on_a_duplicate_whose_tables_differ(library):
+    other = parse_text(write_text(library))
+    table = other.find("cell(cell_x)/pin(Y)/timing/cell_fall")
+    index_1, index_2, values = table_arrays(table)
+    values[1, 2] += 0.001
+    from etalonlib.liberty import set_table
+    set_table(table, index_1, index_2, values, fmt="%.6g")
+    with pytest.raises(LibertyError, match=r"cell_x differs.*cell_fall: values differs at index \(1, 2\)"):
+        merge([library, other])
+
+
+def test_merge_fails_on_another_header(library):
+    other = parse_text(write_text(library))
+    other.set("nom_voltage", "1.5")
+    with pytest.raises(LibertyError, match="another header"):
+        merge([library, other])
+
+
+def test_merge_of_nothing_fails():
+    with pytest.raises(LibertyError):
+        merge([])

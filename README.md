@@ -1,0 +1,40 @@
+# etalonlib
+
+etalonlib characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs of the kit's transistor netlists at the typical corner (mos_tt, 1.2 V, 25 C), and the library is checked against fresh simulations of the kit's own SPICE. The same Python package parses and writes Liberty.
+
+This release holds sg13g2_inv_2, sg13g2_buf_8 and sg13g2_nand4_1. The cells still to come are listed in signoff/pending.
+
+## Commands
+
+    make lib      # creates .venv, installs the package, builds build/lib/etalonlib_typ.lib
+    make check    # unit tests, then the pin capacitance and unseen-point gates
+
+Both commands do all set-up on a fresh clone. `make grids` refines the committed indices in grids/typ/ and is not part of the build.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 or newer | the package, with numpy, scipy and lark; pytest and liberty-parser for the tests |
+| ngspice (with OSDI) | every measurement, one thread per run |
+| OpenSTA (`sta`) | reads the library in sign-off |
+| Yosys | reads the library in sign-off |
+| IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | header, netlists, models and .spiceinit |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/etalonlib.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and no release is cut while that list holds a row.
+
+## Data flow
+
+| Step | Writes |
+|---|---|
+| kit | build/kit/header.json, build/netlists/CELL.sp |
+| arcs | build/arcs/CELL.json, build/truth/CELL.json |
+| grids | grids/typ/CELL.json (committed) |
+| measure | build/runs/CELL/..., build/meas/CELL.json |
+| model | build/cells/typ/CELL.lib |
+| merge | build/lib/etalonlib_typ.lib |
+
+The measure target of each cell runs a pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count). Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder.
+
+The method is described in doc/method.rst, and the project's review table is doc/design_review.rst.
