@@ -1,7 +1,7 @@
-import json
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from etalonlib.records import read_json
 
 EDGES = ("rise", "fall")
 
@@ -364,20 +364,7 @@ def record_arcs(record):
 
 
 def load_arcs(path):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as exc:
-        raise ValueError(f"{path}: cannot read arcs file ({exc.strerror or exc})") from exc
-    except UnicodeDecodeError as exc:
-        raise ValueError(f"{path}: arcs file is not UTF-8 text") from exc
-    try:
-        record = json.loads(text)
-    except json.JSONDecodeError as exc:
-        raise ValueError(f"{path}: garbled arcs file, line {exc.lineno} column {exc.colno}: {exc.msg}") from exc
-
-    if not isinstance(record, dict):
-        raise ValueError(f"{path}: arcs file must hold a JSON object")
+    record = read_json(path, "arcs file")
     for key in ("cell", "inputs", "outputs", "functions", "arcs"):
         if key not in record:
             raise ValueError(f"{path}: arcs file lacks {key!r}")

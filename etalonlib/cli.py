@@ -1,17 +1,11 @@
 import argparse
-import json
 import subprocess
 import sys
 from pathlib import Path
 
 from etalonlib import kit as kitmod
 from etalonlib.liberty import LibertyError
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
+from etalonlib.records import read_json, write_json
 
 
 def count_decks(build, stage, cell, decks):
@@ -222,7 +216,7 @@ def cmd_capcheck(args):
 def cmd_decks(args):
     totals = {}
     for path in sorted((Path(args.build) / "decks").glob("*.json")):
-        entry = json.loads(path.read_text())
+        entry = read_json(path, "deck count")
         totals[entry["stage"]] = totals.get(entry["stage"], 0) + entry["decks"]
     if not totals:
         raise kitmod.KitError(f"no deck counts under {args.build}/decks")

@@ -1,7 +1,8 @@
-import json
 import os
 import re
 from pathlib import Path
+
+from etalonlib.records import read_json
 
 KIT = "ihp-sg13g2"
 CORNERS = {
@@ -163,10 +164,7 @@ def read_cell(cell, scale):
 
 
 def load_header(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise KitError(f"cannot read kit header {path}: {error}") from error
+    return read_json(path, "kit header")
 
 
 # NETLISTS

@@ -1,11 +1,9 @@
-import json
-from pathlib import Path
-
 import numpy as np
 
 from etalonlib.arcs import groups_for, record_arcs
 from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
 from etalonlib.liberty import Attribute, Group, set_table
+from etalonlib.records import read_json
 
 TABLE_FORMAT = "%.6g"
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -151,10 +149,7 @@ def cell_library(cell, meas, header, corner="typ"):
 
 
 def load_measurements(path):
-    try:
-        meas = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise KitError(f"cannot read measurements {path}: {error}") from error
+    meas = read_json(path, "measurements")
     for key in ("cell", "arcs", "pins", "inputs", "outputs", "functions"):
         if key not in meas:
             raise KitError(f"measurements {path} lack '{key}'")

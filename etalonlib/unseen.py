@@ -1,11 +1,10 @@
 import hashlib
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 
 from etalonlib import interp
+from etalonlib.records import read_json
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FIELDS = ("group", "table", "slew", "load", "spice")
@@ -143,19 +142,8 @@ def compare(points, lookup, rel=0.05, abs_s=2e-12):
 
 
 def load_points(path):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as exc:
-        raise ValueError(f"{path}: cannot read points file ({exc.strerror or exc})") from exc
-    except UnicodeDecodeError as exc:
-        raise ValueError(f"{path}: points file is not UTF-8 text") from exc
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as exc:
-        raise ValueError(f"{path}: garbled points file, line {exc.lineno} column {exc.colno}: {exc.msg}") from exc
-
-    if not isinstance(data, dict) or not isinstance(data.get("points"), list):
+    data = read_json(path, "points file")
+    if not isinstance(data.get("points"), list):
         raise ValueError(f"{path}: points file must hold an object with a list under 'points'")
     for number, point in enumerate(data["points"]):
         try:

@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +5,7 @@ import numpy as np
 from etalonlib.kit import CORNERS, KitError
 from etalonlib.measure.capacitance import measure_pins
 from etalonlib.measure.nldm import Thresholds, run_delay_points, state_label
+from etalonlib.records import read_json
 
 QUANTITIES = ("delay", "transition", "trip_1090", "trip_3070")
 
@@ -77,10 +77,7 @@ class ArcRunner:
 
 
 def load_grid(path, cell):
-    try:
-        grid = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise KitError(f"cannot read grid {path}: {error}") from error
+    grid = read_json(path, "grid")
     if grid.get("cell") != cell or "arcs" not in grid:
         raise KitError(f"grid {path} is not a grid of {cell}")
     return grid
