@@ -17,6 +17,7 @@ RUN_LIMIT_S = 900
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
 FAILED_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*failed", re.M | re.I)
 ERROR_LINE = re.compile(r"^(?:Error|ERROR)\b.*$", re.M)
+MEASURE_ERROR = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\b", re.M)
 
 
 class SpiceError(RuntimeError):
@@ -29,6 +30,7 @@ class Deck:
     text: str
     expect: list                  # names of the values that must appear in the log
     meta: dict = field(default_factory=dict)
+    may_fail: frozenset = frozenset()   # expected values that come back as None when they fail
 
 
 def template(name):
@@ -49,19 +51,25 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def read_values(log_text, expect, where):
-    failed = set(FAILED_LINE.findall(log_text))
+def read_values(log_text, expect, where, may_fail=frozenset()):
+    failed = {name.lower() for name in FAILED_LINE.findall(log_text)}
+    failed |= {name.lower() for name in MEASURE_ERROR.findall(log_text)}
     values = {}
     for name, number in MEASURE_LINE.findall(log_text):
         values.setdefault(name.lower(), float(number))
-    missing = []
+    result, missing = {}, []
     for name in expect:
         if name.lower() in failed or name.lower() not in values:
-            missing.append(name)
+            if name in may_fail:
+                result[name] = None
+            else:
+                missing.append(name)
+        else:
+            result[name] = values[name.lower()]
     if missing:
         shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
         raise SpiceError(f"{where}: measure failed or missing: {shown}")
-    return {name: values[name.lower()] for name in expect}
+    return result
 
 
 def run_deck(deck, folder, kit=KIT):
@@ -94,10 +102,12 @@ def run_deck(deck, folder, kit=KIT):
     log_text += "\n" + completed.stdout
     if completed.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
-    errors = [line for line in ERROR_LINE.findall(log_text)]
+    tolerated = {name.lower() for name in deck.may_fail}
+    errors = [line for line in ERROR_LINE.findall(log_text)
+              if not (MEASURE_ERROR.match(line) and MEASURE_ERROR.match(line).group(1).lower() in tolerated)]
     if errors:
         raise SpiceError(f"{folder}: {errors[0].strip()}")
-    values = read_values(log_text, deck.expect, folder)
+    values = read_values(log_text, deck.expect, folder, deck.may_fail)
     result_path.write_text(json.dumps({"deck_sha256": digest, "values": values}))
     return values
 

@@ -41,12 +41,45 @@ def test_derate_on_a_simulated_linear_ramp(kit, tmp_path, edge):
         request = dict(cell="ideal_buf", netlist_text=IDEAL_BUFFER, netlist_path=str(netlist),
                        related_pin="A", pin="Y", outputs=["Y"], side={}, input_edge=edge,
                        output_edge=edge, slew=slew, loads=[1e-15])
-        results[label] = run_delay_points([request], tmp_path / label.replace(" ", "_"),
-                                          thresholds(lower, upper, derate), jobs=1)[0][0]
+        points, _ = run_delay_points([request], tmp_path / label.replace(" ", "_"),
+                                     thresholds(lower, upper, derate), jobs=1)
+        results[label] = points[0][0]
     assert results["30-70 derate 0.5"]["transition"] == pytest.approx(results["10-90 derate 1"]["transition"],
                                                                       rel=2e-3)
     assert results["10-90 derate 1"]["transition"] == pytest.approx(slew, rel=2e-3)
     assert abs(results["10-90 derate 1"]["delay"]) < 0.5e-12
+
+
+# An ideal buffer behind 10 kohm, so that the load sets how long the output takes to settle.
+SLOW_BUFFER = """* ideal buffer with an output resistance for the settling tests
+.subckt slow_buf Y A VDD VSS
+e1 n VSS A VSS 1
+r1 n Y 10k
+.ends
+"""
+
+
+def slow_request(tmp_path, load):
+    netlist = tmp_path / "slow_buf.sp"
+    netlist.write_text(SLOW_BUFFER)
+    return dict(cell="slow_buf", netlist_text=SLOW_BUFFER, netlist_path=str(netlist), related_pin="A",
+                pin="Y", outputs=["Y"], side={}, input_edge="rise", output_edge="rise", slew=50e-12,
+                loads=[load])
+
+
+def test_unsettled_output_gets_a_longer_window(kit, tmp_path):
+    # 10 kohm and 0.2 pF settle to 0.1 % in about 14 ns, past the first 10 ns window.
+    points, decks = run_delay_points([slow_request(tmp_path, 0.2e-12)], tmp_path / "runs",
+                                     thresholds(0.2, 0.8, 1.0), jobs=1)
+    assert decks == 2
+    assert points[0][0]["delay"] == pytest.approx(0.2e-12 * 10e3 * 0.693, rel=0.02)
+
+
+def test_output_that_never_settles_fails(kit, tmp_path):
+    # 10 kohm and 1 pF need about 70 ns, past the third window of 40 ns.
+    with pytest.raises(SpiceError, match="not within 0.1 %"):
+        run_delay_points([slow_request(tmp_path, 1e-12)], tmp_path / "runs", thresholds(0.2, 0.8, 1.0),
+                         jobs=1)
 
 
 def test_failed_measure_names_its_run_folder(kit, tmp_path):

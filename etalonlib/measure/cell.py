@@ -52,8 +52,8 @@ class ArcRunner:
                     keys.append((state_index, output_edge, slew, missing))
         if not requests:
             return
-        results = run_delay_points(requests, self.base, self.thresholds, jobs=self.jobs)
-        self.decks += len(requests)
+        results, decks_run = run_delay_points(requests, self.base, self.thresholds, jobs=self.jobs)
+        self.decks += decks_run
         for (state_index, output_edge, slew, missing), values in zip(keys, results):
             for load, value in zip(missing, values):
                 self.points[(state_index, output_edge, slew, load)] = value

@@ -63,7 +63,7 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
                         side=state["side"], input_edge=input_edge, output_edge=edge,
                         slew=float(point["slew"]), loads=[float(point["load"])]))
                     labels.append((arc, state, edge, point))
-    results = run_delay_points(requests, Path(base) / cell, thresholds, jobs=jobs)
+    results, decks_run = run_delay_points(requests, Path(base) / cell, thresholds, jobs=jobs)
 
     measured = []
     for (arc, state, edge, point), values in zip(labels, results):
@@ -75,7 +75,7 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
                              "table": table, "slew": point["slew"], "load": point["load"],
                              "kind": point["kind"], "spice": values[0][quantity],
                              "arc": arc_key(arc), "side": state["side"], "edge": edge})
-    return measured, len(requests)
+    return measured, decks_run
 
 
 def default_group_points(measured, record, cell):

@@ -1,5 +1,6 @@
 import hashlib
 from dataclasses import dataclass
+from pathlib import Path
 
 from etalonlib.kit import CORNERS, cell_ports
 from etalonlib.spice import Deck, SpiceError, fill, run_batch
@@ -132,8 +133,10 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
                 measures="\n".join(measures))
     meta = {"related_pin": related_pin, "pin": pin, "side": side, "input_edge": input_edge,
             "output_edge": output_edge, "slew": slew, "loads": list(loads), "t_stop": t_stop}
+    # An output crossing may lie past a window that is too short; the settling check decides.
+    crossings = frozenset(label for label in expect if label.startswith("t") and label != "tin")
     return Deck(name=name or deck_name(related_pin, pin, side, output_edge, slew, loads),
-                text=text, expect=expect, meta=meta)
+                text=text, expect=expect, meta=meta, may_fail=crossings)
 
 
 def max_step(ramp):
@@ -151,16 +154,20 @@ def deck_name(related_pin, pin, side, edge, slew, loads):
     return f"{related_pin}_{pin}_{state_label(side)}_{edge}_{slew * 1e12:.3f}ps_{tag}"
 
 
-def read_delay_values(deck, values, thresholds):
-    """Delay and transitions of each load of one deck, in seconds; raises when unsettled."""
+def read_delay_values(deck, values, thresholds, where):
+    """Delay and transitions of each load of one deck, in seconds; None while unsettled."""
     meta = deck.meta
     edge = meta["output_edge"]
     rail = thresholds.vdd if edge == "rise" else 0.0
-    results = []
     for index, _ in enumerate(meta["loads"]):
         if abs(values[f"vend_{index}"] - rail) > SETTLE_SHARE * thresholds.vdd:
             return None
+    results = []
+    for index, _ in enumerate(meta["loads"]):
         times = {level: values[level_name("t", level, index)] for level in output_levels(thresholds)}
+        missing = [f"{level:g}" for level, time in times.items() if time is None]
+        if missing:
+            raise SpiceError(f"{where}: output {index} settled without crossing {', '.join(missing)} of VDD")
         out_level = thresholds.output_rise if edge == "rise" else thresholds.output_fall
         lower = thresholds.lower_rise if edge == "rise" else thresholds.lower_fall
         upper = thresholds.upper_rise if edge == "rise" else thresholds.upper_fall
@@ -178,10 +185,12 @@ def read_delay_values(deck, values, thresholds):
 def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
     """Run delay decks until every output has settled.
 
-    `requests` are dicts with the delay_deck arguments; the result list is aligned with them."""
+    `requests` are dicts with the delay_deck arguments. Returns the results, aligned with the
+    requests, and the number of decks run, repeats included."""
     pending = list(range(len(requests)))
     results = [None] * len(requests)
     t_stops = {}
+    decks_run = 0
     for attempt in range(SETTLE_TRIES):
         decks = []
         for position in pending:
@@ -190,9 +199,10 @@ def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
                 request["t_stop"] = t_stops[position]
             decks.append(delay_deck(**request, thresholds=thresholds))
         values = run_batch(decks, base, jobs=jobs)
+        decks_run += len(decks)
         still = []
         for position, deck, deck_values in zip(pending, decks, values):
-            read = read_delay_values(deck, deck_values, thresholds)
+            read = read_delay_values(deck, deck_values, thresholds, Path(base) / deck.name)
             if read is None:
                 still.append(position)
                 t_stops[position] = 2 * deck.meta["t_stop"]
@@ -200,7 +210,7 @@ def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
                 results[position] = read
         pending = still
         if not pending:
-            return results
+            return results, decks_run
     names = ", ".join(str(base / delay_deck(**requests[p], thresholds=thresholds).name)
                       for p in pending[:3])
     raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {names}")
