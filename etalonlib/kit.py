@@ -104,7 +104,7 @@ def read_header(lib_path, cells, corner="typ"):
     header["units"]["capacitive_load_unit"] = load_unit
     header["scale"] = {
         "time": unit_value(header["units"]["time_unit"]),
-        "capacitance": float(load_unit[0]) * UNIT_SCALE[load_unit[1].lower()],
+        "capacitance": unit_value(" ".join(load_unit)),
         "voltage": unit_value(header["units"]["voltage_unit"]),
         "current": unit_value(header["units"]["current_unit"]),
     }

@@ -72,6 +72,11 @@ def read_values(log_text, expect, where, may_fail=frozenset()):
     return result
 
 
+def tolerated(error_line, may_fail):
+    match = MEASURE_ERROR.match(error_line)
+    return bool(match) and match.group(1).lower() in {name.lower() for name in may_fail}
+
+
 def run_deck(deck, folder, kit=KIT):
     """Run one deck with ngspice -b in its own folder and return its expected values."""
     folder = Path(folder)
@@ -102,9 +107,7 @@ def run_deck(deck, folder, kit=KIT):
     log_text += "\n" + completed.stdout
     if completed.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
-    tolerated = {name.lower() for name in deck.may_fail}
-    errors = [line for line in ERROR_LINE.findall(log_text)
-              if not (MEASURE_ERROR.match(line) and MEASURE_ERROR.match(line).group(1).lower() in tolerated)]
+    errors = [line for line in ERROR_LINE.findall(log_text) if not tolerated(line, deck.may_fail)]
     if errors:
         raise SpiceError(f"{folder}: {errors[0].strip()}")
     values = read_values(log_text, deck.expect, folder, deck.may_fail)

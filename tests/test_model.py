@@ -3,6 +3,7 @@ import pytest
 
 from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
 from etalonlib.liberty.ops import merge
+from etalonlib.measure.heldout import library_lookup
 from etalonlib.model import cell_library, default_edge
 
 HEADER = {
@@ -138,3 +139,16 @@ def test_merge_fails_on_another_header(library):
 def test_merge_of_nothing_fails():
     with pytest.raises(LibertyError):
         merge([])
+
+
+def test_library_lookup_returns_seconds_and_farads(library, tmp_path):
+    path = tmp_path / "cell_x.lib"
+    path.write_text(write_text(library))
+    lookup, cells = library_lookup(path)
+    assert cells == ["cell_x"]
+    index_1, index_2, values = lookup("cell_x/Y/A", "cell_rise")
+    assert index_1[0] == pytest.approx(18.6e-12)
+    assert index_2[-1] == pytest.approx(600e-15)
+    assert values[0, 0] == pytest.approx(15.38e-12)
+    with pytest.raises(ValueError, match="no table"):
+        lookup("cell_x/Y/A when B", "cell_rise")

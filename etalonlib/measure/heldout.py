@@ -1,14 +1,11 @@
 from pathlib import Path
 
-from etalonlib.kit import CORNERS, kit_paths
+from etalonlib.kit import CORNERS, kit_paths, unit_value
 from etalonlib.liberty import parse_file, table_arrays
 from etalonlib.measure.cell import arc_key
 from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.model import TABLES
 from etalonlib.unseen import draw_heldout
-
-UNIT_SCALE = {"1ns": 1e-9, "1ps": 1e-12}
-LOAD_SCALE = {"pf": 1e-12, "ff": 1e-15}
 
 
 def group_key(cell, pin, related_pin, when=None):
@@ -19,9 +16,9 @@ def group_key(cell, pin, related_pin, when=None):
 def library_lookup(path):
     """lookup(group, table) over a written library, in seconds and farads."""
     library = parse_file(path)
-    time_scale = UNIT_SCALE[library.get("time_unit")]
-    load_unit = library.complex("capacitive_load_unit")
-    load_scale = float(load_unit[0]) * LOAD_SCALE[load_unit[1].lower()]
+    time_scale = unit_value(library.get("time_unit") or "")
+    load_unit = library.complex("capacitive_load_unit") or ["", ""]
+    load_scale = unit_value(" ".join(load_unit))
     tables = {}
     cells = []
     for cell in library.groups("cell"):

@@ -102,7 +102,7 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
     t_stop = t_stop or (t_end + SETTLE_WINDOW)
     v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
 
-    instances, measures, expect = [], [], []
+    instances, measures, expect, crossings = [], [], [], set()
     in_level = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
     measures.append(f".meas tran tin when v(in)={in_level * vdd:.6g} {input_edge}=1")
     expect.append("tin")
@@ -120,6 +120,7 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
             measures.append(f".meas tran {label} when v(o_{index})={level * vdd:.6g} "
                             f"{output_edge}=1")
             expect.append(label)
+            crossings.add(label)
         measures.append(f".meas tran vend_{index} find v(o_{index}) at={t_stop - 1e-12:.6e}")
         expect.append(f"vend_{index}")
 
@@ -134,9 +135,8 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
     meta = {"related_pin": related_pin, "pin": pin, "side": side, "input_edge": input_edge,
             "output_edge": output_edge, "slew": slew, "loads": list(loads), "t_stop": t_stop}
     # An output crossing may lie past a window that is too short; the settling check decides.
-    crossings = frozenset(label for label in expect if label.startswith("t") and label != "tin")
     return Deck(name=name or deck_name(related_pin, pin, side, output_edge, slew, loads),
-                text=text, expect=expect, meta=meta, may_fail=crossings)
+                text=text, expect=expect, meta=meta, may_fail=frozenset(crossings))
 
 
 def max_step(ramp):
@@ -182,14 +182,14 @@ def read_delay_values(deck, values, thresholds, where):
     return results
 
 
-def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
+def run_delay_points(requests, base, thresholds, jobs=None):
     """Run delay decks until every output has settled.
 
     `requests` are dicts with the delay_deck arguments. Returns the results, aligned with the
     requests, and the number of decks run, repeats included."""
     pending = list(range(len(requests)))
     results = [None] * len(requests)
-    t_stops = {}
+    t_stops, folders = {}, {}
     decks_run = 0
     for attempt in range(SETTLE_TRIES):
         decks = []
@@ -202,7 +202,8 @@ def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
         decks_run += len(decks)
         still = []
         for position, deck, deck_values in zip(pending, decks, values):
-            read = read_delay_values(deck, deck_values, thresholds, Path(base) / deck.name)
+            folders[position] = Path(base) / deck.name
+            read = read_delay_values(deck, deck_values, thresholds, folders[position])
             if read is None:
                 still.append(position)
                 t_stops[position] = 2 * deck.meta["t_stop"]
@@ -211,6 +212,5 @@ def run_delay_points(requests, base, thresholds, kit_netlist=None, jobs=None):
         pending = still
         if not pending:
             return results, decks_run
-    names = ", ".join(str(base / delay_deck(**requests[p], thresholds=thresholds).name)
-                      for p in pending[:3])
+    names = ", ".join(str(folders[position]) for position in pending[:3])
     raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {names}")
