@@ -157,8 +157,8 @@ def cmd_merge(args):
 def cmd_unseen(args):
     from etalonlib.arcs import load_arcs
     from etalonlib.measure.cell import load_grid
-    from etalonlib.measure.heldout import default_group_points, heldout_points, library_lookup
-    from etalonlib.unseen import compare, report_markdown
+    from etalonlib.liberty.timing import library_lookup
+    from etalonlib.unseen import compare, default_group_points, heldout_points, report_markdown
 
     header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
     lookup, cells = library_lookup(args.lib)

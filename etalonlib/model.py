@@ -3,11 +3,11 @@ import numpy as np
 from etalonlib.arcs import groups_for, record_arcs
 from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
 from etalonlib.liberty import Attribute, Group, set_table
+from etalonlib.liberty.timing import TABLES
 from etalonlib.records import read_json
 
 TABLE_FORMAT = "%.6g"
 VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 
 def library_name(corner):

@@ -44,6 +44,29 @@ def fill(name, **values):
         raise SpiceError(f"deck {name}: no value for placeholder {error}") from error
 
 
+def instance_line(ports, cell, mapping, name):
+    nodes = []
+    for port in ports:
+        if port not in mapping:
+            raise SpiceError(f"{cell}: port {port} has no connection")
+        nodes.append(mapping[port])
+    return f"x{name} {' '.join(nodes)} {cell}"
+
+
+def side_mapping(side):
+    return {pin: ("vdd" if value else "vss") for pin, value in side.items()}
+
+
+def side_comments(side):
+    return "\n".join(f"* {pin} tied to {node}" for pin, node in side_mapping(side).items())
+
+
+def state_label(side):
+    if not side:
+        return "nostate"
+    return "_".join(f"{pin}{value}" for pin, value in side.items())
+
+
 def workers():
     count = os.environ.get("ETALONLIB_JOBS")
     if count:

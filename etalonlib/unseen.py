@@ -1,14 +1,18 @@
 import hashlib
 import math
+from pathlib import Path
 
 import numpy as np
 
 from etalonlib import interp
+from etalonlib.kit import CORNERS, kit_paths
+from etalonlib.liberty.timing import TABLE_NAMES, TABLES, group_key
+from etalonlib.measure.cell import arc_key
+from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.records import read_json
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FIELDS = ("group", "table", "slew", "load", "spice")
-CORNERS = {
+CORNER_INTERVALS = {
     "corner_first_first": ("first", "first"),
     "corner_first_last": ("first", "last"),
     "corner_last_first": ("last", "first"),
@@ -55,7 +59,7 @@ def draw_heldout(slews, loads, key, seed=20261219):
         return float(axis[rng.integers(axis.size)])
 
     points = []
-    for kind, (slew_end, load_end) in CORNERS.items():
+    for kind, (slew_end, load_end) in CORNER_INTERVALS.items():
         points.append({"slew": inside(slew_axis, interval(slew_axis, slew_end)),
                        "load": inside(load_axis, interval(load_axis, load_end)),
                        "kind": kind})
@@ -68,6 +72,66 @@ def draw_heldout(slews, loads, key, seed=20261219):
                        "load": inside(load_axis, interval(load_axis, "any")),
                        "kind": "anywhere"})
     return points
+
+
+# DIRECT RUNS OF THE KIT NETLIST
+def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
+    """Direct runs of the kit's own netlist at eight held-out points per state-edge."""
+    spice = kit_paths()["spice"]
+    thresholds = Thresholds.from_header(header, CORNERS[corner]["vdd"])
+    netlist_text = Path(spice).read_text()
+    requests, labels = [], []
+    for arc in record["arcs"]:
+        index = grid["arcs"][arc_key(arc)]
+        for edge in ("rise", "fall"):
+            points = draw_heldout(index["slews"], index["loads"], f"{cell}/{arc_key(arc)}/{edge}")
+            for state in arc["states"]:
+                input_edge = next(item["input_edge"] for item in state["edges"]
+                                  if item["output_edge"] == edge)
+                for point in points:
+                    requests.append(dict(
+                        cell=cell, netlist_text=netlist_text, netlist_path=str(spice),
+                        related_pin=arc["related_pin"], pin=arc["pin"], outputs=record["outputs"],
+                        side=state["side"], input_edge=input_edge, output_edge=edge,
+                        slew=float(point["slew"]), loads=[float(point["load"])]))
+                    labels.append((arc, state, edge, point))
+    results, decks_run = run_delay_points(requests, Path(base) / cell, thresholds, jobs=jobs)
+
+    measured = []
+    for (arc, state, edge, point), values in zip(labels, results):
+        delay_table, transition_table = TABLES[edge]
+        for table, quantity in ((delay_table, "delay"), (transition_table, "transition")):
+            # A single-state arc is written as one group without when.
+            when = state["when"] if len(arc["states"]) > 1 else None
+            measured.append({"group": group_key(cell, arc["pin"], arc["related_pin"], when),
+                             "table": table, "slew": point["slew"], "load": point["load"],
+                             "kind": point["kind"], "spice": values[0][quantity],
+                             "arc": arc_key(arc), "side": state["side"], "edge": edge})
+    return measured, decks_run
+
+
+def default_group_points(measured, record, cell):
+    """Points of each default group: the slowest state's delay and its transition at each point."""
+    extra = []
+    for arc in record["arcs"]:
+        if len(arc["states"]) < 2:
+            continue
+        key = group_key(cell, arc["pin"], arc["related_pin"])
+        for edge in ("rise", "fall"):
+            delay_table, transition_table = TABLES[edge]
+            at = {}
+            for point in measured:
+                if point["arc"] != arc_key(arc) or point["edge"] != edge:
+                    continue
+                at.setdefault((point["slew"], point["load"], point["kind"]), {}).setdefault(
+                    str(point["side"]), {})[point["table"]] = point["spice"]
+            for (slew, load, kind), by_state in at.items():
+                slowest = max(by_state.values(), key=lambda tables: tables[delay_table])
+                for table in (delay_table, transition_table):
+                    extra.append({"group": key, "table": table, "slew": slew, "load": load,
+                                  "kind": kind, "spice": slowest[table], "arc": arc_key(arc),
+                                  "side": None, "edge": edge})
+    return extra
 
 
 # UNSEEN-POINT COMPARISON
@@ -85,8 +149,8 @@ def _check_point(point, number):
         value = point[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"point {number}: {name} must be a number, got {value!r}")
-    if point["table"] not in TABLES:
-        raise ValueError(f"point {number}: unknown table {point['table']!r}, expected one of {TABLES}")
+    if point["table"] not in TABLE_NAMES:
+        raise ValueError(f"point {number}: unknown table {point['table']!r}, expected one of {TABLE_NAMES}")
 
     # Relative error needs a positive measurement
     spice = point["spice"]

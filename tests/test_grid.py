@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from etalonlib.measure.grid import refine, seed_loads, within
+from etalonlib.measure.grid import refine, seed_loads
 
 PS = 1e-12
 FF = 1e-15
@@ -51,13 +51,6 @@ def test_seed_loads():
         seed_loads([])
     with pytest.raises(ValueError):
         seed_loads([0.0, 1 * FF])
-
-
-def test_within():
-    assert within(100 * PS, 97.6 * PS)
-    assert not within(100 * PS, 97.4 * PS)
-    assert within(10 * PS, 10.9 * PS)
-    assert not within(10 * PS, 11.1 * PS)
 
 
 # SG13G2_INV_2 CASE

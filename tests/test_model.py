@@ -3,7 +3,7 @@ import pytest
 
 from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
 from etalonlib.liberty.ops import merge
-from etalonlib.measure.heldout import library_lookup
+from etalonlib.liberty.timing import library_lookup
 from etalonlib.model import cell_library, default_edge
 
 HEADER = {

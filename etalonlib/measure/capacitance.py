@@ -1,8 +1,8 @@
 import numpy as np
 
 from etalonlib.kit import CORNERS, cell_ports
-from etalonlib.measure.nldm import instance_line, side_mapping, state_label
-from etalonlib.spice import Deck, SpiceError, fill, run_batch
+from etalonlib.spice import (Deck, SpiceError, fill, instance_line, run_batch, side_comments,
+                             side_mapping, state_label)
 
 PINCAP_SLEW = 96.6e-12        # 20-80 index slew of the swing; charge does not depend on it
 SETTLE = 4e-9                 # after each edge, for the output and the input charge to settle
@@ -25,7 +25,7 @@ def pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corne
     spec = CORNERS[corner]
     text = fill("pincap.sp", cell=cell, pin=pin, state=state_label(side), section=spec["section"],
                 netlist=netlist_path, temp=spec["temp"], vdd=vdd,
-                sides="\n".join(f"* {name} tied to {node}" for name, node in side_mapping(side).items()),
+                sides=side_comments(side),
                 t_rise_start=f"{t_rise_start:.6e}", t_rise_end=f"{t_rise_end:.6e}",
                 t_fall_start=f"{t_fall_start:.6e}", t_fall_end=f"{t_fall_end:.6e}",
                 instance=instance_line(ports, cell, mapping, "dut"),
@@ -51,7 +51,7 @@ def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, co
     spec = CORNERS[corner]
     text = fill("pincap_qs.sp", cell=cell, pin=pin, state=state_label(side), section=spec["section"],
                 netlist=netlist_path, temp=spec["temp"], vdd=vdd,
-                sides="\n".join(f"* {name} tied to {node}" for name, node in side_mapping(side).items()),
+                sides=side_comments(side),
                 instances="\n".join(instances), frequency=f"{QS_FREQUENCY:g}",
                 prints="\n".join(prints))
     return Deck(name=f"pincap_qs_{pin}_{state_label(side)}", text=text, expect=expect,

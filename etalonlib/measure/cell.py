@@ -4,8 +4,9 @@ import numpy as np
 
 from etalonlib.kit import CORNERS, KitError
 from etalonlib.measure.capacitance import measure_pins
-from etalonlib.measure.nldm import Thresholds, run_delay_points, state_label
+from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.records import read_json
+from etalonlib.spice import state_label
 
 QUANTITIES = ("delay", "transition", "trip_1090", "trip_3070")
 

@@ -19,10 +19,6 @@ def seed_loads(kit_loads):
     return sorted(set(loads) | set(extra))
 
 
-def within(measured, predicted, rel=0.025, abs_s=1e-12):
-    return abs(predicted - measured) <= max(rel * abs(measured), abs_s)
-
-
 def _axis(values, name):
     try:
         points = [float(value) for value in values]

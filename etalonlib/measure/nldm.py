@@ -3,13 +3,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etalonlib.kit import CORNERS, cell_ports
-from etalonlib.spice import Deck, SpiceError, fill, run_batch
+from etalonlib.spice import (Deck, SpiceError, fill, instance_line, run_batch, side_comments,
+                             side_mapping, state_label)
 
 SETTLE_SHARE = 0.001          # output within 0.1 % of its final rail
 SETTLE_TRIES = 3              # each try doubles the settling window
 T_START = 20e-12              # ramp start, after the DC operating point
 SETTLE_WINDOW = 10e-9
-MAX_STEP_OVERRIDE = None
 
 
 @dataclass(frozen=True)
@@ -39,30 +39,40 @@ class Thresholds:
                    upper_fall=numbers["slew_upper_threshold_pct_fall"] / 100,
                    derate=numbers["slew_derate_from_library"])
 
-    def slew_span(self, edge):
+    def input(self, edge):
+        return self.input_rise if edge == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if edge == "rise" else self.output_fall
+
+    def slew_levels(self, edge):
         if edge == "rise":
-            return self.upper_rise - self.lower_rise
-        return self.upper_fall - self.lower_fall
+            return self.lower_rise, self.upper_rise
+        return self.lower_fall, self.upper_fall
+
+    def ramp(self, slew, edge):
+        return ramp_time(slew, self.derate, *self.slew_levels(edge))
 
 
 # DEFINITIONS
+# A trip-point time equals the table value times the derate, for the input ramp and the output alike.
 def ramp_time(slew, derate, lower, upper):
-    """Rail-to-rail time of a straight ramp whose index slew is `slew`."""
     return slew * derate / (upper - lower)
 
 
 def table_value(trip_time, derate):
-    """Table value of a trip-point time: trip-point time = table value x derate."""
     return trip_time / derate
 
 
-def transition_value(times, edge, lower, upper, derate):
-    """Table transition from crossing times keyed by share of VDD."""
+def trip_time(times, edge, lower, upper):
+    """Time between two crossings, keyed by share of VDD, in the order the edge passes them."""
     if edge == "rise":
-        trip = times[upper] - times[lower]
-    else:
-        trip = times[lower] - times[upper]
-    return table_value(trip, derate)
+        return times[upper] - times[lower]
+    return times[lower] - times[upper]
+
+
+def transition_value(times, edge, lower, upper, derate):
+    return table_value(trip_time(times, edge, lower, upper), derate)
 
 
 # LEVELS MEASURED ON EVERY OUTPUT
@@ -77,34 +87,18 @@ def level_name(prefix, level, index):
     return f"{prefix}{round(level * 1000):04d}_{index}"
 
 
-def instance_line(ports, cell, mapping, name):
-    nodes = []
-    for port in ports:
-        if port not in mapping:
-            raise SpiceError(f"{cell}: port {port} has no connection")
-        nodes.append(mapping[port])
-    return f"x{name} {' '.join(nodes)} {cell}"
-
-
-def side_mapping(side):
-    return {pin: ("vdd" if value else "vss") for pin, value in side.items()}
-
-
 def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side, input_edge,
                output_edge, slew, loads, thresholds, corner="typ", t_stop=None, name=None):
     spec = CORNERS[corner]
     vdd = thresholds.vdd
     ports = cell_ports(netlist_text, cell)
-    ramp = ramp_time(slew, thresholds.derate, thresholds.lower_rise if input_edge == "rise"
-                     else thresholds.lower_fall,
-                     thresholds.upper_rise if input_edge == "rise" else thresholds.upper_fall)
+    ramp = thresholds.ramp(slew, input_edge)
     t_end = T_START + ramp
     t_stop = t_stop or (t_end + SETTLE_WINDOW)
     v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
 
     instances, measures, expect, crossings = [], [], [], set()
-    in_level = thresholds.input_rise if input_edge == "rise" else thresholds.input_fall
-    measures.append(f".meas tran tin when v(in)={in_level * vdd:.6g} {input_edge}=1")
+    measures.append(f".meas tran tin when v(in)={thresholds.input(input_edge) * vdd:.6g} {input_edge}=1")
     expect.append("tin")
     for index, load in enumerate(loads):
         mapping = {"VDD": "vdd", "VSS": "vss", related_pin: f"in_{index}", pin: f"o_{index}"}
@@ -124,11 +118,10 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
         measures.append(f".meas tran vend_{index} find v(o_{index}) at={t_stop - 1e-12:.6e}")
         expect.append(f"vend_{index}")
 
-    sides = "\n".join(f"* {pin_name} tied to {node}" for pin_name, node in side_mapping(side).items())
     text = fill("delay.sp", cell=cell, related_pin=related_pin, pin=pin,
                 state=state_label(side), input_edge=input_edge, slew=f"{slew:.6e}",
                 section=spec["section"], netlist=netlist_path, temp=spec["temp"], vdd=vdd,
-                sides=sides, v_start=v_start, v_end=v_end, t_start=f"{T_START:.6e}",
+                sides=side_comments(side), v_start=v_start, v_end=v_end, t_start=f"{T_START:.6e}",
                 t_end=f"{t_end:.6e}", instances="\n".join(instances),
                 t_step="1e-12", t_stop=f"{t_stop:.6e}", t_max=f"{max_step(ramp):.6e}",
                 measures="\n".join(measures))
@@ -140,13 +133,7 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
 
 
 def max_step(ramp):
-    return MAX_STEP_OVERRIDE or min(5e-12, max(ramp / 20, 0.5e-12))
-
-
-def state_label(side):
-    if not side:
-        return "nostate"
-    return "_".join(f"{pin}{value}" for pin, value in side.items())
+    return min(5e-12, max(ramp / 20, 0.5e-12))
 
 
 def deck_name(related_pin, pin, side, edge, slew, loads):
@@ -155,7 +142,7 @@ def deck_name(related_pin, pin, side, edge, slew, loads):
 
 
 def read_delay_values(deck, values, thresholds, where):
-    """Delay and transitions of each load of one deck, in seconds; None while unsettled."""
+    """Delay and transitions of each load of one deck, in seconds, or None while unsettled."""
     meta = deck.meta
     edge = meta["output_edge"]
     rail = thresholds.vdd if edge == "rise" else 0.0
@@ -168,16 +155,11 @@ def read_delay_values(deck, values, thresholds, where):
         missing = [f"{level:g}" for level, time in times.items() if time is None]
         if missing:
             raise SpiceError(f"{where}: output {index} settled without crossing {', '.join(missing)} of VDD")
-        out_level = thresholds.output_rise if edge == "rise" else thresholds.output_fall
-        lower = thresholds.lower_rise if edge == "rise" else thresholds.lower_fall
-        upper = thresholds.upper_rise if edge == "rise" else thresholds.upper_fall
-        trip_1090 = times[0.9] - times[0.1] if edge == "rise" else times[0.1] - times[0.9]
-        trip_3070 = times[0.7] - times[0.3] if edge == "rise" else times[0.3] - times[0.7]
         results.append({
-            "delay": times[out_level] - values["tin"],
-            "transition": transition_value(times, edge, lower, upper, thresholds.derate),
-            "trip_1090": trip_1090,
-            "trip_3070": trip_3070,
+            "delay": times[thresholds.output(edge)] - values["tin"],
+            "transition": transition_value(times, edge, *thresholds.slew_levels(edge), thresholds.derate),
+            "trip_1090": trip_time(times, edge, 0.1, 0.9),
+            "trip_3070": trip_time(times, edge, 0.3, 0.7),
         })
     return results
 

@@ -2,8 +2,7 @@ import itertools
 
 from etalonlib.arcs import parse_function
 from etalonlib.kit import CORNERS, KitError, cell_ports
-from etalonlib.measure.nldm import instance_line
-from etalonlib.spice import Deck, fill, run_batch
+from etalonlib.spice import Deck, fill, instance_line, run_batch
 
 LEVEL_SHARE = 0.1             # a settled output lies within 10 % of a rail
 

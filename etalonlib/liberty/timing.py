@@ -1,0 +1,38 @@
+from etalonlib.kit import unit_value
+from etalonlib.liberty.parse import parse_file
+from etalonlib.liberty.tree import table_arrays
+
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+TABLE_NAMES = tuple(name for pair in TABLES.values() for name in pair)
+
+
+def group_key(cell, pin, related_pin, when=None):
+    key = f"{cell}/{pin}/{related_pin}"
+    return f"{key} when {when}" if when else key
+
+
+def library_lookup(path):
+    """lookup(group, table) over a written library, in seconds and farads, and its cell names."""
+    library = parse_file(path)
+    time_scale = unit_value(library.get("time_unit") or "")
+    load_unit = library.complex("capacitive_load_unit") or ["", ""]
+    load_scale = unit_value(" ".join(load_unit))
+    tables = {}
+    cells = []
+    for cell in library.groups("cell"):
+        cells.append(cell.name)
+        for pin in cell.groups("pin"):
+            for timing in pin.groups("timing"):
+                key = group_key(cell.name, pin.name, timing.get("related_pin"), timing.get("when"))
+                for table in timing.groups():
+                    if table.type in TABLE_NAMES:
+                        index_1, index_2, values = table_arrays(table)
+                        tables[(key, table.type)] = (index_1 * time_scale, index_2 * load_scale,
+                                                     values * time_scale)
+
+    def lookup(group, table):
+        if (group, table) not in tables:
+            raise ValueError(f"{path}: no table {table} in timing group {group}")
+        return tables[(group, table)]
+
+    return lookup, cells
