@@ -1,4 +1,3 @@
-# Two top targets: make lib builds the library, make check passes the tests and the gates.
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
@@ -15,7 +14,7 @@ export OMP_NUM_THREADS := 1
 # Measurement runs its own pool of one ngspice per core, so the measure targets run one at a time.
 .NOTPARALLEL:
 
-.PHONY: lib check venv kit arcs grids measure model merge unseen capcheck decks clean
+.PHONY: lib check venv kit arcs grids measure model merge unseen capcheck omissions decks clean
 
 lib: $(LIB)
 
@@ -59,14 +58,18 @@ unseen: $(LIB)
 	  --report $(BUILD)/reports/unseen_$(CORNER).md
 
 capcheck: $(CELLS:%=$(BUILD)/meas/%.json)
-	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) capcheck $^
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) capcheck $^ --report $(BUILD)/reports/pincap_$(CORNER).md
+
+# Every arc left out of a cell must stand on signoff/pending by name with its measured error.
+omissions: $(LIB)
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) omissions --pending signoff/pending $(CELLS)
 
 decks:
 	$(ETALONLIB) --build $(BUILD) decks
 
 check: $(VENV)/installed $(LIB)
 	$(BIN)/pytest -q
-	$(MAKE) capcheck unseen
+	$(MAKE) omissions capcheck unseen
 
 clean:
 	rm -rf $(BUILD)

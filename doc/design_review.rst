@@ -27,8 +27,10 @@ First review
      - Pending rows etalonlib:liberty:sg13g2_nand2_1/typ/present,
        etalonlib:liberty:sg13g2_nor2_1/typ/present and plan:ops:yosys.
    * - 2
-     - A 10 % check of pin capacitance against small-signal gate capacitance at a rail bias
-       (4.7 to 5.0 fF on inv_2 A, against 6.72 fF charge over swing) drops every pin.
+     - A 10 % check of pin capacitance against small-signal gate capacitance at a rail bias drops
+       every pin. The design review's own run gave 4.7 to 5.0 fF at a rail against 6.72 fF charge
+       over swing on inv_2 A; our figures for every pin are in doc/reports/pincap_typ.md
+       (``make capcheck``).
      - high
      - Pin capacitance is charge over swing (pincap.sp) and is compared with the quasi-static
        charge, the small-signal capacitance integrated over a DC sweep of the input
@@ -36,7 +38,8 @@ First review
        The receiver-capacitance half is not built yet (plan:char:receiver).
      - ``make capcheck`` (part of ``make check``);
        tests/test_measure.py: test_inv_2_pin_capacitance_against_quasi_static_charge,
-       test_inv_2_pin_capacitance_against_gate_area, test_pincap_check_halved_value_fails.
+       test_inv_2_pin_capacitance_against_gate_area (W and L read from the kit's netlist),
+       test_pincap_check_halved_value_fails.
    * - 3
      - OpenSTA ccs_ceff with ``set_load`` never reads the current vectors, and with the shipped
        header and a SPEF pi net it stops with "VDD not defined in library".
@@ -53,15 +56,17 @@ First review
        unseen-point gate includes the kit's sg13g2_stdcell.spice, not the cut netlists, and its
        held-out points cover the four corner intervals of every state-edge. Every cut netlist is
        compared with the kit subcircuit device by device. The a21oi_1 fault comes with a21oi_1.
-     - tests/test_kit.py: test_cut_netlist_matches_kit_device_by_device (all eight cells);
-       ``make unseen``; pending row plan:fault:a21oi-long-a1.
+     - The kit step runs etalonlib.kit.compare_cut on every cut netlist; tests/test_kit.py:
+       test_cut_netlist_matches_kit_device_by_device (all eight cells), test_doubled_length_fails
+       and the other mutation tests; ``make unseen``; pending row plan:fault:a21oi-long-a1.
    * - 5
      - The transition was multiplied by the derate while the ramp divided by it, so a 30-70 ramp
        with derate 0.5 reported a 300 % error.
      - medium
      - One convention: trip-point time equals table value times derate, in
        etalonlib/measure/nldm.py (ramp_time, table_value). Rebasing is not built yet.
-     - tests/test_measure.py: test_derate_on_a_simulated_linear_ramp (ngspice, both edges);
+     - tests/test_measure.py: test_trip_point_time_is_index_slew_times_derate and
+       test_swapped_derate_convention_fails_the_trip_point_time (ngspice, both edges);
        pending row plan:ops:rebase.
    * - 6
      - On xnor2_1 a default group made of the slowest delay and the largest transition matches
@@ -89,27 +94,34 @@ First review
      - Pending rows plan:fault:xnor2-when, plan:fault:current-unit and the other fault rows.
    * - 9
      - inv_2 A to Y fall at 329 ps: successive load midpoints miss by -15.2, -10.5, -6.1 and
-       -3.0 %, so three rounds of refinement drop inv_2 and buf_8.
+       -3.0 % (the design review's ngspice run), so three rounds of refinement drop inv_2 and
+       buf_8.
      - high
      - Refinement is bounded by added points per axis (6), rechecks only new intervals, and
        seeds two loads below five times the smallest.
-     - tests/test_grid.py with these inv_2 values; ``make grids`` converged on all arcs of the
-       three cells (grids/typ/).
+     - tests/test_grid.py: test_inv2_successive_midpoints repeats the sequence on a curve
+       through the design review's inv_2 delays; ``make grids`` converged on all arcs of the
+       three cells (grids/typ/, with its refinement log).
    * - 10
      - A round trip of every Liberty file under the kit root is 752 files and 412 MB, too large
-       for CI.
+       for CI. We counted the same with ``find $PDK_ROOT -name '*.lib'``, keeping files with a
+       ``library (`` line.
      - medium
-     - Not built yet. The round trip in CI covers the six shipped sg13g2_stdcell libraries and
-       every file we write; the rest is a score run at review.
-     - Pending row plan:liberty:roundtrip.
+     - Not built yet. The parser reads the six shipped sg13g2_stdcell libraries and every file
+       we write, and the writer gives back the typical library's text from its library group on.
+       Comments are not kept, so no byte-for-byte round trip exists. The plan is to round-trip the
+       six shipped libraries and every file we write in CI, and the rest as a score at review.
+     - tests/test_liberty_parse.py: test_every_stdcell_corner_parses,
+       test_typ_canonical_text_is_kit_layout; pending row plan:liberty:roundtrip.
    * - 11
      - Settling to 1 % and compressing to 1 % leave 0.01 % margin against the 2 % CCS charge
        bound.
      - medium
-     - Every delay run ends only when each output is within 0.1 % of its rail (checked, and the
-       window doubled up to three times, else the run fails). The charge check itself is not
-       built yet.
-     - etalonlib/measure/nldm.py (read_delay_values); pending row plan:char:ccs.
+     - Every delay run ends only when each output is within 0.1 % of its rail. A deck that has
+       not settled is run again with its stop time doubled, at most twice (three windows), and
+       then fails. The charge check itself is not built yet.
+     - tests/test_measure.py: test_unsettled_output_gets_a_longer_window (second and third
+       window), test_output_that_needs_a_fourth_window_fails; pending row plan:char:ccs.
 
 Second review
 -------------

@@ -11,11 +11,14 @@ Netlists and arcs
 
 Each cell is cut from the kit's sg13g2_stdcell.spice into build/netlists/. The function comes from
 the kit's Liberty and is confirmed by a DC truth table of the netlist (truth.sp) over every input
-vector before any transient runs. Side states are found by the Boolean difference of the function
-with respect to each input, and each state gives a sense.
+vector before any transient runs. Each output must settle within 10 % of VDD of the rail the
+function gives, and the simulated levels are kept in build/truth/CELL.json. Side states are found
+by the Boolean difference of the function with respect to each input, and each state gives a sense.
 
-Verification never uses the cut netlists. Sign-off simulates the kit's SPICE, and the unseen-point
-runs include the kit's sg13g2_stdcell.spice directly.
+The kit step compares every cut netlist with the kit's subcircuit device by device (ports, nodes,
+model and every parameter by value) and stops on any difference. Verification never uses the cut
+netlists. Sign-off simulates the kit's SPICE, and the unseen-point runs include the kit's
+sg13g2_stdcell.spice directly.
 
 Delay and transition
 --------------------
@@ -30,15 +33,19 @@ one input ramp. The definitions are the following.
   derate (trip-point time equals table value times derate).
 - Side inputs are tied to the rails, and the ramp starts after the DC operating point, so stacked
   nodes start from the state the side inputs give.
-- The transient must end with every output within 0.1 % of its rail. A run that has not settled is
-  repeated with twice the window, at most three times, and then fails.
-- The maximum time step is a twentieth of the ramp, between 0.5 ps and 5 ps. In a one-off run of
-  three inv_2 A to Y fall decks (18.6, 329.4 and 2507.4 ps, the nine seeded loads) against a 0.2 ps
-  step, delays moved by at most 0.04 ps and transitions by at most 0.2 ps. A 100 ps maximum step put
-  the delay at 329.4 ps and 1 fF 22 ps low.
+- The transient must end with every output within 0.1 % of its rail. The first window ends 10 ns
+  after the ramp. A deck that has not settled is run again with its stop time doubled, at most
+  twice, so it gets three windows in all, and a deck that has not settled in the third fails naming
+  its run folder. An output that settles without crossing every measured level fails as well.
+- The maximum time step is a twentieth of the ramp, between 0.5 ps and 5 ps. Against a fixed
+  0.2 ps step, on inv_2 A to Y at 18.6, 329.4 and 2507.4 ps and the nine seeded loads, delays moved
+  by at most 0.051 ps and transitions by at most 0.191 ps, both edges (doc/reports/max_step.md,
+  made by studies/max_step.py).
 
 A failed run or a failed measure is an error that names the run folder. Nothing is defaulted or
-retried with looser options.
+retried with looser options. The run cache in each folder is keyed on the deck text and on the
+contents of the netlist it includes, the kit's .spiceinit and the kit's model and OSDI files, so a
+changed kit or cut netlist is simulated again.
 
 Pin capacitance
 ---------------
@@ -47,24 +54,34 @@ pincap.sp drives the pin through a full swing up and then down, with the other i
 state, and integrates the current of a probe in series with the pin. Rise and fall capacitance are
 the charge of each edge over VDD. pincap_qs.sp gives the quasi-static value: the small-signal
 capacitance at 121 DC bias points of the input (1 MHz, output unloaded so that it follows the DC
-transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``). For inv_2 A
-both give 6.72 fF.
+transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``), and the
+table of every pin and state is written to doc/reports/pincap_typ.md. The small-signal value at a
+rail bias is far lower than either, because the gate sees the full swing only in charge, so it is
+reported there but never compared.
 
 Grids
 -----
 
 Each arc starts from the kit's index for that cell (7 slews, 7 loads) plus two loads at
-c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load. ``make grids`` simulates the
+c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load, because delay bends most below five
+times the smallest load. ``make grids`` simulates the
 midpoint of every interval in each axis and compares it with bilinear interpolation of its
 neighbours. A midpoint that misses half the bound (2.5 % or 1 ps, whichever is larger) in any table
 of any state joins the index, and only the new intervals are checked again. At most 6 points are
-added per axis. The refined indices are committed in grids/typ/ with the command that made them,
-and CI measures on them without refining.
+added per axis. The refined indices are committed in grids/typ/ with the command that made them and
+the bound they were refined to, and CI measures on them without refining. The measure step refuses a
+grid whose recorded bound or cap is not the method's.
+
+An arc whose grid still misses at the cap is not a build failure. The model step leaves that arc's
+timing groups out of the cell and records the arc with its measured error in CELL.omitted beside the
+cell's Liberty. ``make check`` fails unless signoff/pending names every such arc in a row of its own
+(``omitted:arc:CELL/PIN->OUTPUT``) that carries the measured error, and fails on a named row with no
+omission under it. The unseen-point gate leaves out the same arcs and lists them in its report.
 
 Unseen points
 -------------
 
-Every state-edge gets eight held-out points, drawn log-uniformly with a fixed seed: one in each of
+Every state-edge gets eight unseen points, drawn log-uniformly with a fixed seed: one in each of
 the four corner intervals, one off the grid in slew only, one in load only and two anywhere. Each is
 simulated on the kit's own netlist and compared with the written table, interpolated bilinearly as
 OpenSTA does. The worst error of each timing group must be within 5 % or 2 ps, whichever is larger.

@@ -27,13 +27,23 @@ def commit_label():
 
 # STEPS
 def cmd_kit(args):
+    header_path = Path(args.build) / "kit" / "header.json"
+    header_path.unlink(missing_ok=True)
     paths = kitmod.kit_paths(args.kit, args.corner)
     header = kitmod.read_header(paths["lib"], args.cells, args.corner)
-    write_json(Path(args.build) / "kit" / "header.json", header)
+    spice_text = paths["spice"].read_text()
+    netlists = {}
     for cell in args.cells:
+        netlists[cell] = kitmod.cut_netlist(paths["spice"], cell)
+        kitmod.compare_cut(netlists[cell], spice_text, cell)
+
+    for cell, text in netlists.items():
         netlist = Path(args.build) / "netlists" / f"{cell}.sp"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(kitmod.cut_netlist(paths["spice"], cell))
+        netlist.write_text(text)
+
+    # Make takes the header as the target of the whole kit step, so it is written last
+    write_json(header_path, header)
     print(f"etalonlib kit: header of {paths['lib'].name} and {len(args.cells)} netlists")
 
 
@@ -66,7 +76,7 @@ def cmd_arcs(args):
 def cmd_grids(args):
     from etalonlib.arcs import load_arcs
     from etalonlib.measure.cell import ArcRunner, arc_key
-    from etalonlib.measure.grid import refine, seed_loads
+    from etalonlib.measure.grid import BOUND, refine, seed_loads
     from etalonlib.measure.nldm import Thresholds
 
     header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
@@ -75,7 +85,7 @@ def cmd_grids(args):
     thresholds = Thresholds.from_header(header, kitmod.CORNERS[args.corner]["vdd"])
     grid = {"generator": f"etalonlib grids {args.cell} (make grids); generated, do not edit",
             "cell": args.cell, "corner": args.corner, "units": "seconds and farads",
-            "bound": {"rel": args.rel, "abs_s": args.abs_s, "max_added": args.max_added},
+            "bound": dict(BOUND),
             "arcs": {}}
     decks = 0
     for arc in record["arcs"]:
@@ -85,8 +95,7 @@ def cmd_grids(args):
             raise kitmod.KitError(f"{args.cell}: the kit has no index for {key}")
         runner = ArcRunner(args.cell, record, arc, netlist.read_text(), netlist, thresholds,
                            Path(args.build) / "runs" / args.cell / "grid" / key.replace("->", "_"))
-        result = refine(index["slews"], seed_loads(index["loads"]), runner.tables,
-                        rel=args.rel, abs_s=args.abs_s, max_added=args.max_added)
+        result = refine(index["slews"], seed_loads(index["loads"]), runner.tables)
         grid["arcs"][key] = result.record()
         decks += runner.decks
         state = "converged" if result.converged else f"still misses: {result.open_miss}"
@@ -116,22 +125,25 @@ def cmd_measure(args):
 def cmd_model(args):
     from etalonlib.liberty import write_file
     from etalonlib.model import cell_library, load_measurements
+    from etalonlib.omissions import omission_record, open_arcs
 
     header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
     meas = load_measurements(Path(args.build) / "meas" / f"{args.cell}.json")
+    omitted = open_arcs(args.cell, meas)
     out = Path(args.build) / "cells" / args.corner
     out.mkdir(parents=True, exist_ok=True)
     library_path = out / f"{args.cell}.lib"
     omitted_path = out / f"{args.cell}.omitted"
     for path in (library_path, omitted_path):
         path.unlink(missing_ok=True)
-    misses = {key: meas["grid_open_miss"][key] for key, ok in meas["grid_converged"].items() if not ok}
-    if misses:
-        write_json(omitted_path, {"cell": args.cell, "reason": "grid misses half the bound at its cap",
-                                  "misses": misses})
-        print(f"{args.cell} left out of the library: {misses}")
-        return
-    write_file(cell_library(args.cell, meas, header, args.corner), library_path)
+
+    # An arc whose grid did not converge is left out, and make check holds it against signoff/pending
+    library = cell_library(args.cell, meas, header, args.corner, omit={entry["arc"] for entry in omitted})
+    write_file(library, library_path)
+    if omitted:
+        write_json(omitted_path, omission_record(args.cell, args.corner, omitted))
+    for entry in omitted:
+        print(f"{args.cell} {entry['arc']} left out of the library; pending row: {entry['row']}")
 
 
 def cmd_merge(args):
@@ -139,14 +151,10 @@ def cmd_merge(args):
     from etalonlib.liberty.ops import merge
     from etalonlib.model import library_name
 
-    inputs = []
-    for path in map(Path, args.inputs):
-        if path.is_file():
-            inputs.append(path)
-        elif path.with_suffix(".omitted").is_file():
-            print(f"etalonlib merge: {path.stem} left out ({path.with_suffix('.omitted')})")
-        else:
-            raise LibertyError(f"{path}: no per-cell library and no record of leaving it out")
+    inputs = [Path(path) for path in args.inputs]
+    for path in inputs:
+        if not path.is_file():
+            raise LibertyError(f"{path}: no per-cell library")
     if not inputs:
         raise LibertyError("no per-cell library to merge")
     merged = merge([parse_file(path) for path in inputs], name=library_name(args.corner))
@@ -156,21 +164,29 @@ def cmd_merge(args):
 
 def cmd_unseen(args):
     from etalonlib.arcs import load_arcs
-    from etalonlib.measure.cell import load_grid
+    from etalonlib.measure.cell import arc_key, load_grid
     from etalonlib.liberty.timing import library_lookup
+    from etalonlib.omissions import cell_omissions, left_out_lines
     from etalonlib.unseen import compare, default_group_points, heldout_points, report_markdown
 
     header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
     lookup, cells = library_lookup(args.lib)
     if not cells:
         raise LibertyError(f"{args.lib} holds no cell")
+    omissions = cell_omissions(Path(args.build) / "cells" / args.corner, cells, args.corner)
     points, decks = [], 0
     for cell in cells:
         record = load_arcs(Path(args.build) / "arcs" / f"{cell}.json")
         grid = load_grid(Path(args.grids) / f"{cell}.json", cell)
+        omit = {entry["arc"] for entry in omissions.get(cell, {"arcs": []})["arcs"]}
+        unknown = omit - {arc_key(arc) for arc in record["arcs"]}
+        if unknown:
+            raise kitmod.KitError(f"{cell}: the omission record leaves out {', '.join(sorted(unknown))}, "
+                                  "not arcs of the cell")
         measured, count = heldout_points(cell, record, grid, header,
-                                         Path(args.build) / "runs" / "unseen", args.corner)
-        points += measured + default_group_points(measured, record, cell)
+                                         Path(args.build) / "runs" / "unseen", args.corner, omit=omit)
+        kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
+        points += measured + default_group_points(measured, kept, cell)
         decks += count
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
     results = compare(points, lookup)
@@ -179,7 +195,7 @@ def cmd_unseen(args):
         f"Library {args.lib}, {len(cells)} cells, {decks} direct ngspice runs of the kit's "
         "sg13g2_stdcell.spice at eight held-out points per state-edge (fixed seed).",
         "Bound per timing group: worst error 5 % or 2 ps, whichever is larger.",
-    ]
+    ] + left_out_lines(omissions)
     report = report_markdown(results, lines)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(report)
@@ -193,19 +209,59 @@ def cmd_unseen(args):
     return 0
 
 
+def cmd_omissions(args):
+    from etalonlib.omissions import cell_omissions, check_omissions, read_pending
+
+    rows = read_pending(args.pending)
+    folder = Path(args.build) / "cells" / args.corner
+    for cell in args.cells:
+        if not (folder / f"{cell}.lib").is_file():
+            raise kitmod.KitError(f"{folder / cell}.lib: no per-cell library, so what it leaves out "
+                                  "is not known; run make model")
+    records = cell_omissions(folder, args.cells, args.corner)
+    found, problems = check_omissions(records, rows)
+
+    for name, entry, number in found:
+        print(f"{name} left out of the library, named on {args.pending} line {number}: {entry['row']}")
+    if not records:
+        print(f"no arc left out of {len(args.cells)} cells")
+    for problem in problems:
+        print(problem)
+    if problems:
+        print("omission check FAILED")
+        return 1
+    print("omission check passed")
+    return 0
+
+
 def cmd_capcheck(args):
     from etalonlib.measure.capacitance import check_pincap
     from etalonlib.model import load_measurements
 
     if not args.measurements:
         raise kitmod.KitError("no measurement file given")
-    rows = check_pincap([load_measurements(path) for path in args.measurements])
-    print("| cell | pin | state | quasi-static fF | rise fF | fall fF | worst error % | pass |")
-    print("|---|---|---|---|---|---|---|---|")
+    measurements = [load_measurements(path) for path in args.measurements]
+    rows = check_pincap(measurements)
+    rails = {(meas["cell"], pin, str(state.get("side"))): state.get("small_signal_rails")
+             for meas in measurements for pin, states in meas["pins"].items() for state in states}
+    lines = [f"Generated by `etalonlib capcheck` (make capcheck) at commit {commit_label()}; do not edit.",
+             "Charge over swing (pincap.sp) against the quasi-static charge from 121 DC bias points "
+             "(pincap_qs.sp); bound 5 %. The last column is the small-signal capacitance at 0 V and at VDD.",
+             "",
+             "| Cell | Pin | State | Quasi-static (fF) | Rise (fF) | Fall (fF) | Worst error (%) | Pass "
+             "| Small-signal at the rails (fF) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        print(f"| {row['cell']} | {row['pin']} | {row['side'] or '-'} | {row['quasi_static'] * 1e15:.4f} "
-              f"| {row['rise'] * 1e15:.4f} | {row['fall'] * 1e15:.4f} | {row['error'] * 100:+.2f} "
-              f"({row['worst']}) | {'yes' if row['pass'] else 'NO'} |")
+        rail = rails.get((row["cell"], row["pin"], str(row["side"])))
+        rail_text = f"{rail[0] * 1e15:.2f}, {rail[1] * 1e15:.2f}" if rail else "not measured"
+        lines.append(f"| {row['cell']} | {row['pin']} | {row['side'] or '-'} | {row['quasi_static'] * 1e15:.4f} "
+                     f"| {row['rise'] * 1e15:.4f} | {row['fall'] * 1e15:.4f} | {row['error'] * 100:+.2f} "
+                     f"({row['worst']}) | {'yes' if row['pass'] else 'no'} | {rail_text} |")
+    report = "\n".join(lines) + "\n"
+    print(report)
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report)
     if not all(row["pass"] for row in rows):
         print("pin capacitance check FAILED")
         return 1
@@ -243,9 +299,6 @@ def parser():
     command = commands.add_parser("grids", help="refine one cell's indices")
     command.add_argument("cell")
     command.add_argument("--out", default="grids/typ")
-    command.add_argument("--rel", type=float, default=0.025)
-    command.add_argument("--abs-s", type=float, default=1e-12)
-    command.add_argument("--max-added", type=int, default=6)
     command.set_defaults(run=cmd_grids)
 
     command = commands.add_parser("measure", help="delay, transition and pin capacitance on the grid")
@@ -268,8 +321,14 @@ def parser():
     command.add_argument("--report", required=True)
     command.set_defaults(run=cmd_unseen)
 
+    command = commands.add_parser("omissions", help="arcs left out of the library against the pending list")
+    command.add_argument("--pending", required=True)
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=cmd_omissions)
+
     command = commands.add_parser("capcheck", help="pin capacitance against the quasi-static charge")
     command.add_argument("measurements", nargs="*")
+    command.add_argument("--report")
     command.set_defaults(run=cmd_capcheck)
 
     command = commands.add_parser("decks", help="ngspice deck counts of each stage")

@@ -4,6 +4,7 @@ from etalonlib.arcs import groups_for, record_arcs
 from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
 from etalonlib.liberty import Attribute, Group, set_table
 from etalonlib.liberty.timing import TABLES
+from etalonlib.measure.cell import arc_key
 from etalonlib.records import read_json
 
 TABLE_FORMAT = "%.6g"
@@ -95,9 +96,13 @@ def timing_group(cell, arc, group_spec, scale):
     return timing
 
 
-def cell_group(cell, meas, header):
+def cell_group(cell, meas, header, omit=()):
     scale = header["scale"]
     kit_cell = header["cells"][cell]
+    unknown = set(omit) - {arc_key(arc) for arc in meas["arcs"]}
+    if unknown:
+        raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs of the cell")
+
     group = Group("cell", [cell])
     group.set("area", format(kit_cell["area"], "g"))
     if kit_cell.get("footprint"):
@@ -116,6 +121,8 @@ def cell_group(cell, meas, header):
         pin_group.set("function", pin["function"], quoted=True)
         pin_group.set("max_capacitance", number(pin["max_capacitance"] / scale["capacitance"]))
         for arc in arcs_by_pin.get(pin_name, []):
+            if arc_key(arc) in omit:
+                continue
             for group_spec in groups_for(arc_objects[(arc["related_pin"], arc["pin"])]):
                 pin_group.add(timing_group(cell, arc, group_spec, scale))
         group.add(pin_group)
@@ -139,12 +146,14 @@ def cell_group(cell, meas, header):
     return group
 
 
-def cell_library(cell, meas, header, corner="typ"):
+def cell_library(cell, meas, header, corner="typ", omit=()):
     """A whole library holding one cell, so that each per-cell file reads on its own."""
     library = header_group(header, corner)
     for arc in meas["arcs"]:
-        library.add(template_group(template_name(cell, arc), arc["slews"], arc["loads"], header["scale"]))
-    library.add(cell_group(cell, meas, header))
+        if arc_key(arc) not in omit:
+            library.add(template_group(template_name(cell, arc), arc["slews"], arc["loads"],
+                                       header["scale"]))
+    library.add(cell_group(cell, meas, header, omit))
     return library
 
 

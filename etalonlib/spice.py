@@ -14,7 +14,9 @@ from etalonlib.kit import KIT, kit_paths, spice_env
 
 # A run that has not ended after this long is failed, never accepted.
 RUN_LIMIT_S = 900
-MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=[ \t]*(\S*)", re.M)
+NUMBER = re.compile(r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?")
+INCLUDE_LINE = re.compile(r"^[ \t]*\.inc(?:lude)?[ \t]+(.+?)[ \t]*$", re.M | re.I)
 FAILED_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*failed", re.M | re.I)
 ERROR_LINE = re.compile(r"^(?:Error|ERROR)\b.*$", re.M)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\b", re.M)
@@ -77,22 +79,30 @@ def workers():
 def read_values(log_text, expect, where, may_fail=frozenset()):
     failed = {name.lower() for name in FAILED_LINE.findall(log_text)}
     failed |= {name.lower() for name in MEASURE_ERROR.findall(log_text)}
-    values = {}
-    for name, number in MEASURE_LINE.findall(log_text):
-        values.setdefault(name.lower(), float(number))
-    result, missing = {}, []
+    readings = {}
+    for name, text in MEASURE_LINE.findall(log_text):
+        readings.setdefault(name.lower(), text)
+    result, missing, garbled = {}, [], []
     for name in expect:
-        if name.lower() in failed or name.lower() not in values:
+        key = name.lower()
+        if key in failed or key not in readings:
             if name in may_fail:
                 result[name] = None
             else:
                 missing.append(name)
+        elif NUMBER.fullmatch(readings[key]):
+            result[name] = float(readings[key])
         else:
-            result[name] = values[name.lower()]
+            garbled.append(f"{name} = '{readings[key]}'")
+    if garbled:
+        raise SpiceError(f"{where}: garbled value in the log: {shown(garbled)}")
     if missing:
-        shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
-        raise SpiceError(f"{where}: measure failed or missing: {shown}")
+        raise SpiceError(f"{where}: measure failed or missing: {shown(missing)}")
     return result
+
+
+def shown(names):
+    return ", ".join(names[:6]) + (" ..." if len(names) > 6 else "")
 
 
 def tolerated(error_line, may_fail):
@@ -100,15 +110,66 @@ def tolerated(error_line, may_fail):
     return bool(match) and match.group(1).lower() in {name.lower() for name in may_fail}
 
 
+# RUN CACHE
+# Kit model files are hashed once per process and looked up by size and mtime. The netlists a
+# deck includes are hashed on every call, because they can be rewritten between two runs.
+_file_digests = {}
+
+
+def file_digest(path):
+    status = path.stat()
+    key = (str(path), status.st_size, status.st_mtime_ns)
+    if key not in _file_digests:
+        _file_digests[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_digests[key]
+
+
+def included_files(text, folder):
+    paths = []
+    for written in INCLUDE_LINE.findall(text):
+        path = Path(written.strip("'\""))
+        if not path.is_absolute():
+            path = folder / path
+        if not path.is_file():
+            raise SpiceError(f"{folder}: the deck includes {written}, which is not a file ({path})")
+        paths.append((written, path))
+    return paths
+
+
+def kit_files(kit):
+    paths = kit_paths(kit)
+    files = [("spiceinit", paths["spiceinit"])]
+    for name, base in (("models", paths["models"]), ("osdi", paths["root"] / "libs.tech/ngspice/osdi")):
+        if not base.is_dir():
+            raise SpiceError(f"kit folder missing: {base}")
+        found = sorted(path for path in base.rglob("*") if path.is_file())
+        if not found:
+            raise SpiceError(f"kit folder {base} holds no file")
+        files += [(f"{name}/{path.relative_to(base)}", path) for path in found]
+    return files
+
+
+def run_key(deck, folder, kit=KIT):
+    digest = hashlib.sha256(deck.text.encode())
+    for written, path in included_files(deck.text, Path(folder)):
+        content = hashlib.sha256(path.read_bytes()).hexdigest()
+        digest.update(f"\0include {written}\0{content}".encode())
+    for name, path in kit_files(kit):
+        digest.update(f"\0{name}\0{file_digest(path)}".encode())
+    return digest.hexdigest()
+
+
+# RUN
 def run_deck(deck, folder, kit=KIT):
-    """Run one deck with ngspice -b in its own folder and return its expected values."""
     folder = Path(folder)
-    digest = hashlib.sha256(deck.text.encode()).hexdigest()
+    # The folder must exist before the key is taken, so that an include such as ../x.sp resolves.
+    folder.mkdir(parents=True, exist_ok=True)
+    key = run_key(deck, folder, kit)
     result_path = folder / "values.json"
     if result_path.is_file():
         try:
             cached = json.loads(result_path.read_text())
-            if cached.get("deck_sha256") == digest:
+            if cached.get("key_sha256") == key:
                 return cached["values"]
         except ValueError:
             pass
@@ -125,16 +186,17 @@ def run_deck(deck, folder, kit=KIT):
         raise SpiceError("ngspice not found on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{folder}: ngspice did not end within {RUN_LIMIT_S} s") from error
-    log_path = folder / "deck.log"
-    log_text = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    log_text += "\n" + completed.stdout
     if completed.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
+    log_path = folder / "deck.log"
+    if not log_path.is_file():
+        raise SpiceError(f"{folder}: ngspice ended without writing deck.log")
+    log_text = log_path.read_text(errors="replace") + "\n" + completed.stdout
     errors = [line for line in ERROR_LINE.findall(log_text) if not tolerated(line, deck.may_fail)]
     if errors:
         raise SpiceError(f"{folder}: {errors[0].strip()}")
     values = read_values(log_text, deck.expect, folder, deck.may_fail)
-    result_path.write_text(json.dumps({"deck_sha256": digest, "values": values}))
+    result_path.write_text(json.dumps({"key_sha256": key, "values": values}))
     return values
 
 

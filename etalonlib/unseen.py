@@ -75,13 +75,16 @@ def draw_heldout(slews, loads, key, seed=20261219):
 
 
 # DIRECT RUNS OF THE KIT NETLIST
-def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
+def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None, omit=()):
     """Direct runs of the kit's own netlist at eight held-out points per state-edge."""
     spice = kit_paths()["spice"]
     thresholds = Thresholds.from_header(header, CORNERS[corner]["vdd"])
     netlist_text = Path(spice).read_text()
     requests, labels = [], []
     for arc in record["arcs"]:
+        # An arc left out of the library has no table to compare
+        if arc_key(arc) in omit:
+            continue
         index = grid["arcs"][arc_key(arc)]
         for edge in ("rise", "fall"):
             points = draw_heldout(index["slews"], index["loads"], f"{cell}/{arc_key(arc)}/{edge}")
@@ -111,12 +114,14 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
 
 
 def default_group_points(measured, record, cell):
-    """Points of each default group: the slowest state's delay and its transition at each point."""
+    """Points of each default group: at each point, the delay of the slowest state and that state's
+    own transition. A tie keeps the first state of the arc."""
     extra = []
     for arc in record["arcs"]:
         if len(arc["states"]) < 2:
             continue
         key = group_key(cell, arc["pin"], arc["related_pin"])
+        sides = [str(state["side"]) for state in arc["states"]]
         for edge in ("rise", "fall"):
             delay_table, transition_table = TABLES[edge]
             at = {}
@@ -125,11 +130,20 @@ def default_group_points(measured, record, cell):
                     continue
                 at.setdefault((point["slew"], point["load"], point["kind"]), {}).setdefault(
                     str(point["side"]), {})[point["table"]] = point["spice"]
+            if not at:
+                raise ValueError(f"{key}: no {edge} points measured for its default group")
+
             for (slew, load, kind), by_state in at.items():
-                slowest = max(by_state.values(), key=lambda tables: tables[delay_table])
+                for side in sides:
+                    missing = [table for table in (delay_table, transition_table)
+                               if table not in by_state.get(side, {})]
+                    if missing:
+                        raise ValueError(f"{key} {edge} at slew {slew:.6g} s, load {load:.6g} F: "
+                                         f"state {side} has no {' or '.join(missing)}")
+                slowest = max(sides, key=lambda side: by_state[side][delay_table])
                 for table in (delay_table, transition_table):
                     extra.append({"group": key, "table": table, "slew": slew, "load": load,
-                                  "kind": kind, "spice": slowest[table], "arc": arc_key(arc),
+                                  "kind": kind, "spice": by_state[slowest][table], "arc": arc_key(arc),
                                   "side": None, "edge": edge})
     return extra
 

@@ -1,13 +1,17 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
-from etalonlib.measure.grid import refine, seed_loads
+from etalonlib.kit import KitError
+from etalonlib.measure.cell import load_grid
+from etalonlib.measure.grid import BOUND, refine, seed_loads
 
 PS = 1e-12
 FF = 1e-15
+GRIDS = Path(__file__).resolve().parent.parent / "grids" / "typ"
 
 # sg13g2_inv_2 A to Y fall at 329 ps input slew
 INV_LOADS = np.array([1.0, 3.86, 6.72, 12.45, 23.9, 46.8]) * FF
@@ -166,3 +170,51 @@ def test_bad_simulation_is_an_error():
         refine([100 * PS], [1 * FF, 3 * FF], lambda slews, loads: {"cell_rise": np.full((1, 3), np.nan)})
     with pytest.raises(ValueError, match="no tables"):
         refine([100 * PS], [1 * FF, 3 * FF], lambda slews, loads: {})
+
+
+# COMMITTED GRID AND ITS BOUND
+
+def write_grid(tmp_path, bound):
+    grid = {"cell": "sg13g2_inv_2", "arcs": {"A->Y": {"slews": [1e-11], "loads": [1e-15]}}}
+    if bound is not None:
+        grid["bound"] = bound
+    path = tmp_path / "sg13g2_inv_2.json"
+    path.write_text(json.dumps(grid))
+    return path
+
+
+def test_method_bound_loads(tmp_path):
+    grid = load_grid(write_grid(tmp_path, {"rel": 0.025, "abs_s": 1e-12, "max_added": 6}), "sg13g2_inv_2")
+    assert grid["bound"] == BOUND
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_2", "sg13g2_buf_8", "sg13g2_nand4_1"])
+def test_committed_grids_carry_the_method_bound(cell):
+    assert load_grid(GRIDS / f"{cell}.json", cell)["bound"] == BOUND
+
+
+@pytest.mark.parametrize("name, value", [
+    ("rel", 0.0251), ("rel", 0.0249), ("rel", 0.05),
+    ("abs_s", 1.01e-12), ("abs_s", 0.99e-12), ("abs_s", 2e-12),
+    ("max_added", 7), ("max_added", 5), ("max_added", True),
+])
+def test_other_bound_is_refused(tmp_path, name, value):
+    bound = dict(BOUND, **{name: value})
+    with pytest.raises(KitError, match=f"refined with {name}"):
+        load_grid(write_grid(tmp_path, bound), "sg13g2_inv_2")
+
+
+def test_grid_without_its_bound_is_refused(tmp_path):
+    with pytest.raises(KitError, match="records no refinement bound"):
+        load_grid(write_grid(tmp_path, None), "sg13g2_inv_2")
+    with pytest.raises(KitError, match="records no max_added"):
+        load_grid(write_grid(tmp_path, {"rel": 0.025, "abs_s": 1e-12}), "sg13g2_inv_2")
+
+
+def test_grid_of_another_cell_or_garbled_is_refused(tmp_path):
+    with pytest.raises(KitError, match="not a grid of sg13g2_buf_8"):
+        load_grid(write_grid(tmp_path, dict(BOUND)), "sg13g2_buf_8")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "sg13g2_inv_2", "arcs": {')
+    with pytest.raises(ValueError, match="garbled grid"):
+        load_grid(garbled, "sg13g2_inv_2")

@@ -4,43 +4,19 @@ import sys
 import pytest
 
 from conftest import CELLS
+from etalonlib import cli
 from etalonlib import kit as kitmod
 
 
 # NETLIST CUTTING
-def kit_devices(spice_text, cell):
-    """The kit subcircuit's devices, read line by line without the cutter's code."""
-    inside, found = False, {}
-    for line in spice_text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and not words[0].startswith("*"):
-            found[words[0]] = words[1:]
-    return found
+@pytest.fixture(scope="module")
+def spice_text(kit):
+    return kit["spice"].read_text()
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cut_netlist_matches_kit_device_by_device(kit, cell):
-    spice_text = kit["spice"].read_text()
-    expected = kit_devices(spice_text, cell)
-    cut = kitmod.cut_netlist(kit["spice"], cell)
-    devices = kitmod.devices(cut)
-    assert len(devices) == len(expected) > 0
-    for name, nodes, model, parameters in devices:
-        words = expected[name]
-        assert list(nodes) == words[:4]
-        assert model == words[4]
-        kit_parameters = dict(word.split("=", 1) for word in words[5:])
-        assert {key: kitmod.spice_number(value) for key, value in parameters.items()} == \
-            {key.lower(): kitmod.spice_number(value) for key, value in kit_parameters.items()}
-    assert kitmod.subckt_ports(cut) == kitmod.cell_ports(spice_text, cell)
+def test_cut_netlist_matches_kit_device_by_device(kit, spice_text, cell):
+    kitmod.compare_cut(kitmod.cut_netlist(kit["spice"], cell), spice_text, cell)
 
 
 def test_cut_of_unknown_cell_fails(kit):
@@ -48,12 +24,200 @@ def test_cut_of_unknown_cell_fails(kit):
         kitmod.cut_netlist(kit["spice"], "sg13g2_nosuchcell")
 
 
-def test_spice_numbers():
-    assert kitmod.spice_number("130.00n") == pytest.approx(130e-9)
-    assert kitmod.spice_number("1.12u") == pytest.approx(1.12e-6)
-    assert kitmod.spice_number("2.176e-13") == pytest.approx(2.176e-13)
-    with pytest.raises(kitmod.KitError):
-        kitmod.spice_number("w1")
+# NETLIST COMPARISON
+def device_line(text, device):
+    return next(line for line in text.splitlines() if line.split()[:1] == [device])
+
+
+def edit_device(text, device, old, new):
+    line = device_line(text, device)
+    assert old in line.split(), f"{old} is not on the line of {device}"
+    return text.replace(line, " ".join(new if word == old else word for word in line.split()), 1)
+
+
+def split_line(line):
+    words = line.split()
+    return (" ".join(words[:6]) + "\n* split\n+ " + " ".join(words[6:9]) + "\n  + "
+            + " ".join(words[9:]))
+
+
+def kit_body(spice_text, cell):
+    start = spice_text.index(f".subckt {cell} ")
+    return spice_text[start:spice_text.index(".ends", start)]
+
+
+@pytest.fixture(scope="module")
+def cut_a21oi(kit):
+    return kitmod.cut_netlist(kit["spice"], "sg13g2_a21oi_1")
+
+
+@pytest.fixture(scope="module")
+def cut_inv(kit):
+    return kitmod.cut_netlist(kit["spice"], "sg13g2_inv_2")
+
+
+def test_doubled_length_fails(cut_a21oi, spice_text):
+    cut = edit_device(cut_a21oi, "XN1", "l=130.00n", "l=260.00n")
+    with pytest.raises(kitmod.KitError,
+                       match="sg13g2_a21oi_1: .*device XN1: l is 260.00n in the cut, 130.00n in the kit"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_a21oi_1")
+
+
+@pytest.mark.parametrize("width", ["1.49u", "1.4800001u", "1.47u"])
+def test_changed_width_fails(cut_inv, spice_text, width):
+    cut = edit_device(cut_inv, "XN0", "w=1.48u", f"w={width}")
+    with pytest.raises(kitmod.KitError, match=f"device XN0: w is {width} in the cut, 1.48u in the kit"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_same_width_in_another_form_passes(cut_inv, spice_text):
+    cut = edit_device(cut_inv, "XN0", "w=1.48u", "w=1480n")
+    cut = edit_device(cut, "XP0", "w=2.24u", "W=2.24E-6")
+    kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_dropped_device_fails(cut_a21oi, spice_text):
+    cut = cut_a21oi.replace(device_line(cut_a21oi, "XP1") + "\n", "")
+    with pytest.raises(kitmod.KitError, match="device XP1 of the kit is missing from the cut"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_a21oi_1")
+
+
+def test_added_device_fails(cut_inv, spice_text):
+    extra = device_line(cut_inv, "XN0").replace("XN0", "XN1", 1)
+    cut = cut_inv.replace(".ends", extra + "\n.ends")
+    with pytest.raises(kitmod.KitError, match="device XN1 of the cut is not in the kit"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_renamed_net_fails(cut_a21oi, spice_text):
+    cut = cut_a21oi.replace(" net1 ", " net9 ")
+    with pytest.raises(kitmod.KitError, match="device XN1: nodes are Y A1 net9 VSS in the cut, "
+                                              "Y A1 net1 VSS in the kit"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_a21oi_1")
+
+
+def test_swapped_ports_fail(cut_a21oi, spice_text):
+    cut = cut_a21oi.replace("Y A1 A2 B1 VDD VSS", "Y A2 A1 B1 VDD VSS", 1)
+    with pytest.raises(kitmod.KitError, match="ports are Y A2 A1 B1 VDD VSS in the cut"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_a21oi_1")
+
+
+def test_changed_model_fails(cut_inv, spice_text):
+    cut = edit_device(cut_inv, "XP0", "sg13_lv_pmos", "sg13_hv_pmos")
+    with pytest.raises(kitmod.KitError, match="device XP0: model is sg13_hv_pmos in the cut"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_dropped_parameter_fails(cut_inv, spice_text):
+    cut = edit_device(cut_inv, "XN0", "ng=2", "")
+    with pytest.raises(kitmod.KitError, match="device XN0: parameter ng is missing from the cut"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_added_parameter_fails(cut_inv, spice_text):
+    cut = edit_device(cut_inv, "XN0", "m=1", "m=1 nf=2")
+    with pytest.raises(kitmod.KitError, match="device XN0: parameter nf of the cut is not in the kit"):
+        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
+
+
+def test_continuation_lines_on_both_sides_pass(cut_a21oi, spice_text):
+    cut = cut_a21oi.replace(device_line(cut_a21oi, "XN1"), split_line(device_line(cut_a21oi, "XN1")))
+    cut = cut.replace("Y A1 A2 B1 VDD VSS", "Y A1 A2\n+ B1 VDD VSS", 1)
+    body = kit_body(spice_text, "sg13g2_a21oi_1")
+    split_kit = spice_text.replace(body, body.replace(device_line(body, "XP2"),
+                                                      split_line(device_line(body, "XP2"))))
+    kitmod.compare_cut(cut, split_kit, "sg13g2_a21oi_1")
+
+    doubled = cut.replace("+ w=740.00n l=130.00n", "+ w=740.00n l=260.00n")
+    assert doubled != cut
+    with pytest.raises(kitmod.KitError, match="device XN1: l is 260.00n in the cut"):
+        kitmod.compare_cut(doubled, split_kit, "sg13g2_a21oi_1")
+
+
+def test_doubled_length_in_a_kit_continuation_fails(cut_a21oi, spice_text):
+    body = kit_body(spice_text, "sg13g2_a21oi_1")
+    faulty = split_line(device_line(body, "XN1")).replace("l=130.00n", "l=260.00n")
+    kit_text = spice_text.replace(body, body.replace(device_line(body, "XN1"), faulty))
+    with pytest.raises(kitmod.KitError, match="device XN1: l is 130.00n in the cut, 260.00n in the kit"):
+        kitmod.compare_cut(cut_a21oi, kit_text, "sg13g2_a21oi_1")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda cut: "+ stray\n" + cut, "continuation line with no line before it"),
+    (lambda cut: cut.replace(".ends", ""), "has no .ends"),
+    (lambda cut: cut.replace("sg13g2_inv_2", "sg13g2_inv_4"), "subcircuit sg13g2_inv_4 besides"),
+    (lambda cut: "", "no subcircuit sg13g2_inv_2"),
+    (lambda cut: cut + "XN9 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n", "statement outside subcircuit"),
+    (lambda cut: cut + cut, "second subcircuit sg13g2_inv_2"),
+    (lambda cut: cut.replace("l=130.00n", "l=130.00mil", 1), "unreadable SPICE number '130.00mil'"),
+    (lambda cut: cut.replace("ng=2", "ng=", 1), "garbled parameter 'ng='"),
+    (lambda cut: cut.replace("m=1", "m=1 m=2", 1), "parameter m given twice"),
+    (lambda cut: cut.replace("m=1", "m=1 extra", 1), "'extra' follows the parameters of XN0"),
+    (lambda cut: cut.replace(".ends", "XN9 sg13_lv_nmos\n.ends"), "device XN9 lacks nodes or a model"),
+    (lambda cut: cut.replace(".ends", ".param wide=2u\n.ends"), "control line .param inside"),
+    (lambda cut: cut.replace(".ends", device_line(cut, "XN0") + "\n.ends"), "device XN0 appears twice"),
+])
+def test_garbled_cut_fails(cut_inv, spice_text, garble, message):
+    with pytest.raises(kitmod.KitError, match=message):
+        kitmod.compare_cut(garble(cut_inv), spice_text, "sg13g2_inv_2")
+
+
+def test_garbled_kit_side_fails(cut_inv, spice_text):
+    renamed = spice_text.replace(".subckt sg13g2_inv_2 ", ".subckt sg13g2_other ")
+    with pytest.raises(kitmod.KitError, match="kit netlist: no subcircuit sg13g2_inv_2"):
+        kitmod.compare_cut(cut_inv, renamed, "sg13g2_inv_2")
+
+    body = kit_body(spice_text, "sg13g2_inv_2")
+    garbled = spice_text.replace(body, body.replace("l=130.00n", "l=130.00mil", 1))
+    with pytest.raises(kitmod.KitError, match=r"kit netlist line \d+: unreadable SPICE number"):
+        kitmod.compare_cut(cut_inv, garbled, "sg13g2_inv_2")
+
+    empty = ".subckt sg13g2_inv_2 Y A VDD VSS\n.ends\n"
+    with pytest.raises(kitmod.KitError, match="kit subcircuit sg13g2_inv_2 holds no devices"):
+        kitmod.compare_cut(empty, empty, "sg13g2_inv_2")
+
+
+# KIT STEP
+def test_kit_step_writes_compared_netlists(tmp_path):
+    assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2", "sg13g2_a21oi_1"]) == 0
+    assert (tmp_path / "netlists" / "sg13g2_a21oi_1.sp").is_file()
+    assert (tmp_path / "kit" / "header.json").is_file()
+
+
+def test_kit_step_stops_on_a_cutter_fault(tmp_path, capsys, monkeypatch):
+    cut_netlist = kitmod.cut_netlist
+
+    def faulty_cut(spice_path, cell):
+        text = cut_netlist(spice_path, cell)
+        if cell == "sg13g2_a21oi_1":
+            return edit_device(text, "XN1", "l=130.00n", "l=260.00n")
+        return text
+
+    monkeypatch.setattr(kitmod, "cut_netlist", faulty_cut)
+    assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2", "sg13g2_a21oi_1"]) == 1
+    error = capsys.readouterr().err
+    assert "etalonlib kit: error: sg13g2_a21oi_1: " in error
+    assert "device XN1: l is 260.00n in the cut, 130.00n in the kit" in error
+    assert "Traceback" not in error
+    assert not (tmp_path / "kit" / "header.json").exists()
+    assert not (tmp_path / "netlists").exists()
+
+
+# SPICE NUMBERS
+@pytest.mark.parametrize("text, value", [
+    ("130.00n", 130e-9), ("1.48u", 1.48e-6), ("2.812e-13", 2.812e-13), ("3e-06", 3e-6), ("1", 1.0),
+    ("1.48U", 1.48e-6), ("1MEG", 1e6), ("1m", 1e-3), ("2k", 2e3), ("1g", 1e9), ("1t", 1e12),
+    ("5p", 5e-12), ("5f", 5e-15), (".5", 0.5), ("-2.5e+1", -25.0),
+])
+def test_spice_numbers(text, value):
+    assert kitmod.spice_number(text) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["1mil", "1.5a", "1.12um", "1megohm", "1e", "w1", "1.2.3", "", "n",
+                                  "1 u"])
+def test_unknown_spice_suffixes_fail(text):
+    with pytest.raises(kitmod.KitError, match="unreadable SPICE number"):
+        kitmod.spice_number(text)
 
 
 # KIT NAME AND PATHS

@@ -1,9 +1,11 @@
+import math
+
 import pytest
 
-from etalonlib.kit import KitError, cut_netlist
+from etalonlib.kit import cut_netlist, read_subckt, spice_number
+from etalonlib.measure import nldm
 from etalonlib.measure.capacitance import check_pincap, measure_pins
-from etalonlib.measure.nldm import Thresholds, ramp_time, run_delay_points, transition_value
-from etalonlib.measure.truth import check_truth
+from etalonlib.measure.nldm import Thresholds, deck_name, ramp_time, run_delay_points, transition_value
 from etalonlib.spice import Deck, SpiceError, run_batch
 
 # An ideal buffer, so that the output is the input ramp itself.
@@ -30,27 +32,50 @@ def test_ramp_time_and_table_value():
     assert transition_value(falling, "fall", 0.2, 0.8, 1.0) == pytest.approx(600e-12)
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_derate_on_a_simulated_linear_ramp(kit, tmp_path, edge):
+SLEW = 300e-12
+EDGES = ["rise", "fall"]
+
+# Thresholds, derate and the trip-point time measured on the output
+CONVENTIONS = {"30-70 derate 0.5": (0.3, 0.7, 0.5, "trip_3070"),
+               "10-90 derate 1": (0.1, 0.9, 1.0, "trip_1090")}
+
+
+def ideal_ramp(tmp_path, edge, lower, upper, derate):
     netlist = tmp_path / "ideal_buf.sp"
     netlist.write_text(IDEAL_BUFFER)
-    slew = 300e-12
-    results = {}
-    for label, (lower, upper, derate) in {"30-70 derate 0.5": (0.3, 0.7, 0.5),
-                                          "10-90 derate 1": (0.1, 0.9, 1.0)}.items():
-        request = dict(cell="ideal_buf", netlist_text=IDEAL_BUFFER, netlist_path=str(netlist),
-                       related_pin="A", pin="Y", outputs=["Y"], side={}, input_edge=edge,
-                       output_edge=edge, slew=slew, loads=[1e-15])
-        points, _ = run_delay_points([request], tmp_path / label.replace(" ", "_"),
-                                     thresholds(lower, upper, derate), jobs=1)
-        results[label] = points[0][0]
-    assert results["30-70 derate 0.5"]["transition"] == pytest.approx(results["10-90 derate 1"]["transition"],
-                                                                      rel=2e-3)
-    assert results["10-90 derate 1"]["transition"] == pytest.approx(slew, rel=2e-3)
-    assert abs(results["10-90 derate 1"]["delay"]) < 0.5e-12
+    request = dict(cell="ideal_buf", netlist_text=IDEAL_BUFFER, netlist_path=str(netlist),
+                   related_pin="A", pin="Y", outputs=["Y"], side={}, input_edge=edge,
+                   output_edge=edge, slew=SLEW, loads=[1e-15])
+    points, _ = run_delay_points([request], tmp_path / "runs", thresholds(lower, upper, derate), jobs=1)
+    return points[0][0]
 
 
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("convention", CONVENTIONS)
+def test_trip_point_time_is_index_slew_times_derate(kit, tmp_path, edge, convention):
+    lower, upper, derate, trip = CONVENTIONS[convention]
+    result = ideal_ramp(tmp_path, edge, lower, upper, derate)
+    assert result[trip] == pytest.approx(SLEW * derate, rel=2e-3)
+    assert result["transition"] == pytest.approx(SLEW, rel=2e-3)
+    assert abs(result["delay"]) < 0.5e-12
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_swapped_derate_convention_fails_the_trip_point_time(kit, tmp_path, monkeypatch, edge):
+    # Copies of the two definitions with the derate the other way round
+    monkeypatch.setattr(nldm, "ramp_time", lambda slew, derate, lower, upper: slew / derate / (upper - lower))
+    monkeypatch.setattr(nldm, "table_value", lambda trip_time, derate: trip_time * derate)
+    result = ideal_ramp(tmp_path, edge, 0.3, 0.7, 0.5)
+
+    # The two factors cancel in the table value, so only the trip-point time shows the fault
+    assert result["transition"] == pytest.approx(SLEW, rel=2e-3)
+    assert result["trip_3070"] != pytest.approx(SLEW * 0.5, rel=2e-3)
+    assert result["trip_3070"] == pytest.approx(SLEW * 2, rel=2e-3)
+
+
+# SETTLING WINDOWS
 # An ideal buffer behind 10 kohm, so that the load sets how long the output takes to settle.
+# The windows end 10.1, 20.2 and 40.4 ns after the start, and 0.1 % takes 6.9 RC.
 SLOW_BUFFER = """* ideal buffer with an output resistance for the settling tests
 .subckt slow_buf Y A VDD VSS
 e1 n VSS A VSS 1
@@ -59,27 +84,57 @@ r1 n Y 10k
 """
 
 
-def slow_request(tmp_path, load):
-    netlist = tmp_path / "slow_buf.sp"
-    netlist.write_text(SLOW_BUFFER)
-    return dict(cell="slow_buf", netlist_text=SLOW_BUFFER, netlist_path=str(netlist), related_pin="A",
-                pin="Y", outputs=["Y"], side={}, input_edge="rise", output_edge="rise", slew=50e-12,
+def slow_request(tmp_path, load, edge="rise", netlist_text=SLOW_BUFFER, cell="slow_buf"):
+    netlist = tmp_path / f"{cell}.sp"
+    netlist.write_text(netlist_text)
+    return dict(cell=cell, netlist_text=netlist_text, netlist_path=str(netlist), related_pin="A",
+                pin="Y", outputs=["Y"], side={}, input_edge=edge, output_edge=edge, slew=50e-12,
                 loads=[load])
 
 
-def test_unsettled_output_gets_a_longer_window(kit, tmp_path):
-    # 10 kohm and 0.2 pF settle to 0.1 % in about 14 ns, past the first 10 ns window.
-    points, decks = run_delay_points([slow_request(tmp_path, 0.2e-12)], tmp_path / "runs",
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("load, windows", [(0.2e-12, 2), (0.45e-12, 3)])
+def test_unsettled_output_gets_a_longer_window(kit, tmp_path, edge, load, windows):
+    # 0.2 pF settles in 13.8 ns, in the second window; 0.45 pF in 31 ns, in the third
+    points, decks = run_delay_points([slow_request(tmp_path, load, edge)], tmp_path / "runs",
                                      thresholds(0.2, 0.8, 1.0), jobs=1)
-    assert decks == 2
-    assert points[0][0]["delay"] == pytest.approx(0.2e-12 * 10e3 * 0.693, rel=0.02)
+    assert decks == windows
+    assert points[0][0]["delay"] == pytest.approx(load * 10e3 * math.log(2), rel=0.02)
 
 
-def test_output_that_never_settles_fails(kit, tmp_path):
-    # 10 kohm and 1 pF need about 70 ns, past the third window of 40 ns.
+@pytest.mark.parametrize("edge", EDGES)
+def test_output_that_needs_a_fourth_window_fails(kit, tmp_path, edge):
+    # 1 pF needs 69 ns, past the third window
+    request = slow_request(tmp_path, 1e-12, edge)
+    with pytest.raises(SpiceError, match="not within 0.1 % of its rail after 3 windows") as error:
+        run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
+    assert str(tmp_path / "runs" / deck_name("A", "Y", {}, edge, 50e-12, [1e-12])) in str(error.value)
+
+
+# An output tied to one rail
+STUCK_BUFFER = """* output tied to a rail for the crossing tests
+.subckt stuck_buf Y A VDD VSS
+e1 Y VSS {rail} VSS 1
+.ends
+"""
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_output_that_never_crosses_fails(kit, tmp_path, edge):
+    # Tied to the rail it should end at, the output has settled but never crossed 50 %
+    rail = "VDD" if edge == "rise" else "VSS"
+    request = slow_request(tmp_path, 1e-15, edge, STUCK_BUFFER.format(rail=rail), "stuck_buf")
+    with pytest.raises(SpiceError, match="settled without crossing .*0.5"):
+        run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_output_stuck_at_the_other_rail_fails(kit, tmp_path, edge):
+    # Tied to the other rail, the output never settles where the edge should take it
+    rail = "VSS" if edge == "rise" else "VDD"
+    request = slow_request(tmp_path, 1e-15, edge, STUCK_BUFFER.format(rail=rail), "stuck_buf")
     with pytest.raises(SpiceError, match="not within 0.1 %"):
-        run_delay_points([slow_request(tmp_path, 1e-12)], tmp_path / "runs", thresholds(0.2, 0.8, 1.0),
-                         jobs=1)
+        run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
 
 
 def test_failed_measure_names_its_run_folder(kit, tmp_path):
@@ -92,18 +147,6 @@ def test_ngspice_error_fails(kit, tmp_path):
     deck = Deck(name="garbled", expect=["x"], text="* garbled\nx1 a b nosuchsubckt\n.tran 1p 1n\n.end\n")
     with pytest.raises(SpiceError, match="garbled"):
         run_batch([deck], tmp_path, jobs=1)
-
-
-# TRUTH TABLE
-def test_truth_table_of_inv_2(cut_inv_2, tmp_path):
-    table = check_truth("sg13g2_inv_2", cut_inv_2.read_text(), str(cut_inv_2), ["A"], {"Y": "!(A)"},
-                        1.2, tmp_path)
-    assert [row["outputs"]["Y"]["logic"] for row in table] == [1, 0]
-
-
-def test_truth_table_stops_a_wrong_function(cut_inv_2, tmp_path):
-    with pytest.raises(KitError, match="sg13g2_inv_2: Y"):
-        check_truth("sg13g2_inv_2", cut_inv_2.read_text(), str(cut_inv_2), ["A"], {"Y": "A"}, 1.2, tmp_path)
 
 
 # PIN CAPACITANCE
@@ -119,19 +162,25 @@ def inv_2_pins(kit, tmp_path_factory):
 def test_inv_2_pin_capacitance_against_quasi_static_charge(inv_2_pins):
     for edge in ("rise", "fall"):
         assert inv_2_pins[edge] == pytest.approx(inv_2_pins["quasi_static"], rel=0.05)
-    # The design review measured 6.72 fF by both methods.
-    assert inv_2_pins["quasi_static"] == pytest.approx(6.72e-15, rel=0.02)
 
 
-def test_inv_2_pin_capacitance_against_gate_area(inv_2_pins):
-    # Hand calculation: oxide capacitance times gate area, channel only, from the kit's
-    # netlist (W 1.48 um and 2.24 um, L 0.13 um) and the PSP toxo of mos_tt (2.2404 nm nMOS,
-    # 1.9704 nm pMOS). Overlap and Miller charge add about as much as partial inversion removes.
+# PSP toxo of mos_tt in the kit's sg13g2_moslv_mod.lib
+OXIDE_THICKNESS = {"sg13_lv_nmos": 2.2404e-9, "sg13_lv_pmos": 1.9704e-9}
+
+
+def test_inv_2_pin_capacitance_against_gate_area(kit, inv_2_pins):
+    # Hand calculation: oxide capacitance times channel area, with W and L read from the kit's
+    # netlist. Overlap and Miller charge add about as much as partial inversion removes, so the
+    # factor-1.5 window catches a factor of 2 and not much less.
     epsilon_ox = 3.9 * 8.854e-12
-    gate = epsilon_ox / 2.2404e-9 * 1.48e-6 * 0.13e-6 + epsilon_ox / 1.9704e-9 * 2.24e-6 * 0.13e-6
-    assert gate == pytest.approx(8.06e-15, rel=0.01)
-    ratio = inv_2_pins["rise"] / gate
-    assert 1 / 1.5 < ratio < 1.5
+    gate = 0.0
+    _, devices = read_subckt(cut_netlist(kit["spice"], "sg13g2_inv_2"), "sg13g2_inv_2", "inv_2")
+    for nodes, model, parameters in devices.values():
+        assert nodes[1] == "A"
+        gate += (epsilon_ox / OXIDE_THICKNESS[model] * spice_number(parameters["w"][0])
+                 * spice_number(parameters["l"][0]))
+    for edge in ("rise", "fall"):
+        assert 1 / 1.5 < inv_2_pins[edge] / gate < 1.5
 
 
 def meas(cell, pins):

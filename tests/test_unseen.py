@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from etalonlib.interp import OutOfIndex
-from etalonlib.unseen import compare, draw_heldout, load_points, report_markdown
+from etalonlib.unseen import compare, default_group_points, draw_heldout, load_points, report_markdown
 
 CASES = Path(__file__).parent / "cases" / "unseen"
 PS = 1e-12
@@ -183,3 +183,74 @@ def test_missing_group_or_table():
 def test_bad_spice_value(spice):
     with pytest.raises(ValueError, match="spice value"):
         compare([point(spice)], flat_tables(100 * PS))
+
+
+# DEFAULT GROUPS
+
+TWO_STATES = {"arcs": [{"pin": "Y", "related_pin": "A",
+                        "states": [{"side": {"B": 0}}, {"side": {"B": 1}}]}]}
+
+
+def measured_point(side, edge, delay, transition, slew=50 * PS, load=5 * FF):
+    tables = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    return [{"group": f"sg13g2_xnor2_1/Y/A when {side}", "table": table, "slew": slew, "load": load,
+             "kind": "anywhere", "spice": value, "arc": "A->Y", "side": side, "edge": edge}
+            for table, value in zip(tables, (delay, transition))]
+
+
+def both_edges(side, delay, transition):
+    return measured_point(side, "rise", delay, transition) + measured_point(side, "fall", delay, transition)
+
+
+def default_values(points):
+    return {(point["edge"], point["table"]): point["spice"]
+            for point in default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_group_takes_the_slowest_state_with_its_own_transition(order):
+    # The slower state has the smaller transition, so a mixed pick shows
+    slow = both_edges({"B": 0}, 72.7 * PS, 21.5 * PS)
+    fast = both_edges({"B": 1}, 56.3 * PS, 42.2 * PS)
+    points = slow + fast if order == 0 else fast + slow
+    values = default_values(points)
+    assert values[("rise", "cell_rise")] == 72.7 * PS
+    assert values[("rise", "rise_transition")] == 21.5 * PS
+    assert values[("fall", "cell_fall")] == 72.7 * PS
+    assert values[("fall", "fall_transition")] == 21.5 * PS
+
+    # The other state slower, in the same order of points
+    swapped = both_edges({"B": 0}, 56.3 * PS, 42.2 * PS) + both_edges({"B": 1}, 72.7 * PS, 21.5 * PS)
+    assert default_values(swapped)[("rise", "rise_transition")] == 21.5 * PS
+
+
+def test_default_group_tie_keeps_the_first_state_of_the_arc():
+    # B=0 is the arc's first state, whatever the order of the points
+    for points in (both_edges({"B": 1}, 60 * PS, 30 * PS) + both_edges({"B": 0}, 60 * PS, 20 * PS),
+                   both_edges({"B": 0}, 60 * PS, 20 * PS) + both_edges({"B": 1}, 60 * PS, 30 * PS)):
+        assert default_values(points)[("rise", "rise_transition")] == 20 * PS
+
+
+def test_default_group_groups_are_keyed_without_when():
+    points = default_group_points(both_edges({"B": 0}, 60 * PS, 30 * PS) + both_edges({"B": 1}, 50 * PS, 20 * PS),
+                                  TWO_STATES, "sg13g2_xnor2_1")
+    assert {point["group"] for point in points} == {"sg13g2_xnor2_1/Y/A"}
+    assert len(points) == 4
+
+
+def test_default_group_state_missing_an_edge_fails():
+    points = both_edges({"B": 0}, 60 * PS, 30 * PS) + measured_point({"B": 1}, "rise", 50 * PS, 20 * PS)
+    with pytest.raises(ValueError, match=r"fall at slew .*state \{'B': 1\} has no cell_fall or fall_transition"):
+        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")
+
+
+def test_default_group_state_missing_a_table_fails():
+    points = both_edges({"B": 0}, 60 * PS, 30 * PS) + both_edges({"B": 1}, 50 * PS, 20 * PS)
+    points = [point for point in points if not (point["side"] == {"B": 1} and point["table"] == "rise_transition")]
+    with pytest.raises(ValueError, match=r"state \{'B': 1\} has no rise_transition"):
+        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")
+
+
+def test_default_group_without_points_fails():
+    with pytest.raises(ValueError, match="no rise points"):
+        default_group_points([], TWO_STATES, "sg13g2_xnor2_1")

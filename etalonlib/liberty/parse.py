@@ -251,7 +251,6 @@ def _lexical_fault(text, position):
 
 
 def _diagnose(text, filename, error, scanner):
-    """Turn a lark error into a LibertyError that names the fault and its place."""
     def fail(message, offset):
         line, column = _location(text, offset)
         return LibertyError(message, filename, line, column)

@@ -68,17 +68,21 @@ def charge_capacitance(values, vdd):
     return rise, fall
 
 
-def quasi_static_capacitance(deck, values, vdd):
-    """Charge over swing from small-signal capacitance integrated over the DC bias."""
+def small_signal_capacitance(deck, values):
     bias = np.array(deck.meta["bias"])
     capacitance = np.array([values[f"c_{index}"] for index in range(len(bias))])
     if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
         raise SpiceError(f"{deck.name}: small-signal capacitance not positive at every bias")
+    return bias, capacitance
+
+
+def quasi_static_capacitance(deck, values, vdd):
+    """Charge over swing from small-signal capacitance integrated over the DC bias."""
+    bias, capacitance = small_signal_capacitance(deck, values)
     return float(np.trapezoid(capacitance, bias) / vdd)
 
 
 def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, base, jobs=None):
-    """Pin capacitance of each input in each side state, by both methods."""
     decks = []
     for pin, states in pin_states.items():
         for side in states:
@@ -90,9 +94,11 @@ def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, bas
         charge_deck, qs_deck = decks[position], decks[position + 1]
         rise, fall = charge_capacitance(values[position], vdd)
         quasi_static = quasi_static_capacitance(qs_deck, values[position + 1], vdd)
+        _, small_signal = small_signal_capacitance(qs_deck, values[position + 1])
         result.setdefault(charge_deck.meta["pin"], []).append({
             "side": charge_deck.meta["side"], "rise": rise, "fall": fall,
-            "quasi_static": quasi_static, "run": str(base / charge_deck.name),
+            "quasi_static": quasi_static, "small_signal_rails": [float(small_signal[0]), float(small_signal[-1])],
+            "run": str(base / charge_deck.name),
         })
     return result
 

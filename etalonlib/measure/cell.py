@@ -4,6 +4,7 @@ import numpy as np
 
 from etalonlib.kit import CORNERS, KitError
 from etalonlib.measure.capacitance import measure_pins
+from etalonlib.measure.grid import BOUND
 from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.records import read_json
 from etalonlib.spice import state_label
@@ -81,6 +82,17 @@ def load_grid(path, cell):
     grid = read_json(path, "grid")
     if grid.get("cell") != cell or "arcs" not in grid:
         raise KitError(f"grid {path} is not a grid of {cell}")
+
+    # A grid refined to any other bound or cap is not the method's grid
+    bound = grid.get("bound")
+    if not isinstance(bound, dict):
+        raise KitError(f"grid {path} records no refinement bound")
+    for name, value in BOUND.items():
+        if name not in bound:
+            raise KitError(f"grid {path} records no {name} in its bound")
+        if isinstance(bound[name], bool) or bound[name] != value:
+            raise KitError(f"grid {path} was refined with {name} = {bound[name]!r}, "
+                           f"the method's is {value!r}; run make grids again")
     return grid
 
 

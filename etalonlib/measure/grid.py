@@ -7,6 +7,9 @@ from etalonlib.interp import lookup_1d
 
 AXES = ("slew", "load")
 
+# Refinement bound: half of the 5 % or 2 ps gate, at most 6 added points per axis
+BOUND = {"rel": 0.025, "abs_s": 1e-12, "max_added": 6}
+
 
 def seed_loads(kit_loads):
     loads = _axis(kit_loads, "kit loads")
@@ -111,7 +114,7 @@ def _check_midpoint(axis, interval, tables, grid_slews, grid_loads, across, rel,
     return worst
 
 
-def refine(slews, loads, simulate, rel=0.025, abs_s=1e-12, max_added=6):
+def refine(slews, loads, simulate, rel=BOUND["rel"], abs_s=BOUND["abs_s"], max_added=BOUND["max_added"]):
     if rel < 0 or abs_s < 0 or max(rel, abs_s) <= 0:
         raise ValueError(f"bound must be positive, got rel={rel} abs_s={abs_s}")
     if max_added < 0:

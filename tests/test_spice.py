@@ -1,0 +1,149 @@
+import os
+import shutil
+
+import pytest
+
+from etalonlib import spice
+from etalonlib.spice import Deck, SpiceError, read_values, run_deck, run_key
+
+DIVIDER = """* resistor divider for the run cache tests
+.subckt divider top mid bot
+r1 top mid 1k
+r2 mid bot {lower}
+.ends
+"""
+
+DIVIDER_DECK = """* etalonlib cache test
+.include {netlist}
+.option num_threads=1
+
+v1 top 0 1.2
+x1 top mid 0 divider
+
+.control
+op
+let mid_level = v(mid)
+print mid_level
+.endc
+.end
+"""
+
+
+def divider(path, lower):
+    path.write_text(DIVIDER.format(lower=lower))
+
+
+# A wrapper placed first on PATH counts its calls and runs the real ngspice.
+def counted_ngspice(tmp_path, monkeypatch):
+    real = shutil.which("ngspice")
+    if real is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    count = tmp_path / "ngspice_calls"
+    count.write_text("")
+    wrapper = folder / "ngspice"
+    wrapper.write_text(f'#!/bin/sh\necho run >> "{count}"\nexec "{real}" "$@"\n')
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return lambda: len(count.read_text().split())
+
+
+# LOG READING
+@pytest.mark.parametrize("text, value", [("1.200000e+00", 1.2), ("-3.5e-12", -3.5e-12), ("7", 7.0),
+                                         (".5", 0.5), ("+2.E-3", 2e-3)])
+def test_number_forms_are_read(text, value):
+    log = f"Circuit: test\nlevel = {text} targ= 1e-9 trig= 2e-9\n"
+    assert read_values(log, ["level"], "run")["level"] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "1.2e", "--1", "nan", "1,2", "0x10", ""])
+def test_garbled_number_names_the_value(text):
+    with pytest.raises(SpiceError, match=r"run: garbled value in the log: level = "):
+        read_values(f"level = {text}\n", ["level"], "run")
+
+
+def test_failed_value_is_missing_unless_allowed():
+    log = "cross = failed\nlevel = 0.6\n"
+    with pytest.raises(SpiceError, match="run: measure failed or missing: cross"):
+        read_values(log, ["cross", "level"], "run")
+    assert read_values(log, ["cross", "level"], "run", frozenset({"cross"})) == {"cross": None, "level": 0.6}
+
+
+# RUN CACHE
+def test_changed_netlist_runs_again(kit, tmp_path, monkeypatch):
+    calls = counted_ngspice(tmp_path, monkeypatch)
+    netlist = tmp_path / "divider.sp"
+    deck = Deck(name="run", text=DIVIDER_DECK.format(netlist=netlist), expect=["mid_level"])
+    divider(netlist, "1k")
+    assert run_deck(deck, tmp_path / "run")["mid_level"] == pytest.approx(0.6)
+    divider(netlist, "3k")
+    assert run_deck(deck, tmp_path / "run")["mid_level"] == pytest.approx(0.9)
+    assert calls() == 2
+
+
+def test_unchanged_netlist_is_reused(kit, tmp_path, monkeypatch):
+    calls = counted_ngspice(tmp_path, monkeypatch)
+    netlist = tmp_path / "divider.sp"
+    deck = Deck(name="run", text=DIVIDER_DECK.format(netlist=netlist), expect=["mid_level"])
+    divider(netlist, "1k")
+    first = run_deck(deck, tmp_path / "run")
+    second = run_deck(deck, tmp_path / "run")
+    assert first == second == {"mid_level": pytest.approx(0.6)}
+    assert calls() == 1
+
+
+def test_relative_include_is_read_from_the_run_folder(kit, tmp_path, monkeypatch):
+    calls = counted_ngspice(tmp_path, monkeypatch)
+    deck = Deck(name="run", text=DIVIDER_DECK.format(netlist="../divider.sp"), expect=["mid_level"])
+    divider(tmp_path / "divider.sp", "1k")
+    assert run_deck(deck, tmp_path / "run")["mid_level"] == pytest.approx(0.6)
+    divider(tmp_path / "divider.sp", "3k")
+    assert run_deck(deck, tmp_path / "run")["mid_level"] == pytest.approx(0.9)
+    assert calls() == 2
+
+
+def test_missing_include_fails_before_ngspice(kit, tmp_path, monkeypatch):
+    calls = counted_ngspice(tmp_path, monkeypatch)
+    deck = Deck(name="run", text=DIVIDER_DECK.format(netlist=tmp_path / "nothing.sp"), expect=["mid_level"])
+    with pytest.raises(SpiceError, match="includes .*nothing.sp, which is not a file"):
+        run_deck(deck, tmp_path / "run")
+    assert calls() == 0
+
+
+# A made-up kit of three small files, one for each kind that enters the key.
+@pytest.fixture
+def small_kit(tmp_path, monkeypatch):
+    root = tmp_path / "nokit"
+    (root / "libs.tech/ngspice/models").mkdir(parents=True)
+    (root / "libs.tech/ngspice/osdi").mkdir()
+    files = {"spiceinit": root / "libs.tech/ngspice/.spiceinit",
+             "model": root / "libs.tech/ngspice/models/corner.lib",
+             "osdi": root / "libs.tech/ngspice/osdi/device.osdi"}
+    for name, path in files.items():
+        path.write_text(f"{name} 1\n")
+    paths = {"root": root, "spiceinit": files["spiceinit"], "models": root / "libs.tech/ngspice/models"}
+    monkeypatch.setattr(spice, "kit_paths", lambda kit: paths)
+    return files
+
+
+@pytest.mark.parametrize("changed", ["spiceinit", "model", "osdi"])
+def test_key_follows_the_kit_files(small_kit, tmp_path, changed):
+    deck = Deck(name="run", text="* no include\n.end\n", expect=[])
+    before = run_key(deck, tmp_path / "run", "nokit")
+    assert run_key(deck, tmp_path / "run", "nokit") == before
+    small_kit[changed].write_text(f"{changed} 22\n")
+    assert run_key(deck, tmp_path / "run", "nokit") != before
+
+
+def test_key_follows_an_added_model_file(small_kit, tmp_path):
+    deck = Deck(name="run", text="* no include\n.end\n", expect=[])
+    before = run_key(deck, tmp_path / "run", "nokit")
+    (small_kit["model"].parent / "extra.lib").write_text("extra\n")
+    assert run_key(deck, tmp_path / "run", "nokit") != before
+
+
+def test_missing_kit_folder_fails(small_kit, tmp_path):
+    shutil.rmtree(small_kit["osdi"].parent)
+    with pytest.raises(SpiceError, match="kit folder missing: .*osdi"):
+        run_key(Deck(name="run", text=".end\n", expect=[]), tmp_path / "run", "nokit")

@@ -7,7 +7,7 @@ This release holds sg13g2_inv_2, sg13g2_buf_8 and sg13g2_nand4_1. The cells stil
 ## Commands
 
     make lib      # creates .venv, installs the package, builds build/lib/etalonlib_typ.lib
-    make check    # unit tests, then the pin capacitance and unseen-point gates
+    make check    # unit tests, then the omission, pin capacitance and unseen-point gates
 
 Both commands do all set-up on a fresh clone. `make grids` refines the committed indices in grids/typ/ and is not part of the build.
 
@@ -32,9 +32,9 @@ Both commands do all set-up on a fresh clone. `make grids` refines the committed
 | arcs | build/arcs/CELL.json, build/truth/CELL.json |
 | grids | grids/typ/CELL.json (committed) |
 | measure | build/runs/CELL/..., build/meas/CELL.json |
-| model | build/cells/typ/CELL.lib |
+| model | build/cells/typ/CELL.lib, and build/cells/typ/CELL.omitted when an arc is left out |
 | merge | build/lib/etalonlib_typ.lib |
 
-The measure target of each cell runs a pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count). Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder.
+The measure target of each cell runs a pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count). Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`).
 
 The method is described in doc/method.rst, and the project's review table is doc/design_review.rst.
