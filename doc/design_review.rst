@@ -28,9 +28,9 @@ First review
        etalonlib:liberty:sg13g2_nor2_1/typ/present and plan:ops:yosys.
    * - 2
      - A 10 % check of pin capacitance against small-signal gate capacitance at a rail bias drops
-       every pin. The design review's own run gave 4.7 to 5.0 fF at a rail against 6.72 fF charge
-       over swing on inv_2 A; our figures for every pin are in doc/reports/pincap_typ.md
-       (``make capcheck``).
+       every pin. On inv_2 A the design review's run gave 4.7 to 5.0 fF at a rail against
+       6.72 fF charge over swing. Our own ``make capcheck`` gives 4.99 and 4.66 fF at 0 V and
+       1.2 V against 6.72 fF, and the same table for every pin is in doc/reports/pincap_typ.md.
      - high
      - Pin capacitance is charge over swing (pincap.sp) and is compared with the quasi-static
        charge, the small-signal capacitance integrated over a DC sweep of the input
@@ -164,6 +164,142 @@ they concern is built yet.
        run on the full library before a release.
      - .ci/run builds the whole library with ``make lib`` and runs the gates on it; rule in
        doc/method.rst.
+
+Review of the first cells
+-------------------------
+
+A reading of the code and tests of the first three cells found ten faults in what had landed. Each
+row names the tests that show it. Where the landed product was wrong, these tests fail on commit
+9c6d88d, most of them because the function they call did not exist there. Where only a test or a
+text was weak and the product was right, the new tests pass on that commit, and the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An arc whose grid misses at its cap leaves the library with CI green. The model step wrote
+       CELL.omitted and exited 0, merge skipped the cell, the unseen-point gate looked only at
+       cells in the library, and the wildcard row ``omitted:arc:*`` covered it.
+     - high
+     - The model step leaves out only that arc and records it with its measured error and the
+       pending row it needs. Merge needs every cell's Liberty. ``etalonlib omissions`` in
+       ``make check`` fails on a record that no row names with its error, on a named row with
+       no record under it, and on a garbled record or pending list. The unseen-point gate skips
+       the same arcs and lists them in its report.
+     - tests/test_omissions.py: test_a_record_with_no_row_fails,
+       test_the_wildcard_alone_names_no_record, test_a_row_whose_reason_lacks_the_error_fails,
+       test_a_named_row_with_no_omission_under_it_fails, test_a_garbled_record_fails,
+       test_model_leaves_out_the_arc_and_records_it,
+       test_unseen_skips_the_left_out_arc_and_lists_it; ``make omissions`` in CI.
+   * - R2
+     - The derate test could not catch the derate fault. With the ramp divided by the derate and
+       the transition multiplied by it, the two factors cancel in the table value, so the old
+       test passed on the swapped convention.
+     - medium
+     - The test asserts the simulated trip-point time itself (30-70 time equals the index slew
+       times 0.5, 10-90 time equals the index slew), on both edges. A second test patches copies
+       of the two definitions with the derate the other way round and shows that the table value
+       still agrees while the trip-point time is four times too long.
+     - tests/test_measure.py: test_trip_point_time_is_index_slew_times_derate,
+       test_swapped_derate_convention_fails_the_trip_point_time. The landed convention was
+       right, so these pass on it; the second shows that the old assertion misses the fault.
+   * - R3
+     - The method and this table said a run is repeated three times. The code allows three
+       windows, which is two repeats.
+     - low
+     - Text corrected in doc/method.rst and in row 11 above.
+     - tests/test_measure.py: test_unsettled_output_gets_a_longer_window (second and third
+       window, both edges), test_output_that_needs_a_fourth_window_fails (names its folder, both
+       edges), test_output_tied_to_a_rail_fails (tied to either rail, both edges).
+       These pass on the landed code, whose behaviour was right.
+   * - R4
+     - MAX_STEP_OVERRIDE in the delay deck code was set by nothing, and grid.within was called
+       only by its own test.
+     - low
+     - Both removed, with the test of within.
+     - No test. Neither name is left in the tree.
+   * - R5
+     - A grid refined to a looser bound is measured and shipped, because load_grid checked only
+       the cell name while ``grids --rel/--abs-s/--max-added`` stored any bound.
+     - high
+     - load_grid refuses a grid whose recorded bound or cap differs from the method's (2.5 % or
+       1 ps, 6 points per axis) or that records none. The three options are gone from
+       ``etalonlib grids``, which always writes the method's bound.
+     - tests/test_grid.py: test_other_bound_is_refused (just past each value, both sides),
+       test_grid_without_its_bound_is_refused, test_committed_grids_carry_the_method_bound.
+   * - R6
+     - The truth-table test read back the Liberty function, not the simulated levels.
+     - medium
+     - Levels are judged by judge_levels from the values read from the log, and a garbled number
+       in a log is an error of its own.
+     - tests/test_truth.py: test_truth_table_of_inv_2 and test_truth_table_of_nand2_1 (simulated
+       volts per vector), test_levels_just_inside_the_limit_pass,
+       test_levels_just_outside_the_limit_fail, test_zero_read_as_one_fails,
+       test_one_read_as_zero_fails, test_log_with_a_garbled_number_fails,
+       test_stand_in_ngspice_fails_the_truth_table (no log, garbled log). The landed check
+       judged the right levels, so only the tests of judge_levels and of the garbled log fail
+       on it.
+   * - R7
+     - A pin capacitance test compared a constant expression with itself and another held a
+       figure copied from a document (6.72 fF). default_group_points had no test, raised a
+       KeyError on a state missing a table, and silently took the other state when one state had
+       no point at all.
+     - medium
+     - The gate-area hand calculation reads W and L from the kit's netlist and checks rise and
+       fall. The copied figure is gone, and the second simulation (the quasi-static charge)
+       stands. default_group_points checks that every state of the arc has both tables at every
+       point and keeps the arc's first state on a tie.
+     - tests/test_measure.py: test_inv_2_pin_capacitance_against_gate_area; tests/test_unseen.py:
+       test_default_group_takes_the_slowest_state_with_its_own_transition (both orders),
+       test_default_group_tie_keeps_the_first_state_of_the_arc,
+       test_default_group_state_missing_an_edge_fails,
+       test_default_group_state_missing_a_table_fails. The gate-area and both-orders tests pass
+       on the landed code; the tie and missing-state tests fail on it.
+   * - R8
+     - The netlist comparison was tested only positively and ran only in pytest, and
+       spice_number read unknown suffixes (1mil, 1.5a) as plain numbers on both sides.
+     - high
+     - compare_cut reads both sides with its own line reader and compares ports, devices, nodes,
+       models and every parameter as an exact decimal. The kit step runs it on every cut
+       netlist and writes nothing on a difference. An unknown suffix is an error.
+     - tests/test_kit.py: test_doubled_length_fails, test_changed_width_fails,
+       test_dropped_device_fails, test_added_device_fails, test_renamed_net_fails,
+       test_kit_step_stops_on_a_cutter_fault, test_unknown_spice_suffixes_fail.
+   * - R9
+     - The run cache was keyed on the deck text alone, so a changed netlist, model file or
+       .spiceinit reused stale values.
+     - high
+     - The key also covers every file the deck includes, the kit's .spiceinit, every model and
+       OSDI file of the kit, and the ngspice binary found on PATH.
+     - tests/test_spice.py: test_changed_netlist_runs_again, test_key_follows_the_kit_files,
+       test_key_follows_an_added_model_file, test_key_follows_the_ngspice_binary,
+       test_missing_include_fails_before_ngspice.
+   * - R10
+     - Figures in doc/ did not name the run that made them, this table claimed a round trip of
+       the six shipped libraries that was not built, and doc/reports/unseen_typ.md predated two
+       later commits.
+     - low
+     - The maximum-step figures come from studies/max_step.py (doc/reports/max_step.md), the pin
+       capacitance figures from ``make capcheck`` (doc/reports/pincap_typ.md), and the figures
+       of the first design review name it. Row 10 says what is built. The unseen report is
+       made again at the commit that lands. The pending rows plan:liberty:grammar and
+       plan:ops:merge keep their locked wording, because the lock allows dropping a row,
+       narrowing a wildcard row and adding a 'tool:' row, and rewording a reason is none of these.
+     - doc/reports/ (each report names its command and commit).
+
+Open after this review:
+
+- The run cache does not follow an include inside an included file. No netlist we run has one,
+  and compare_cut refuses any control line inside a cut netlist.
+- compare_cut is stricter than ngspice. It refuses inline '$' and ';' comments and spaces around
+  '=', and it compares names with their case, so a kit netlist written that way would stop the
+  kit step with an error rather than pass.
 
 Checked and not faults in the first review: output overshoot inside the CSM table range, nand4_1
 stacked nodes starting from the DC-settled state, interpolation error at a grid cell's centre

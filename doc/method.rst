@@ -44,8 +44,8 @@ one input ramp. The definitions are the following.
 
 A failed run or a failed measure is an error that names the run folder. Nothing is defaulted or
 retried with looser options. The run cache in each folder is keyed on the deck text and on the
-contents of the netlist it includes, the kit's .spiceinit and the kit's model and OSDI files, so a
-changed kit or cut netlist is simulated again.
+contents of the netlist it includes, the kit's .spiceinit, the kit's model and OSDI files and the
+ngspice binary, so a changed kit, cut netlist or simulator is run again.
 
 Pin capacitance
 ---------------
@@ -54,23 +54,23 @@ pincap.sp drives the pin through a full swing up and then down, with the other i
 state, and integrates the current of a probe in series with the pin. Rise and fall capacitance are
 the charge of each edge over VDD. pincap_qs.sp gives the quasi-static value: the small-signal
 capacitance at 121 DC bias points of the input (1 MHz, output unloaded so that it follows the DC
-transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``), and the
-table of every pin and state is written to doc/reports/pincap_typ.md. The small-signal value at a
-rail bias is far lower than either, because the gate sees the full swing only in charge, so it is
-reported there but never compared.
+transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``). The table
+of every pin and state goes to build/reports/pincap_typ.md, and the copy from the landed build is
+kept in doc/reports/. The small-signal capacitance at a rail bias is also listed there. It leaves
+out the inversion and Miller charge taken near mid-swing, so it is lower than either value and is
+never compared.
 
 Grids
 -----
 
 Each arc starts from the kit's index for that cell (7 slews, 7 loads) plus two loads at
-c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load, because delay bends most below five
-times the smallest load. ``make grids`` simulates the
-midpoint of every interval in each axis and compares it with bilinear interpolation of its
-neighbours. A midpoint that misses half the bound (2.5 % or 1 ps, whichever is larger) in any table
+c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load, because delay bends most below
+five times the smallest load. ``make grids`` simulates the midpoint of every interval in each axis
+and compares it with bilinear interpolation of its neighbours. A midpoint that misses half the bound (2.5 % or 1 ps, whichever is larger) in any table
 of any state joins the index, and only the new intervals are checked again. At most 6 points are
-added per axis. The refined indices are committed in grids/typ/ with the command that made them and
-the bound they were refined to, and CI measures on them without refining. The measure step refuses a
-grid whose recorded bound or cap is not the method's.
+added per axis. The refined indices are committed in grids/typ/ with the command that made them
+and the bound they were refined to, and CI measures on them without refining. The measure step
+refuses a grid whose recorded bound or cap is not the method's.
 
 An arc whose grid still misses at the cap is not a build failure. The model step leaves that arc's
 timing groups out of the cell and records the arc with its measured error in CELL.omitted beside the

@@ -254,7 +254,8 @@ def cmd_capcheck(args):
     for row in rows:
         rail = rails.get((row["cell"], row["pin"], str(row["side"])))
         rail_text = f"{rail[0] * 1e15:.2f}, {rail[1] * 1e15:.2f}" if rail else "not measured"
-        lines.append(f"| {row['cell']} | {row['pin']} | {row['side'] or '-'} | {row['quasi_static'] * 1e15:.4f} "
+        state = " ".join(f"{pin}={value}" for pin, value in row["side"].items()) or "-"
+        lines.append(f"| {row['cell']} | {row['pin']} | {state} | {row['quasi_static'] * 1e15:.4f} "
                      f"| {row['rise'] * 1e15:.4f} | {row['fall'] * 1e15:.4f} | {row['error'] * 100:+.2f} "
                      f"({row['worst']}) | {'yes' if row['pass'] else 'no'} | {rail_text} |")
     report = "\n".join(lines) + "\n"

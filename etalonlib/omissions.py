@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from etalonlib.measure.cell import arc_key
-from etalonlib.records import read_json
+from etalonlib.records import read_json, read_text
 
 PREFIX = "omitted:arc:"
 AXES = ("slew", "load")
@@ -139,12 +139,7 @@ def cell_omissions(folder, cells, corner):
 def read_pending(path):
     """Rows of a pending list by key, each with its line number and reason."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as exc:
-        raise ValueError(f"{path}: cannot read the pending list ({exc.strerror or exc})") from exc
-    except UnicodeDecodeError as exc:
-        raise ValueError(f"{path}: pending list is not UTF-8 text") from exc
+    text = read_text(path, "the pending list")
 
     rows = {}
     for number, line in enumerate(text.splitlines(), start=1):

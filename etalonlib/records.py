@@ -2,15 +2,21 @@ import json
 from pathlib import Path
 
 
-def read_json(path, what):
-    """A JSON object from a file; a missing, unreadable or garbled file raises ValueError."""
+def read_text(path, what):
+    """Text of a file; a missing or unreadable file, or one that is not UTF-8, raises ValueError."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except OSError as exc:
         raise ValueError(f"{path}: cannot read {what} ({exc.strerror or exc})") from exc
     except UnicodeDecodeError as exc:
         raise ValueError(f"{path}: {what} is not UTF-8 text") from exc
+
+
+def read_json(path, what):
+    """A JSON object from a file; a missing, unreadable or garbled file raises ValueError."""
+    path = Path(path)
+    text = read_text(path, what)
     try:
         data = json.loads(text)
     except json.JSONDecodeError as exc:

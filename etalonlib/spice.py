@@ -111,8 +111,9 @@ def tolerated(error_line, may_fail):
 
 
 # RUN CACHE
-# Kit model files are hashed once per process and looked up by size and mtime. The netlists a
-# deck includes are hashed on every call, because they can be rewritten between two runs.
+# Kit model files and the ngspice binary are hashed once per process and looked up by size and
+# mtime. The netlists a deck includes are hashed on every call, because they can be rewritten
+# between two runs.
 _file_digests = {}
 
 
@@ -156,6 +157,10 @@ def run_key(deck, folder, kit=KIT):
         digest.update(f"\0include {written}\0{content}".encode())
     for name, path in kit_files(kit):
         digest.update(f"\0{name}\0{file_digest(path)}".encode())
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SpiceError("ngspice not found on PATH")
+    digest.update(f"\0ngspice\0{file_digest(Path(binary).resolve())}".encode())
     return digest.hexdigest()
 
 

@@ -120,20 +120,16 @@ e1 Y VSS {rail} VSS 1
 
 
 @pytest.mark.parametrize("edge", EDGES)
-def test_output_that_never_crosses_fails(kit, tmp_path, edge):
-    # Tied to the rail it should end at, the output has settled but never crossed 50 %
-    rail = "VDD" if edge == "rise" else "VSS"
+@pytest.mark.parametrize("tied, message", [
+    # Tied to the rail the edge ends at, the output has settled but never crossed 50 %
+    ("end", "settled without crossing .*0.5"),
+    # Tied to the other rail, it never settles where the edge should take it
+    ("start", "not within 0.1 %"),
+])
+def test_output_tied_to_a_rail_fails(kit, tmp_path, edge, tied, message):
+    rail = "VDD" if (edge == "rise") == (tied == "end") else "VSS"
     request = slow_request(tmp_path, 1e-15, edge, STUCK_BUFFER.format(rail=rail), "stuck_buf")
-    with pytest.raises(SpiceError, match="settled without crossing .*0.5"):
-        run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
-
-
-@pytest.mark.parametrize("edge", EDGES)
-def test_output_stuck_at_the_other_rail_fails(kit, tmp_path, edge):
-    # Tied to the other rail, the output never settles where the edge should take it
-    rail = "VSS" if edge == "rise" else "VDD"
-    request = slow_request(tmp_path, 1e-15, edge, STUCK_BUFFER.format(rail=rail), "stuck_buf")
-    with pytest.raises(SpiceError, match="not within 0.1 %"):
+    with pytest.raises(SpiceError, match=message):
         run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
 
 

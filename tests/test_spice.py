@@ -147,3 +147,22 @@ def test_missing_kit_folder_fails(small_kit, tmp_path):
     shutil.rmtree(small_kit["osdi"].parent)
     with pytest.raises(SpiceError, match="kit folder missing: .*osdi"):
         run_key(Deck(name="run", text=".end\n", expect=[]), tmp_path / "run", "nokit")
+
+
+def test_key_follows_the_ngspice_binary(small_kit, tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    binary = folder / "ngspice"
+    binary.write_text("#!/bin/sh\nexit 0\n")
+    binary.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    deck = Deck(name="run", text="* no include\n.end\n", expect=[])
+    before = run_key(deck, tmp_path / "run", "nokit")
+    binary.write_text("#!/bin/sh\n# another build\nexit 0\n")
+    assert run_key(deck, tmp_path / "run", "nokit") != before
+
+
+def test_missing_ngspice_fails_the_key(small_kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match="ngspice not found"):
+        run_key(Deck(name="run", text=".end\n", expect=[]), tmp_path / "run", "nokit")
