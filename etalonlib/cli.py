@@ -25,6 +25,13 @@ def commit_label():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+def write_report(path, text):
+    print(text)
+    if path:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)
+
+
 # STEPS
 def cmd_kit(args):
     header_path = Path(args.build) / "kit" / "header.json"
@@ -183,9 +190,11 @@ def cmd_unseen(args):
         if unknown:
             raise kitmod.KitError(f"{cell}: the omission record leaves out {', '.join(sorted(unknown))}, "
                                   "not arcs of the cell")
-        measured, count = heldout_points(cell, record, grid, header,
-                                         Path(args.build) / "runs" / "unseen", args.corner, omit=omit)
+
+        # An arc left out of the library has no table to compare
         kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
+        measured, count = heldout_points(cell, kept, grid, header,
+                                         Path(args.build) / "runs" / "unseen", args.corner)
         points += measured + default_group_points(measured, kept, cell)
         decks += count
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
@@ -197,9 +206,7 @@ def cmd_unseen(args):
         "Bound per timing group: worst error 5 % or 2 ps, whichever is larger.",
     ] + left_out_lines(omissions)
     report = report_markdown(results, lines)
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(report)
-    print(report)
+    write_report(args.report, report)
     count_decks(args.build, "unseen", "all", decks)
     failed = [group for group, result in results.items() if not result["passed"]]
     if failed:
@@ -258,11 +265,7 @@ def cmd_capcheck(args):
         lines.append(f"| {row['cell']} | {row['pin']} | {state} | {row['quasi_static'] * 1e15:.4f} "
                      f"| {row['rise'] * 1e15:.4f} | {row['fall'] * 1e15:.4f} | {row['error'] * 100:+.2f} "
                      f"({row['worst']}) | {'yes' if row['pass'] else 'no'} | {rail_text} |")
-    report = "\n".join(lines) + "\n"
-    print(report)
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report)
+    write_report(args.report, "\n".join(lines) + "\n")
     if not all(row["pass"] for row in rows):
         print("pin capacitance check FAILED")
         return 1

@@ -75,16 +75,13 @@ def draw_heldout(slews, loads, key, seed=20261219):
 
 
 # DIRECT RUNS OF THE KIT NETLIST
-def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None, omit=()):
+def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
     """Direct runs of the kit's own netlist at eight held-out points per state-edge."""
     spice = kit_paths()["spice"]
     thresholds = Thresholds.from_header(header, CORNERS[corner]["vdd"])
     netlist_text = Path(spice).read_text()
     requests, labels = [], []
     for arc in record["arcs"]:
-        # An arc left out of the library has no table to compare
-        if arc_key(arc) in omit:
-            continue
         index = grid["arcs"][arc_key(arc)]
         for edge in ("rise", "fall"):
             points = draw_heldout(index["slews"], index["loads"], f"{cell}/{arc_key(arc)}/{edge}")

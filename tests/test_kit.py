@@ -102,21 +102,14 @@ def test_swapped_ports_fail(cut_a21oi, spice_text):
         kitmod.compare_cut(cut, spice_text, "sg13g2_a21oi_1")
 
 
-def test_changed_model_fails(cut_inv, spice_text):
-    cut = edit_device(cut_inv, "XP0", "sg13_lv_pmos", "sg13_hv_pmos")
-    with pytest.raises(kitmod.KitError, match="device XP0: model is sg13_hv_pmos in the cut"):
-        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
-
-
-def test_dropped_parameter_fails(cut_inv, spice_text):
-    cut = edit_device(cut_inv, "XN0", "ng=2", "")
-    with pytest.raises(kitmod.KitError, match="device XN0: parameter ng is missing from the cut"):
-        kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
-
-
-def test_added_parameter_fails(cut_inv, spice_text):
-    cut = edit_device(cut_inv, "XN0", "m=1", "m=1 nf=2")
-    with pytest.raises(kitmod.KitError, match="device XN0: parameter nf of the cut is not in the kit"):
+@pytest.mark.parametrize("device, old, new, message", [
+    ("XP0", "sg13_lv_pmos", "sg13_hv_pmos", "device XP0: model is sg13_hv_pmos in the cut"),
+    ("XN0", "ng=2", "", "device XN0: parameter ng is missing from the cut"),
+    ("XN0", "m=1", "m=1 nf=2", "device XN0: parameter nf of the cut is not in the kit"),
+])
+def test_changed_model_or_parameter_fails(cut_inv, spice_text, device, old, new, message):
+    cut = edit_device(cut_inv, device, old, new)
+    with pytest.raises(kitmod.KitError, match=message):
         kitmod.compare_cut(cut, spice_text, "sg13g2_inv_2")
 
 

@@ -76,9 +76,8 @@ def small_signal_capacitance(deck, values):
     return bias, capacitance
 
 
-def quasi_static_capacitance(deck, values, vdd):
+def quasi_static_capacitance(bias, capacitance, vdd):
     """Charge over swing from small-signal capacitance integrated over the DC bias."""
-    bias, capacitance = small_signal_capacitance(deck, values)
     return float(np.trapezoid(capacitance, bias) / vdd)
 
 
@@ -93,8 +92,8 @@ def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, bas
     for position in range(0, len(decks), 2):
         charge_deck, qs_deck = decks[position], decks[position + 1]
         rise, fall = charge_capacitance(values[position], vdd)
-        quasi_static = quasi_static_capacitance(qs_deck, values[position + 1], vdd)
-        _, small_signal = small_signal_capacitance(qs_deck, values[position + 1])
+        bias, small_signal = small_signal_capacitance(qs_deck, values[position + 1])
+        quasi_static = quasi_static_capacitance(bias, small_signal, vdd)
         result.setdefault(charge_deck.meta["pin"], []).append({
             "side": charge_deck.meta["side"], "rise": rise, "fall": fall,
             "quasi_static": quasi_static, "small_signal_rails": [float(small_signal[0]), float(small_signal[-1])],
