@@ -285,7 +285,8 @@ text was weak and the product was right, the new tests pass on that commit, and 
        the six shipped libraries that was not built, and doc/reports/unseen_typ.md predated two
        later commits.
      - low
-     - The maximum-step figures come from studies/max_step.py (doc/reports/max_step.md), the pin
+     - The maximum-step figures came from studies/max_step.py (since replaced by
+       studies/step_by_phase.py, see C1 below), the pin
        capacitance figures from ``make capcheck`` (doc/reports/pincap_typ.md), and the figures
        of the first design review name it. Row 10 says what is built. The unseen report is
        made again at the commit that lands. The pending rows plan:liberty:grammar and
@@ -293,10 +294,74 @@ text was weak and the product was right, the new tests pass on that commit, and 
        narrowing a wildcard row and adding a 'tool:' row, and rewording a reason is none of these.
      - doc/reports/ (each report names its command and commit).
 
+Run cost of the first build
+---------------------------
+
+Timing the first build deck by deck showed where its ngspice time went. The changes below keep the
+settle check and the definitions as they were and change only windows, time steps and the queue.
+Comparing the new library with the build of 9c6d88d table by table then showed that the earlier
+time step had been too coarse at some slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - One maximum step of a twentieth of the ramp held over the whole window. Around a light
+       load's output edge at 57.6 ps that step (4.8 ps) is a third of the edge, and inv_2's fall
+       transition came out 0.6 ps (3.8 %) long against a fixed 0.2 ps step. Its study had run
+       only 18.6, 329.4 and 2507.4 ps, where the error stayed under 0.2 ps.
+     - medium
+     - The step is limited by phase: a twentieth of the ramp during the ramp, a twentieth of each
+       output's own kit transition around that edge, and 5 ps elsewhere, set by breakpoints. The
+       study runs every slew of inv_2's grid.
+     - studies/step_by_phase.py (doc/reports/step_by_phase.md), studies/library_change.py
+       (doc/reports/library_change.md); tests/test_window.py:
+       test_breakpoints_are_fine_on_the_ramp_and_each_output_edge_only,
+       test_deck_text_sets_steps_by_phase.
+   * - C2
+     - A fixed 10 ns window left 30 of the 102 nand4_1 delay decks unsettled (every one a falling
+       output into 300 fF), and each repeat ran all loads of its deck again.
+     - medium
+     - The window is taken from the kit's delay and transition before the run, four kit
+       transitions past the latest 50 % crossing. The settle check and its repeats stay.
+     - The measure step's printed repeat count (zero on all three cells); tests/test_window.py:
+       test_window_too_short_repeats_and_then_passes, test_point_outside_the_kit_table_uses_the_fallback.
+   * - C3
+     - The margin of four transitions suits CMOS edges, which settle within about three. A pure
+       RC edge needs 4.5 of its 20-80 transitions, so a cell whose output ends in a large
+       resistance would be run twice.
+     - low
+     - None. The settle check still repeats such a deck, and the repeat count is printed, so a
+       cell that needs it shows in the build output.
+     - tests/test_window.py: test_window_too_short_repeats_and_then_passes (the RC case).
+   * - C4
+     - Each input pin's decks were one batch and its repeats another, so workers waited for the
+       slowest deck of each batch.
+     - low
+     - All of a cell's decks, the pin capacitance decks included, run in one pool, longest first,
+       and a repeat is queued as soon as its first run is read.
+     - tests/test_measure.py: test_repeats_run_beside_first_runs_and_results_keep_request_order,
+       test_pool_refuses_a_folder_already_queued, test_failed_deck_in_a_pool_stops_the_delay_points.
+   * - C5
+     - The kit step dropped a timing group that held a transition table and no delay table, and
+       the kit-table reader took a number written as a JSON string.
+     - low
+     - Both are errors now.
+     - tests/test_kit.py: test_kit_table_without_its_pair_fails, test_garbled_kit_table_fails.
+
 Open after this review:
 
 - The run cache does not follow an include inside an included file. No netlist we run has one,
   and compare_cut refuses any control line inside a cut netlist.
+- The committed grids of the first three cells were refined on tables made with the earlier time
+  step (C1). The unseen-point gate and sign-off run on tables made with the new one. The grids
+  are refined again with the five remaining cells.
 - compare_cut is stricter than ngspice. It refuses inline '$' and ';' comments and spaces around
   '=', and it compares names with their case, so a kit netlist written that way would stop the
   kit step with an error rather than pass.

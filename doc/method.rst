@@ -33,14 +33,32 @@ one input ramp. The definitions are the following.
   derate (trip-point time equals table value times derate).
 - Side inputs are tied to the rails, and the ramp starts after the DC operating point, so stacked
   nodes start from the state the side inputs give.
-- The transient must end with every output within 0.1 % of its rail. The first window ends 10 ns
-  after the ramp. A deck that has not settled is run again with its stop time doubled, at most
-  twice, so it gets three windows in all, and a deck that has not settled in the third fails naming
-  its run folder. An output that settles without crossing every measured level fails as well.
-- The maximum time step is a twentieth of the ramp, between 0.5 ps and 5 ps. Against a fixed
-  0.2 ps step, on inv_2 A to Y at 18.6, 329.4 and 2507.4 ps and the nine seeded loads, delays moved
-  by at most 0.051 ps and transitions by at most 0.191 ps, both edges (doc/reports/max_step.md,
-  made by studies/max_step.py).
+- The transient must end with every output within 0.1 % of its rail. Each deck's window is chosen
+  before it runs from the kit's own delay and transition at each load of the deck, interpolated in
+  the kit's table for that arc and output edge (the largest over the arc's state groups). It ends
+  four kit transitions after the latest 50 % output crossing the kit gives, and never before the
+  ramp ends. The kit's tables are used for nothing else. A deck with a point outside the kit's
+  index, or of an arc the kit has no table for, gets the fallback window of 10 ns after the ramp.
+- A deck that has not settled is run again with its stop time doubled, at most twice, so it gets
+  three windows in all. A deck that has not settled in the third fails naming its run folder, and
+  an output that settles without crossing every measured level fails as well. The measure step
+  prints the number of repeats with its deck count.
+- The time step is limited by phase. A fine step of a twentieth of the edge, between 0.5 ps and
+  5 ps, holds during the input ramp and around each output's transition (1.5 kit transitions
+  before its 50 % crossing to 2 after it), and 5 ps holds elsewhere. ngspice has one maximum step
+  per run, so the finer phases are set by breakpoints of a dummy source, one every 2.5 fine steps,
+  after each of which ngspice restarts with a tenth of the interval. A fallback deck keeps one
+  maximum step of a twentieth of the ramp over its whole window.
+- Against a fixed 0.2 ps step, on inv_2 A to Y at every slew of its grid and the nine seeded loads,
+  both edges, the steps by phase move delays by at most 0.028 ps and transitions by at most
+  0.090 ps (doc/reports/step_by_phase.md, made by studies/step_by_phase.py). The earlier rule of
+  one maximum step of a twentieth of the ramp over the whole window moved transitions by up to
+  0.604 ps at 57.6 ps, a slew that its own study had not run, so tables of the light loads moved
+  when the rule changed (doc/reports/library_change.md, made by studies/library_change.py).
+
+All of a cell's decks run in one pool of ngspice workers, longest first, with the pin capacitance
+decks queued ahead of them. A repeat is queued as soon as its first run is read, so no worker waits
+for the end of a batch.
 
 A failed run or a failed measure is an error that names the run folder. Nothing is defaulted or
 retried with looser options. The run cache in each folder is keyed on the deck text and on the

@@ -8,10 +8,11 @@ from etalonlib.liberty import LibertyError
 from etalonlib.records import read_json, write_json
 
 
-def count_decks(build, stage, cell, decks):
+def count_decks(build, stage, cell, decks, repeats=None):
     path = Path(build) / "decks" / f"{stage}.{cell}.json"
-    write_json(path, {"stage": stage, "cell": cell, "decks": decks})
-    print(f"etalonlib {stage} {cell}: {decks} ngspice decks")
+    write_json(path, {"stage": stage, "cell": cell, "decks": decks, "repeats": repeats or 0})
+    repeated = "" if repeats is None else f", {repeats} of them settle repeats"
+    print(f"etalonlib {stage} {cell}: {decks} ngspice decks{repeated}")
 
 
 def commit_label():
@@ -94,21 +95,23 @@ def cmd_grids(args):
             "cell": args.cell, "corner": args.corner, "units": "seconds and farads",
             "bound": dict(BOUND),
             "arcs": {}}
-    decks = 0
+    decks = repeats = 0
     for arc in record["arcs"]:
         key = arc_key(arc)
         index = header["cells"][args.cell]["indices"].get(key)
         if index is None:
             raise kitmod.KitError(f"{args.cell}: the kit has no index for {key}")
         runner = ArcRunner(args.cell, record, arc, netlist.read_text(), netlist, thresholds,
-                           Path(args.build) / "runs" / args.cell / "grid" / key.replace("->", "_"))
+                           Path(args.build) / "runs" / args.cell / "grid" / key.replace("->", "_"), header,
+                           label=f"etalonlib grids {args.cell} {key}")
         result = refine(index["slews"], seed_loads(index["loads"]), runner.tables)
         grid["arcs"][key] = result.record()
         decks += runner.decks
+        repeats += runner.repeats
         state = "converged" if result.converged else f"still misses: {result.open_miss}"
         print(f"{args.cell} {key}: {len(result.slews)} slews, {len(result.loads)} loads, {state}")
     write_json(Path(args.out) / f"{args.cell}.json", grid)
-    count_decks(args.build, "grids", args.cell, decks)
+    count_decks(args.build, "grids", args.cell, decks, repeats)
 
 
 def cmd_measure(args):
@@ -125,7 +128,7 @@ def cmd_measure(args):
     meas["grid_converged"] = {key: entry["converged"] for key, entry in grid["arcs"].items()}
     meas["grid_open_miss"] = {key: entry["open_miss"] for key, entry in grid["arcs"].items()}
     write_json(Path(args.build) / "meas" / f"{args.cell}.json", meas)
-    count_decks(args.build, "measure", args.cell, meas["decks"]["delay"])
+    count_decks(args.build, "measure", args.cell, meas["decks"]["delay"], meas["decks"]["repeats"])
     count_decks(args.build, "pincap", args.cell, meas["decks"]["pincap"])
 
 
@@ -181,7 +184,7 @@ def cmd_unseen(args):
     if not cells:
         raise LibertyError(f"{args.lib} holds no cell")
     omissions = cell_omissions(Path(args.build) / "cells" / args.corner, cells, args.corner)
-    points, decks = [], 0
+    points, decks, repeats = [], 0, 0
     for cell in cells:
         record = load_arcs(Path(args.build) / "arcs" / f"{cell}.json")
         grid = load_grid(Path(args.grids) / f"{cell}.json", cell)
@@ -193,10 +196,11 @@ def cmd_unseen(args):
 
         # An arc left out of the library has no table to compare
         kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
-        measured, count = heldout_points(cell, kept, grid, header,
-                                         Path(args.build) / "runs" / "unseen", args.corner)
+        measured, count, repeated = heldout_points(cell, kept, grid, header,
+                                                   Path(args.build) / "runs" / "unseen", args.corner)
         points += measured + default_group_points(measured, kept, cell)
         decks += count
+        repeats += repeated
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
     results = compare(points, lookup)
     lines = [
@@ -207,7 +211,7 @@ def cmd_unseen(args):
     ] + left_out_lines(omissions)
     report = report_markdown(results, lines)
     write_report(args.report, report)
-    count_decks(args.build, "unseen", "all", decks)
+    count_decks(args.build, "unseen", "all", decks, repeats)
     failed = [group for group, result in results.items() if not result["passed"]]
     if failed:
         print("unseen-point gate FAILED: " + ", ".join(failed))
@@ -277,11 +281,15 @@ def cmd_decks(args):
     totals = {}
     for path in sorted((Path(args.build) / "decks").glob("*.json")):
         entry = read_json(path, "deck count")
-        totals[entry["stage"]] = totals.get(entry["stage"], 0) + entry["decks"]
+        decks, repeats = totals.get(entry["stage"], (0, 0))
+        try:
+            totals[entry["stage"]] = (decks + int(entry["decks"]), repeats + int(entry["repeats"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise kitmod.KitError(f"{path}: garbled deck count") from error
     if not totals:
         raise kitmod.KitError(f"no deck counts under {args.build}/decks")
-    for stage, count in totals.items():
-        print(f"ngspice decks, {stage}: {count}")
+    for stage, (decks, repeats) in totals.items():
+        print(f"ngspice decks, {stage}: {decks}, of them settle repeats: {repeats}")
 
 
 # COMMAND LINE

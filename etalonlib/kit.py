@@ -3,6 +3,8 @@ import re
 from decimal import Decimal
 from pathlib import Path
 
+import numpy as np
+
 from etalonlib.records import read_json
 
 KIT = "ihp-sg13g2"
@@ -135,7 +137,7 @@ def read_header(lib_path, cells, corner="typ"):
 
 def read_cell(cell, scale):
     record = {"area": cell.get_float("area"), "footprint": cell.get("cell_footprint"),
-              "pins": {}, "indices": {}}
+              "pins": {}, "indices": {}, "tables": {}}
     for pin in cell.groups("pin"):
         direction = pin.get("direction")
         entry = {"direction": direction}
@@ -149,6 +151,7 @@ def read_cell(cell, scale):
                 related = timing.get("related_pin")
                 table = timing.group("cell_rise") or timing.group("cell_fall")
                 if table is None:
+                    lone_transition(timing, f"{cell.name} {related}->{pin.name}")
                     continue
                 slews = _floats(table.complex("index_1")[0])
                 loads = _floats(table.complex("index_2")[0])
@@ -157,11 +160,86 @@ def read_cell(cell, scale):
                     "slews": [value * scale["time"] for value in slews],
                     "loads": [value * scale["capacitance"] for value in loads],
                 })
+                add_kit_tables(record["tables"].setdefault(key, {}), timing, record["indices"][key],
+                               scale, f"{cell.name} {key}")
         elif direction == "input":
             if pin.get("max_transition") is not None:
                 entry["max_transition"] = pin.get_float("max_transition") * scale["time"]
         record["pins"][pin.name] = entry
     return record
+
+
+# KIT TABLES FOR RUN WINDOWS
+# Only the deck windows and time steps are taken from the kit's tables. Every state group of an
+# arc is folded into the largest delay and transition at each point.
+def add_kit_tables(tables, timing, index, scale, where):
+    from etalonlib.liberty.timing import TABLES
+    from etalonlib.liberty.tree import table_arrays
+
+    for edge, (delay_name, transition_name) in TABLES.items():
+        delay, transition = timing.group(delay_name), timing.group(transition_name)
+        if delay is None and transition is None:
+            continue
+        if delay is None or transition is None:
+            present, absent = (delay_name, transition_name) if delay else (transition_name, delay_name)
+            raise KitError(f"{where}: a kit timing group has {present} without {absent}")
+        arrays = {}
+        for quantity, group in (("delay", delay), ("transition", transition)):
+            slews, loads, values = table_arrays(group)
+            if (loads is None or slews.size != len(index["slews"]) or loads.size != len(index["loads"])
+                    or not np.allclose(slews * scale["time"], index["slews"], rtol=1e-9, atol=0)
+                    or not np.allclose(loads * scale["capacitance"], index["loads"], rtol=1e-9, atol=0)):
+                raise KitError(f"{where}: kit {group.type} table is not on the arc's index")
+            arrays[quantity] = values * scale["time"]
+        if edge in tables:
+            for quantity in ("delay", "transition"):
+                arrays[quantity] = np.maximum(tables[edge][quantity], arrays[quantity])
+        tables[edge] = {quantity: arrays[quantity].tolist() for quantity in ("delay", "transition")}
+
+
+def lone_transition(timing, where):
+    from etalonlib.liberty.timing import TABLES
+
+    for delay_name, transition_name in TABLES.values():
+        if timing.group(transition_name) is not None:
+            raise KitError(f"{where}: a kit timing group has {transition_name} without {delay_name}")
+
+
+def _numbers(values, depth):
+    """True when values is a list (of lists, for depth 2) of numbers; JSON strings and booleans are not."""
+    if not isinstance(values, list):
+        return False
+    if depth > 1:
+        return all(_numbers(row, depth - 1) for row in values)
+    return all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)
+
+
+def kit_table(header, cell, key, edge):
+    """The kit's delay and transition of one arc and output edge over its index, in seconds, or
+    None where the kit has no table for that arc or edge."""
+    record = header.get("cells", {}).get(cell)
+    if not isinstance(record, dict) or not isinstance(record.get("tables"), dict):
+        raise KitError(f"kit header holds no kit tables for {cell}; run the kit step again")
+    entry = record["tables"].get(key)
+    if entry is None or edge not in entry:
+        return None
+    index = record.get("indices", {}).get(key)
+    if index is None:
+        raise KitError(f"kit header has a table of {cell} {key} but no index")
+    try:
+        columns = [index["slews"], index["loads"], entry[edge]["delay"], entry[edge]["transition"]]
+        if not all(_numbers(values, depth) for values, depth in zip(columns, (1, 1, 2, 2))):
+            raise ValueError("a value is not a number")
+        slews, loads, delay, transition = (np.array(values, dtype=float) for values in columns)
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"kit table of {cell} {key} {edge} is garbled: {error}") from error
+    for name, array in (("delay", delay), ("transition", transition)):
+        if array.shape != (slews.size, loads.size) or not np.all(np.isfinite(array)):
+            raise KitError(f"kit {name} table of {cell} {key} {edge} is garbled: shape {array.shape} "
+                           f"on an index of {slews.size} by {loads.size}, or not finite")
+    if not np.all(transition > 0):
+        raise KitError(f"kit transition table of {cell} {key} {edge} holds a value that is not positive")
+    return {"slews": slews, "loads": loads, "delay": delay, "transition": transition}
 
 
 def load_header(path):

@@ -5,6 +5,7 @@ import re
 import shutil
 import string
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
@@ -205,13 +206,64 @@ def run_deck(deck, folder, kit=KIT):
     return values
 
 
-def run_batch(decks, base, kit=KIT, jobs=None):
-    """Run decks with a pool of one ngspice process per worker; the first failure stops the batch."""
+class DeckPool:
+    """One ngspice process per worker. Decks run in the order they are queued, and more can be
+    queued while others run."""
+
+    def __init__(self, jobs=None, kit=KIT):
+        self.kit = kit
+        self.executor = ThreadPoolExecutor(max_workers=jobs or workers())
+        self.busy = set()
+        self.lock = threading.Lock()
+
+    def submit(self, deck, folder):
+        folder = Path(folder)
+        with self.lock:
+            if folder in self.busy:
+                raise SpiceError(f"{folder}: two queued decks share this run folder")
+            self.busy.add(folder)
+        future = self.executor.submit(run_deck, deck, folder, self.kit)
+        future.add_done_callback(lambda _: self.release(folder))
+        return future
+
+    def release(self, folder):
+        with self.lock:
+            self.busy.discard(folder)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.executor.shutdown(wait=True, cancel_futures=error is not None)
+
+
+def run_batch(decks, base, kit=KIT, jobs=None, pool=None):
+    """Run decks and return their values in order; the first failure stops the batch."""
     base = Path(base)
     names = [deck.name for deck in decks]
     if len(set(names)) != len(names):
         raise SpiceError("two decks of one batch share a run folder name")
-    jobs = jobs or workers()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_deck, deck, base / deck.name, kit) for deck in decks]
-        return [future.result() for future in futures]
+    if pool is None:
+        with DeckPool(jobs, kit) as own:
+            return run_batch(decks, base, pool=own)
+    futures = [pool.submit(deck, base / deck.name) for deck in decks]
+    return [future.result() for future in futures]
+
+
+class Progress:
+    """Prints decks done of the total at each tenth of the total."""
+
+    def __init__(self, label, total):
+        self.label = label
+        self.total = total
+        self.done = 0
+        self.printed = 0
+
+    def add(self, count=1):
+        self.total += count
+
+    def step(self, repeats):
+        self.done += 1
+        if self.label and (self.done * 10 // self.total > self.printed or self.done == self.total):
+            self.printed = self.done * 10 // self.total
+            print(f"{self.label}: {self.done} of {self.total} decks run, {repeats} repeats", flush=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from etalonlib import interp
-from etalonlib.kit import CORNERS, kit_paths
+from etalonlib.kit import CORNERS, kit_paths, kit_table
 from etalonlib.liberty.timing import TABLE_NAMES, TABLES, group_key
 from etalonlib.measure.cell import arc_key
 from etalonlib.measure.nldm import Thresholds, run_delay_points
@@ -84,6 +84,7 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
     for arc in record["arcs"]:
         index = grid["arcs"][arc_key(arc)]
         for edge in ("rise", "fall"):
+            table = kit_table(header, cell, arc_key(arc), edge)
             points = draw_heldout(index["slews"], index["loads"], f"{cell}/{arc_key(arc)}/{edge}")
             for state in arc["states"]:
                 input_edge = next(item["input_edge"] for item in state["edges"]
@@ -93,9 +94,10 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
                         cell=cell, netlist_text=netlist_text, netlist_path=str(spice),
                         related_pin=arc["related_pin"], pin=arc["pin"], outputs=record["outputs"],
                         side=state["side"], input_edge=input_edge, output_edge=edge,
-                        slew=float(point["slew"]), loads=[float(point["load"])]))
+                        slew=float(point["slew"]), loads=[float(point["load"])], kit_table=table))
                     labels.append((arc, state, edge, point))
-    results, decks_run = run_delay_points(requests, Path(base) / cell, thresholds, jobs=jobs)
+    results, decks_run = run_delay_points(requests, Path(base) / cell, thresholds, jobs=jobs,
+                                          label=f"etalonlib unseen {cell}")
 
     measured = []
     for (arc, state, edge, point), values in zip(labels, results):
@@ -107,7 +109,7 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
                              "table": table, "slew": point["slew"], "load": point["load"],
                              "kind": point["kind"], "spice": values[0][quantity],
                              "arc": arc_key(arc), "side": state["side"], "edge": edge})
-    return measured, decks_run
+    return measured, decks_run, decks_run - len(requests)
 
 
 def default_group_points(measured, record, cell):

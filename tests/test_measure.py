@@ -6,7 +6,7 @@ from etalonlib.kit import cut_netlist, read_subckt, spice_number
 from etalonlib.measure import nldm
 from etalonlib.measure.capacitance import check_pincap, measure_pins
 from etalonlib.measure.nldm import Thresholds, deck_name, ramp_time, run_delay_points, transition_value
-from etalonlib.spice import Deck, SpiceError, run_batch
+from etalonlib.spice import Deck, DeckPool, SpiceError, run_batch
 
 # An ideal buffer, so that the output is the input ramp itself.
 IDEAL_BUFFER = """* ideal buffer for the derate test
@@ -109,6 +109,33 @@ def test_output_that_needs_a_fourth_window_fails(kit, tmp_path, edge):
     with pytest.raises(SpiceError, match="not within 0.1 % of its rail after 3 windows") as error:
         run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
     assert str(tmp_path / "runs" / deck_name("A", "Y", {}, edge, 50e-12, [1e-12])) in str(error.value)
+
+
+# ONE POOL
+@pytest.mark.parametrize("loads", [(0.45e-12, 0.1e-12), (0.1e-12, 0.45e-12)])
+def test_repeats_run_beside_first_runs_and_results_keep_request_order(kit, tmp_path, loads):
+    # The fallback window is 10 ns: 0.45 pF needs three windows, 0.1 pF settles in the first
+    requests = [slow_request(tmp_path, load) for load in loads]
+    points, decks = run_delay_points(requests, tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=2)
+    assert decks == 4
+    for load, point in zip(loads, points):
+        assert point[0]["delay"] == pytest.approx(load * 10e3 * math.log(2), rel=0.02)
+
+
+def test_pool_refuses_a_folder_already_queued(tmp_path):
+    slow = Deck(name="same", expect=["x"], text="* slow\nv1 a 0 1\nr1 a 0 1k\n.tran 1p 1u\n"
+                                                  ".meas tran x find v(a) at=1n\n.end\n")
+    with DeckPool(jobs=1) as pool:
+        pool.submit(slow, tmp_path / "same")
+        with pytest.raises(SpiceError, match="two queued decks share this run folder"):
+            pool.submit(slow, tmp_path / "same")
+
+
+def test_failed_deck_in_a_pool_stops_the_delay_points(kit, tmp_path):
+    requests = [slow_request(tmp_path, 0.01e-12), slow_request(tmp_path, 0.02e-12)]
+    requests[1]["loads"] = ["garbled"]
+    with pytest.raises((SpiceError, ValueError)):
+        run_delay_points(requests, tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=2)
 
 
 # An output tied to one rail

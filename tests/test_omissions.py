@@ -254,6 +254,7 @@ def two_input_header(function):
     cell["pins"] = {"Y": {"direction": "output", "function": function, "max_capacitance": 0.6e-12},
                     "A": {"direction": "input", "max_transition": 2.5074e-9},
                     "B": {"direction": "input", "max_transition": 2.5074e-9}}
+    cell["tables"] = {}
     return dict(HEADER, cells={"cell_x": cell})
 
 
@@ -371,7 +372,7 @@ def unseen_build(tmp_path, monkeypatch, request):
     netlist = tmp_path / "kit.spice"
     netlist.write_text("* no netlist is run here\n")
 
-    def run_delay_points(batch, base, thresholds, jobs=None):
+    def run_delay_points(batch, base, thresholds, jobs=None, label=None):
         requests.extend(batch)
         return [[{"delay": DELAY, "transition": TRANSITION}] for _ in batch], len(batch)
 

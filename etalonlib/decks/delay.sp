@@ -15,6 +15,8 @@ vin in 0 pwl(0 ${v_start} ${t_start} ${v_start} ${t_end} ${v_end})
 * ONE INSTANCE AND ONE CURRENT PROBE PER LOAD
 ${instances}
 
+* TIME STEP BY PHASE
+${steps}
 .tran ${t_step} ${t_stop} 0 ${t_max}
 
 * MEASURES

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from etalonlib.kit import CORNERS, cell_ports
@@ -81,13 +83,22 @@ def quasi_static_capacitance(bias, capacitance, vdd):
     return float(np.trapezoid(capacitance, bias) / vdd)
 
 
-def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, base, jobs=None):
+def pin_decks(cell, netlist_text, netlist_path, pin_states, outputs, vdd):
     decks = []
     for pin, states in pin_states.items():
         for side in states:
             decks.append(pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd))
             decks.append(pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd))
-    values = run_batch(decks, base, jobs=jobs)
+    return decks
+
+
+def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, base, jobs=None):
+    decks = pin_decks(cell, netlist_text, netlist_path, pin_states, outputs, vdd)
+    return read_pins(decks, run_batch(decks, base, jobs=jobs), vdd, base)
+
+
+def read_pins(decks, values, vdd, base):
+    base = Path(base)
     result = {}
     for position in range(0, len(decks), 2):
         charge_deck, qs_deck = decks[position], decks[position + 1]

@@ -1,15 +1,17 @@
 import hashlib
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass
 from pathlib import Path
 
 from etalonlib.kit import CORNERS, cell_ports
-from etalonlib.spice import (Deck, SpiceError, fill, instance_line, run_batch, side_comments,
-                             side_mapping, state_label)
+from etalonlib.measure.window import Plan, plan_run
+from etalonlib.spice import (Deck, DeckPool, Progress, SpiceError, fill, instance_line,
+                             side_comments, side_mapping, state_label)
 
 SETTLE_SHARE = 0.001          # output within 0.1 % of its final rail
 SETTLE_TRIES = 3              # each try doubles the settling window
 T_START = 20e-12              # ramp start, after the DC operating point
-SETTLE_WINDOW = 10e-9
+BREAKS_PER_LINE = 8
 
 
 @dataclass(frozen=True)
@@ -88,13 +90,19 @@ def level_name(prefix, level, index):
 
 
 def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side, input_edge,
-               output_edge, slew, loads, thresholds, corner="typ", t_stop=None, name=None):
+               output_edge, slew, loads, thresholds, corner="typ", kit_table=None, t_stop=None,
+               fixed_step=None, name=None):
     spec = CORNERS[corner]
     vdd = thresholds.vdd
     ports = cell_ports(netlist_text, cell)
     ramp = thresholds.ramp(slew, input_edge)
     t_end = T_START + ramp
-    t_stop = t_stop or (t_end + SETTLE_WINDOW)
+    share = thresholds.input(input_edge)
+    t_input = T_START + ramp * (share if input_edge == "rise" else 1 - share)
+    plan = plan_run(T_START, ramp, t_input, slew, loads, kit_table)
+    if fixed_step:
+        plan = Plan(plan.t_stop, fixed_step, [], plan.source, plan.cost)
+    t_stop = t_stop or plan.t_stop
     v_start, v_end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
 
     instances, measures, expect, crossings = [], [], [], set()
@@ -122,18 +130,28 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
                 state=state_label(side), input_edge=input_edge, slew=f"{slew:.6e}",
                 section=spec["section"], netlist=netlist_path, temp=spec["temp"], vdd=vdd,
                 sides=side_comments(side), v_start=v_start, v_end=v_end, t_start=f"{T_START:.6e}",
-                t_end=f"{t_end:.6e}", instances="\n".join(instances),
-                t_step="1e-12", t_stop=f"{t_stop:.6e}", t_max=f"{max_step(ramp):.6e}",
+                t_end=f"{t_end:.6e}", instances="\n".join(instances), steps=step_lines(plan),
+                t_step="1e-12", t_stop=f"{t_stop:.6e}", t_max=f"{plan.t_max:.6e}",
                 measures="\n".join(measures))
     meta = {"related_pin": related_pin, "pin": pin, "side": side, "input_edge": input_edge,
-            "output_edge": output_edge, "slew": slew, "loads": list(loads), "t_stop": t_stop}
+            "output_edge": output_edge, "slew": slew, "loads": list(loads), "t_stop": t_stop,
+            "cost": plan.cost}
     # An output crossing may lie past a window that is too short; the settling check decides.
     return Deck(name=name or deck_name(related_pin, pin, side, output_edge, slew, loads),
                 text=text, expect=expect, meta=meta, may_fail=frozenset(crossings))
 
 
-def max_step(ramp):
-    return min(5e-12, max(ramp / 20, 0.5e-12))
+def step_lines(plan):
+    window = "the kit's tables" if plan.source == "kit" else "the fallback"
+    if not plan.breakpoints:
+        return f"* window from {window}, one maximum step of {plan.t_max * 1e12:.3g} ps"
+    times = [f"{time:.6e} 0" for time in [0.0] + plan.breakpoints]
+    lines = [f"* window from {window}, {plan.t_max * 1e12:.3g} ps steps outside the breakpoints",
+             "vstep step 0 pwl("]
+    for start in range(0, len(times), BREAKS_PER_LINE):
+        lines.append("+ " + " ".join(times[start:start + BREAKS_PER_LINE]))
+    lines.append("+ )")
+    return "\n".join(lines)
 
 
 def deck_name(related_pin, pin, side, edge, slew, loads):
@@ -164,35 +182,42 @@ def read_delay_values(deck, values, thresholds, where):
     return results
 
 
-def run_delay_points(requests, base, thresholds, jobs=None):
+def run_delay_points(requests, base, thresholds, jobs=None, pool=None, label=None):
     """Run delay decks until every output has settled.
 
-    `requests` are dicts with the delay_deck arguments. Returns the results, aligned with the
-    requests, and the number of decks run, repeats included."""
-    pending = list(range(len(requests)))
+    `requests` are dicts with the delay_deck arguments. Every deck is queued at once, longest
+    first, and a deck that has not settled is queued again as soon as it is read. Returns the
+    results, aligned with the requests, and the number of decks run, repeats included."""
+    if pool is None:
+        with DeckPool(jobs) as own:
+            return run_delay_points(requests, base, thresholds, pool=own, label=label)
+    base = Path(base)
+    decks = [delay_deck(**request, thresholds=thresholds) for request in requests]
+    running = {}
+    for position in sorted(range(len(decks)), key=lambda position: -decks[position].meta["cost"]):
+        deck = decks[position]
+        running[pool.submit(deck, base / deck.name)] = (position, deck, 1)
+
     results = [None] * len(requests)
-    t_stops, folders = {}, {}
-    decks_run = 0
-    for attempt in range(SETTLE_TRIES):
-        decks = []
-        for position in pending:
-            request = dict(requests[position])
-            if position in t_stops:
-                request["t_stop"] = t_stops[position]
-            decks.append(delay_deck(**request, thresholds=thresholds))
-        values = run_batch(decks, base, jobs=jobs)
-        decks_run += len(decks)
-        still = []
-        for position, deck, deck_values in zip(pending, decks, values):
-            folders[position] = Path(base) / deck.name
-            read = read_delay_values(deck, deck_values, thresholds, folders[position])
-            if read is None:
-                still.append(position)
-                t_stops[position] = 2 * deck.meta["t_stop"]
-            else:
+    progress = Progress(label, len(decks))
+    decks_run = repeats = 0
+    while running:
+        finished, _ = wait(running, return_when=FIRST_COMPLETED)
+        for future in finished:
+            position, deck, attempt = running.pop(future)
+            values = future.result()
+            decks_run += 1
+            folder = base / deck.name
+            read = read_delay_values(deck, values, thresholds, folder)
+            if read is not None:
                 results[position] = read
-        pending = still
-        if not pending:
-            return results, decks_run
-    names = ", ".join(str(folders[position]) for position in pending[:3])
-    raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {names}")
+            elif attempt == SETTLE_TRIES:
+                raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {folder}")
+            else:
+                request = dict(requests[position], t_stop=2 * deck.meta["t_stop"])
+                repeat = delay_deck(**request, thresholds=thresholds)
+                running[pool.submit(repeat, folder)] = (position, repeat, attempt + 1)
+                repeats += 1
+                progress.add()
+            progress.step(repeats)
+    return results, decks_run
