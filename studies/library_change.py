@@ -14,10 +14,8 @@ import numpy as np
 
 from etalonlib.arcs import load_arcs
 from etalonlib.cli import commit_label, write_report
-from etalonlib.kit import CORNERS, kit_table, load_header, unit_value
-from etalonlib.liberty import parse_file
-from etalonlib.liberty.timing import TABLE_NAMES, TABLES, group_key
-from etalonlib.liberty.tree import table_arrays
+from etalonlib.kit import CORNERS, kit_table, load_header
+from etalonlib.liberty.timing import TABLES, group_key, library_tables
 from etalonlib.measure.cell import arc_key, state_edges
 from etalonlib.measure.nldm import Thresholds, delay_deck, read_delay_values
 from etalonlib.spice import run_batch
@@ -27,24 +25,6 @@ MOVED = 0.002
 QUANTITY = {name: ("delay" if index == 0 else "transition")
             for pair in TABLES.values() for index, name in enumerate(pair)}
 EDGE = {name: edge for edge, pair in TABLES.items() for name in pair}
-
-
-def library_tables(path):
-    """(group, table) -> (slews, loads, values) in seconds and farads."""
-    library = parse_file(path)
-    time_scale = unit_value(library.get("time_unit") or "")
-    load_scale = unit_value(" ".join(library.complex("capacitive_load_unit") or ["", ""]))
-    tables = {}
-    for cell in library.groups("cell"):
-        for pin in cell.groups("pin"):
-            for timing in pin.groups("timing"):
-                key = group_key(cell.name, pin.name, timing.get("related_pin"), timing.get("when"))
-                for table in timing.groups():
-                    if table.type in TABLE_NAMES:
-                        slews, loads, values = table_arrays(table)
-                        tables[(key, table.type)] = (slews * time_scale, loads * load_scale,
-                                                     values * time_scale)
-    return tables
 
 
 def moved_entries(old, new, share=MOVED):
@@ -76,8 +56,8 @@ def main():
     build = Path(args.build)
     header = load_header(build / "kit" / "header.json")
     thresholds = Thresholds.from_header(header, CORNERS["typ"]["vdd"])
-    new = library_tables(args.new)
-    moved = moved_entries(library_tables(args.old), new)
+    new, _ = library_tables(args.new)
+    moved = moved_entries(library_tables(args.old)[0], new)
 
     # ONE FIXED-STEP DECK PER GROUP, EDGE AND SLEW
     decks = {}

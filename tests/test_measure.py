@@ -131,10 +131,18 @@ def test_pool_refuses_a_folder_already_queued(tmp_path):
             pool.submit(slow, tmp_path / "same")
 
 
+BROKEN_BUFFER = """* buffer that ngspice cannot elaborate
+.subckt broken_buf Y A VDD VSS
+x1 Y A nosuchsubckt
+.ends
+"""
+
+
 def test_failed_deck_in_a_pool_stops_the_delay_points(kit, tmp_path):
-    requests = [slow_request(tmp_path, 0.01e-12), slow_request(tmp_path, 0.02e-12)]
-    requests[1]["loads"] = ["garbled"]
-    with pytest.raises((SpiceError, ValueError)):
+    requests = [slow_request(tmp_path, 0.1e-12),
+                slow_request(tmp_path, 0.2e-12, netlist_text=BROKEN_BUFFER, cell="broken_buf")]
+    broken = deck_name("A", "Y", {}, "rise", 50e-12, [0.2e-12])
+    with pytest.raises(SpiceError, match=f"{broken}: ngspice exited"):
         run_delay_points(requests, tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=2)
 
 

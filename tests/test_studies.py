@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT
 from etalonlib.liberty import LibertyError
+from etalonlib.liberty.timing import library_tables
 
 
 def study(name):
@@ -51,4 +52,4 @@ def test_garbled_library_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text("library (x) {\n  time_unit : \"1ns\" ;\n")
     with pytest.raises(LibertyError, match="garbled.lib"):
-        library_change.library_tables(path)
+        library_tables(path)

@@ -11,8 +11,9 @@ def group_key(cell, pin, related_pin, when=None):
     return f"{key} when {when}" if when else key
 
 
-def library_lookup(path):
-    """lookup(group, table) over a written library, in seconds and farads, and its cell names."""
+def library_tables(path):
+    """Every delay and transition table of a written library, (group, table) -> (slews, loads,
+    values) in seconds and farads, and its cell names."""
     library = parse_file(path)
     time_scale = unit_value(library.get("time_unit") or "")
     load_unit = library.complex("capacitive_load_unit") or ["", ""]
@@ -29,6 +30,12 @@ def library_lookup(path):
                         index_1, index_2, values = table_arrays(table)
                         tables[(key, table.type)] = (index_1 * time_scale, index_2 * load_scale,
                                                      values * time_scale)
+    return tables, cells
+
+
+def library_lookup(path):
+    """lookup(group, table) over a written library, in seconds and farads, and its cell names."""
+    tables, cells = library_tables(path)
 
     def lookup(group, table):
         if (group, table) not in tables:
