@@ -333,13 +333,18 @@ time step had been too coarse at some slews.
      - The measure step's printed repeat count (zero on all three cells); tests/test_window.py:
        test_window_too_short_repeats_and_then_passes, test_point_outside_the_kit_table_uses_the_fallback.
    * - C3
-     - The margin of four transitions suits CMOS edges, which settle within about three. A pure
-       RC edge needs 4.5 of its 20-80 transitions, so a cell whose output ends in a large
-       resistance would be run twice.
+     - Four kit transitions past the 50 % crossing covered every multi-load measure deck, but 10
+       of the 107 single-load unseen-point decks of the first CI run (ec29e7f) needed a repeat.
+       Light nand4_1 loads rising after a fast input settle up to 12 of their short transitions
+       after the crossing, and with a slow ramp a light load settles only as the ramp ends. A pure
+       RC edge also needs 4.5 of its 20-80 transitions.
      - low
-     - None. The settle check still repeats such a deck, and the repeat count is printed, so a
-       cell that needs it shows in the build output.
-     - tests/test_window.py: test_window_too_short_repeats_and_then_passes (the RC case).
+     - The window also ends no sooner than 1 ns after the ramp. The settle check still repeats
+       any deck that needs more, and the repeat count is printed. The RC case is left to the
+       repeat, because no cell of the kit ends in a large resistance.
+     - studies/settling.py (doc/reports/settling.md); tests/test_window.py:
+       test_window_ends_no_sooner_than_the_floor_after_the_ramp,
+       test_window_too_short_repeats_and_then_passes (the RC case).
    * - C4
      - Each input pin's decks were one batch and its repeats another, so workers waited for the
        slowest deck of each batch.

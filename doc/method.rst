@@ -36,8 +36,11 @@ one input ramp. The definitions are the following.
 - The transient must end with every output within 0.1 % of its rail. Each deck's window is chosen
   before it runs from the kit's own delay and transition at each load of the deck, interpolated in
   the kit's table for that arc and output edge (the largest over the arc's state groups). It ends
-  four kit transitions after the latest 50 % output crossing the kit gives, and never before the
-  ramp ends. The kit's tables are used for nothing else. A deck with a point outside the kit's
+  four kit transitions after the latest 50 % output crossing the kit gives, and no sooner than
+  1 ns after the ramp, because a light load's tail can outlast four of its short transitions and
+  a slow ramp's output settles only once the ramp is over. The kit's tables are used for nothing
+  else. doc/reports/settling.md (made by studies/settling.py) gives, for every deck of the build,
+  the latest settling time against that window. A deck with a point outside the kit's
   index, or of an arc the kit has no table for, gets the fallback window of 10 ns after the ramp.
 - A deck that has not settled is run again with its stop time doubled, at most twice, so it gets
   three windows in all. A deck that has not settled in the third fails naming its run folder, and

@@ -6,8 +6,8 @@ import pytest
 
 from etalonlib.measure import window
 from etalonlib.measure.nldm import T_START, Thresholds, delay_deck, run_delay_points
-from etalonlib.measure.window import (BREAK_SPACING, FALLBACK_WINDOW, MARGIN, PHASE_AFTER, TAIL_STEP,
-                                      fine_step, kit_points, plan_run)
+from etalonlib.measure.window import (BREAK_SPACING, FALLBACK_WINDOW, FLOOR, MARGIN, PHASE_AFTER,
+                                      TAIL_STEP, fine_step, kit_points, plan_run)
 
 # A kit table whose four corners all differ, in seconds and farads
 TABLE = {"slews": np.array([20e-12, 200e-12, 2000e-12]),
@@ -59,11 +59,16 @@ def test_window_takes_the_latest_load_in_either_order(loads):
     assert plan.t_stop == pytest.approx(T_START + 50e-12 + delay + MARGIN * transition, rel=1e-12)
 
 
-def test_window_never_ends_before_the_ramp():
-    # A slow ramp and a small load: the kit's crossing lies well inside the ramp
-    table = dict(TABLE, transition=TABLE["transition"] / 100)
-    plan = plan_run(T_START, 5e-9, T_START + 2.5e-9, 1000e-12, [1e-15], table)
-    assert plan.t_stop == pytest.approx(T_START + 5e-9)
+@pytest.mark.parametrize("share, floor", [(0.99, True), (1.01, False)])
+def test_window_ends_no_sooner_than_the_floor_after_the_ramp(share, floor):
+    # The kit's crossing plus the margin lies just inside or just past the floor
+    ramp, t_input = 5e-9, T_START + 2.5e-9
+    delay, transition = kit_points(TABLE, 1000e-12, [1e-15])[0]
+    scale = share * (T_START + ramp + FLOOR - t_input - delay) / (MARGIN * transition)
+    table = dict(TABLE, transition=TABLE["transition"] * scale)
+    plan = plan_run(T_START, ramp, t_input, 1000e-12, [1e-15], table)
+    expected = T_START + ramp + FLOOR if floor else t_input + delay + MARGIN * transition * scale
+    assert plan.t_stop == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("slew, load", [(10e-12, 5e-15), (3000e-12, 5e-15), (100e-12, 0.5e-15),
@@ -202,6 +207,6 @@ def test_window_too_short_repeats_and_then_passes(kit, tmp_path, edge, transitio
 
 def test_margin_is_the_one_the_window_uses(monkeypatch):
     monkeypatch.setattr(window, "MARGIN", 2.0)
-    plan = plan_run(T_START, 100e-12, T_START + 50e-12, 100e-12, [5e-15], TABLE)
-    delay, transition = kit_points(TABLE, 100e-12, [5e-15])[0]
+    plan = plan_run(T_START, 100e-12, T_START + 50e-12, 1500e-12, [90e-15], TABLE)
+    delay, transition = kit_points(TABLE, 1500e-12, [90e-15])[0]
     assert plan.t_stop == pytest.approx(T_START + 50e-12 + delay + 2.0 * transition)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from etalonlib.interp import OutOfIndex, lookup
 
 MARGIN = 4.0                  # kit transitions after the output's 50 % crossing
+FLOOR = 1e-9                  # after the ramp, for light loads whose tail outlasts the margin
 FALLBACK_WINDOW = 10e-9       # after the ramp, where the kit has no table for a point
 STEPS_PER_EDGE = 20
 STEP_LIMITS = (0.5e-12, 5e-12)
@@ -41,9 +42,10 @@ def kit_points(table, slew, loads):
 def plan_run(t_start, ramp, t_input, slew, loads, table):
     """Stop time and time steps of one delay deck.
 
-    The window ends MARGIN kit transitions after the latest 50 % crossing the kit gives. Steps are
-    fine during the ramp and around each output's transition and TAIL_STEP elsewhere. A point the
-    kit has no table for gets the fallback: a fixed window and the ramp's step throughout."""
+    The window ends MARGIN kit transitions after the latest 50 % crossing the kit gives, and no
+    sooner than FLOOR after the ramp. Steps are fine during the ramp and around each output's
+    transition and TAIL_STEP elsewhere. A point the kit has no table for gets the fallback: a
+    fixed window and the ramp's step throughout."""
     t_end = t_start + ramp
     points = kit_points(table, slew, loads) if table is not None else None
     if points is None:
@@ -51,7 +53,7 @@ def plan_run(t_start, ramp, t_input, slew, loads, table):
         t_max = fine_step(ramp)
         return Plan(t_stop, t_max, [], "fallback", (t_stop / t_max) * len(loads))
 
-    t_stop = max([t_end] + [t_input + delay + MARGIN * transition for delay, transition in points])
+    t_stop = max([t_end + FLOOR] + [t_input + delay + MARGIN * transition for delay, transition in points])
     phases = [(t_start, t_end, fine_step(ramp))]
     for delay, transition in points:
         middle = t_input + delay
