@@ -314,7 +314,7 @@ time step had been too coarse at some slews.
    * - C1
      - One maximum step of a twentieth of the ramp held over the whole window. Around a light
        load's output edge at 57.6 ps that step (4.8 ps) is a third of the edge, and inv_2's fall
-       transition came out 0.6 ps (3.8 %) long against a fixed 0.2 ps step. Its study had run
+       transition at 1.71 fF came out 0.60 ps (4.0 %) long against a fixed 0.2 ps step. Its study had run
        only 18.6, 329.4 and 2507.4 ps, where the error stayed under 0.2 ps.
      - medium
      - The step is limited by phase: a twentieth of the ramp during the ramp, a twentieth of each
