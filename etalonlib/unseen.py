@@ -6,7 +6,7 @@ import numpy as np
 
 from etalonlib import interp
 from etalonlib.kit import CORNERS, kit_paths, kit_table
-from etalonlib.liberty.timing import TABLE_NAMES, TABLES, group_key
+from etalonlib.liberty.timing import TABLE_NAMES, TABLES, group_key, state_group_key
 from etalonlib.measure.cell import arc_key
 from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.records import read_json
@@ -103,9 +103,7 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
     for (arc, state, edge, point), values in zip(labels, results):
         delay_table, transition_table = TABLES[edge]
         for table, quantity in ((delay_table, "delay"), (transition_table, "transition")):
-            # A single-state arc is written as one group without when.
-            when = state["when"] if len(arc["states"]) > 1 else None
-            measured.append({"group": group_key(cell, arc["pin"], arc["related_pin"], when),
+            measured.append({"group": state_group_key(cell, arc, state),
                              "table": table, "slew": point["slew"], "load": point["load"],
                              "kind": point["kind"], "spice": values[0][quantity],
                              "arc": arc_key(arc), "side": state["side"], "edge": edge})

@@ -15,7 +15,7 @@ import numpy as np
 from etalonlib.arcs import load_arcs
 from etalonlib.cli import commit_label, write_report
 from etalonlib.kit import CORNERS, kit_table, load_header
-from etalonlib.liberty.timing import TABLES, group_key, library_tables
+from etalonlib.liberty.timing import TABLES, library_tables, state_group_key
 from etalonlib.measure.cell import arc_key, state_edges
 from etalonlib.measure.nldm import Thresholds, delay_deck, read_delay_values
 from etalonlib.spice import run_batch
@@ -66,8 +66,7 @@ def main():
         record = load_arcs(build / "arcs" / f"{cell}.json")
         for arc in record["arcs"]:
             for _, state, output_edge, input_edge in state_edges(arc):
-                when = state["when"] if len(arc["states"]) > 1 else None
-                if (group_key(cell, arc["pin"], arc["related_pin"], when) != entry["group"]
+                if (state_group_key(cell, arc, state) != entry["group"]
                         or output_edge != EDGE[entry["table"]]):
                     continue
                 key = (entry["group"], output_edge, entry["slew"])

@@ -76,8 +76,7 @@ def main():
         meta = deck.meta
         table = kit_table(header, meta["cell"], meta["arc"], meta["edge"])
         points = kit_points(table, meta["slew"], meta["loads"])
-        share = thresholds.input(meta["input_edge"])
-        t_input = T_START + meta["ramp"] * (share if meta["input_edge"] == "rise" else 1 - share)
+        t_input = thresholds.input_time(meta["ramp"], meta["input_edge"])
         plan = plan_run(T_START, meta["ramp"], t_input, meta["slew"], meta["loads"], table)
         row = rows.setdefault((meta["cell"], kind), {"decks": 0, "outputs": 0, "late": 0,
                                                      "need": (-1e9, ""), "after": (-1e9, "")})

@@ -210,3 +210,11 @@ def test_margin_is_the_one_the_window_uses(monkeypatch):
     plan = plan_run(T_START, 100e-12, T_START + 50e-12, 1500e-12, [90e-15], TABLE)
     delay, transition = kit_points(TABLE, 1500e-12, [90e-15])[0]
     assert plan.t_stop == pytest.approx(T_START + 50e-12 + delay + 2.0 * transition)
+
+
+@pytest.mark.parametrize("edge, share", [("rise", 0.4), ("fall", 0.6)])
+def test_input_crossing_on_either_edge(edge, share):
+    # A 40 % input threshold is crossed 40 % into a rising ramp and 60 % into a falling one
+    levels = Thresholds(vdd=1.2, input_rise=0.4, input_fall=0.4, output_rise=0.5, output_fall=0.5,
+                        lower_rise=0.2, upper_rise=0.8, lower_fall=0.2, upper_fall=0.8, derate=1.0)
+    assert levels.input_time(100e-12, edge) == pytest.approx(T_START + share * 100e-12)

@@ -11,6 +11,12 @@ def group_key(cell, pin, related_pin, when=None):
     return f"{key} when {when}" if when else key
 
 
+def state_group_key(cell, arc, state):
+    """Group of one state of an arc; a single-state arc is written as one group without when."""
+    when = state["when"] if len(arc["states"]) > 1 else None
+    return group_key(cell, arc["pin"], arc["related_pin"], when)
+
+
 def library_tables(path):
     """Every delay and transition table of a written library, (group, table) -> (slews, loads,
     values) in seconds and farads, and its cell names."""

@@ -55,6 +55,11 @@ class Thresholds:
     def ramp(self, slew, edge):
         return ramp_time(slew, self.derate, *self.slew_levels(edge))
 
+    def input_time(self, ramp, edge):
+        """Time of the input's delay-threshold crossing on a ramp that starts at T_START."""
+        share = self.input(edge)
+        return T_START + ramp * (share if edge == "rise" else 1 - share)
+
 
 # DEFINITIONS
 # A trip-point time equals the table value times the derate, for the input ramp and the output alike.
@@ -97,9 +102,7 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
     ports = cell_ports(netlist_text, cell)
     ramp = thresholds.ramp(slew, input_edge)
     t_end = T_START + ramp
-    share = thresholds.input(input_edge)
-    t_input = T_START + ramp * (share if input_edge == "rise" else 1 - share)
-    plan = plan_run(T_START, ramp, t_input, slew, loads, kit_table)
+    plan = plan_run(T_START, ramp, thresholds.input_time(ramp, input_edge), slew, loads, kit_table)
     if fixed_step:
         plan = Plan(plan.t_stop, fixed_step, [], plan.source, plan.cost)
     t_stop = t_stop or plan.t_stop
