@@ -22,10 +22,18 @@ First review
      - ``abc -liberty`` stops on the six target cells alone, so no design maps and the timed paths
        have no netlist.
      - high
-     - Not built yet. sg13g2_nand2_1 and sg13g2_nor2_1 are in the cell list and the locked limits;
-       mapping on whole libraries comes with the Yosys mapping part.
-     - Pending rows etalonlib:liberty:sg13g2_nand2_1/typ/present,
-       etalonlib:liberty:sg13g2_nor2_1/typ/present and plan:ops:yosys.
+     - sg13g2_nand2_1 and sg13g2_nor2_1 are in the library. ``make mapcheck`` maps synth/alu4.v
+       onto every whole library with ``abc -liberty`` and fails unless the mapped netlist uses at
+       least five distinct cells, all of that library. A library without a two-input NAND or NOR
+       (or AND or OR), or without an inverter and a buffer, fails with a message that says so
+       before Yosys runs. Subsets and the scaled copy are not built yet.
+     - ``make mapcheck`` in ``make check`` on build/lib/etalonlib_typ.lib (CI);
+       tests/test_mapping.py: test_map_design_onto_the_gate_sample,
+       test_map_design_without_nand2_or_nor2_fails_before_yosys,
+       test_main_fails_on_a_library_without_nand2_or_nor2,
+       test_map_design_without_inverter_or_buffer_fails_before_yosys, test_min_cells_limit,
+       test_foreign_cell_type_fails_first_or_last; pending rows plan:ops:subset, plan:ops:scale
+       and plan:ops:yosys for the other libraries.
    * - 2
      - A 10 % check of pin capacitance against small-signal gate capacitance at a rail bias drops
        every pin. On inv_2 A the design review's run gave 4.7 to 5.0 fF at a rail against
@@ -55,10 +63,14 @@ First review
      - signoff/etalonlib.toml sets no ``netlist``, so sign-off simulates the kit's SPICE. The
        unseen-point gate includes the kit's sg13g2_stdcell.spice, not the cut netlists, and its
        held-out points cover the four corner intervals of every state-edge. Every cut netlist is
-       compared with the kit subcircuit device by device. The a21oi_1 fault comes with a21oi_1.
-     - The kit step runs etalonlib.kit.compare_cut on every cut netlist; tests/test_kit.py:
-       test_cut_netlist_matches_kit_device_by_device (all eight cells), test_doubled_length_fails
-       and the other mutation tests; ``make unseen``; pending row plan:fault:a21oi-long-a1.
+       compared with the kit subcircuit device by device, so a doubled length in the cutter
+       itself stops the build. The planted fault therefore doubles the length after that
+       comparison, as the netlist is written, and must be caught downstream.
+     - The netlist step runs etalonlib.kit.compare_cut on every cut netlist; tests/test_kit.py:
+       test_cut_netlist_matches_kit_device_by_device (all eight cells), test_doubled_length_fails,
+       test_netlist_step_stops_on_a_cutter_fault and the other mutation tests; ``make unseen``;
+       the [[fault]] tests/faults/a21oi_long_a1.patch in signoff/etalonlib.toml, which sign-off's
+       faults check plants and which must fail its arcs check.
    * - 5
      - The transition was multiplied by the derate while the ramp divided by it, so a 30-70 ramp
        with derate 0.5 reported a 300 % error.
@@ -73,10 +85,16 @@ First review
        no run, and its current vector fails the CCS waveform gate.
      - high
      - The writer takes delay and transition of a default group from the slowest state at each
-       point, both from that run. The CCS waveform gate and the transition-gap report come with
-       CCS and with xnor2_1 and mux2_1.
-     - tests/test_model.py: test_default_group_takes_the_slowest_state_whole (both orders);
-       pending rows plan:char:ccs and plan:char:states.
+       point, both from that run, and ``make defaults`` reports the transition gap per default
+       group (doc/reports/default_groups_typ.md). The unseen-point gate compares each default
+       group with the slowest state at its held-out points. The CCS waveform gate comes with CCS.
+     - tests/test_model.py: test_default_group_takes_the_slowest_state_whole (both orders),
+       test_several_states_write_when_and_a_default_group; tests/test_defaults.py:
+       test_gap_by_hand_in_both_state_orders; tests/test_unseen.py:
+       test_default_group_takes_the_slowest_state_with_its_own_transition (both orders);
+       ``make unseen`` and ``make defaults`` in CI on xnor2_1, mux2_1 and a21oi_1 B1; sign-off's
+       arcs check, which judges a group without ``when`` against its slowest state; pending row
+       plan:char:ccs for the current vectors.
    * - 7
      - ngspice runs two threads whatever OMP_NUM_THREADS says; refinement was counted for one
        axis and one round; one make job per cell leaves cores idle.
@@ -90,8 +108,17 @@ First review
        named a copy that no target built.
      - high
      - ``when``, ``sdf_cond`` and senses are written by the model step from the side-state
-       vectors stored with the measurements. The faults themselves come with their cells.
-     - Pending rows plan:fault:xnor2-when, plan:fault:current-unit and the other fault rows.
+       vectors stored with the measurements. The model step depends on the writer's sources in
+       the Makefile, so a patched writer writes every cell again, and the netlist and arcs steps
+       rewrite a file only when it changed, so the a21oi_1 fault measures only that cell. The
+       Makefile runs the package from its own tree (PYTHONPATH), because the virtual
+       environment's editable install points at the tree it was made in, not at sign-off's copy.
+     - [[fault]] entries in signoff/etalonlib.toml: tests/faults/xnor2_when.patch (build: the
+       model of xnor2_1 and the merge; must fail sign-off's liberty check) and
+       tests/faults/a21oi_long_a1.patch (build: netlist, measure and model of a21oi_1 and the
+       merge; must fail sign-off's arcs check), both judged by ``signoff run``'s faults check in
+       CI; pending rows plan:fault:current-unit and plan:fault:mux2-current-swap for the CCS
+       faults.
    * - 9
      - inv_2 A to Y fall at 329 ps: successive load midpoints miss by -15.2, -10.5, -6.1 and
        -3.0 % (the design review's ngspice run), so three rounds of refinement drop inv_2 and
@@ -364,9 +391,6 @@ Open after this review:
 
 - The run cache does not follow an include inside an included file. No netlist we run has one,
   and compare_cut refuses any control line inside a cut netlist.
-- The committed grids of the first three cells were refined on tables made with the earlier time
-  step (C1). The unseen-point gate and sign-off run on tables made with the new one. The grids
-  are refined again with the five remaining cells.
 - compare_cut is stricter than ngspice. It refuses inline '$' and ';' comments and spaces around
   '=', and it compares names with their case, so a kit netlist written that way would stop the
   kit step with an error rather than pass.
@@ -375,3 +399,88 @@ Checked and not faults in the first review: output overshoot inside the CSM tabl
 stacked nodes starting from the DC-settled state, interpolation error at a grid cell's centre
 (1.35 times the edge midpoint error), the 2 ps maximum step, and sign-off's judgement of a group
 without ``when``.
+
+State-dependent cells
+---------------------
+
+Building the five remaining cells, with ``when``, ``sdf_cond`` and default groups, showed the
+following. Figures are from ``make grids``, ``make lib`` and ``make check`` at the commit that added
+these cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A default group's transition jumps wherever the slowest state changes between grid points,
+       because the rule takes delay and transition from that one state. The unseen-point gate
+       failed on the default groups of xnor2_1 A (+47.7 %), mux2_1 S (+33.4 %) and a21oi_1 B1
+       (+16.8 %). Checked at every edge midpoint and cell centre of the finished grids, all six
+       default groups miss half the bound, by +11.7 % (mux2_1 A0 and A1) to +148.2 % (xnor2_1 B).
+     - high
+     - The rule itself stays, as planned. ``make grids`` checks each default group at every
+       midpoint and centre of the finished grid, with the slowest state there as reference, and
+       records the result; no point is added for it, since no index can follow a jump. A default
+       group that misses is left out of the cell and stands on signoff/pending as
+       omitted:arc:CELL/ARC/default with its error. Its arc keeps every state group, which covers
+       every side state. The transition gap of each default group is still reported.
+     - tests/test_defaults.py: test_default_check_fails_where_the_slowest_state_changes,
+       test_default_check_passes_where_one_state_is_slowest_everywhere (both orders);
+       tests/test_omissions.py: test_default_group_that_misses_is_left_out_alone,
+       test_model_writes_the_states_without_the_default_group,
+       test_unseen_leaves_out_the_default_group_and_lists_it; ``make omissions`` and ``make unseen``.
+   * - D2
+     - xnor2_1 B with A high does not invert, so near the trip point the Miller term turns the
+       small-signal input capacitance negative in a span under 1 mV wide. The pin-capacitance step
+       stopped on the negative value, and with 10 mV steps the quasi-static charge came out 8 %
+       above the charge over swing (5.15 against 4.72 fF rise).
+     - high
+     - A negative small-signal value is accepted, and the integral must be positive. Each span
+       whose step in capacitance could move the charge by more than 0.5 % is swept again with 121
+       finer points, at most four times, and then the measurement fails. xnor2_1 B with A high
+       gives 4.62 fF against 4.72 and 4.80 fF.
+     - tests/test_measure.py: test_xnor2_b_with_a_high_against_quasi_static_charge (ngspice),
+       test_dip_on_a_shoulder_is_swept_finer, test_unresolved_spans_just_past_the_resolution,
+       test_ringing_that_never_resolves_fails. A dip narrower than 10 mV with no shoulder is not
+       found (test_hidden_dip_is_swept_finer, a listed miss); ``make capcheck`` would then fail.
+   * - D3
+     - pytest.approx also accepts any difference below 1e-12, so every comparison of a
+       capacitance in farads, and of many times in seconds, passed whatever the values.
+     - medium
+     - tests/conftest.py makes every approx relative only unless a test gives an absolute
+       tolerance. Every test passed again under it, so no result had rested on the floor.
+     - The whole test suite.
+   * - D4
+     - Refinement checked edge midpoints only, while sign-off's between-point sits at a grid
+       cell's centre, where the first build's nand4_1 C to Y rise missed by -3.7 %.
+     - medium
+     - Refinement checks every cell centre of each new interval as well, and a centre that misses
+       splits the axis whose straight line through it misses more. All eight grids were refined
+       again and converged; 7 to 13 slews and 11 to 13 loads per arc.
+     - tests/test_grid.py: test_centre_miss_splits_the_axis_whose_line_misses_more,
+       test_centre_just_past_the_bound, test_new_interval_centres_are_checked_across_every_interval;
+       grids/typ/ with their logs.
+   * - D5
+     - The virtual environment's editable install points at the tree it was made in, so a fault
+       patched into sign-off's copy would have run the original code.
+     - high
+     - The Makefile runs the package with PYTHONPATH set to its own tree.
+     - Both [[fault]] entries in ``signoff run``.
+   * - D6
+     - The mapping check ran ABC on libraries where it crashes: without an inverter and a buffer,
+       yosys-abc ends with a segmentation fault. Yosys also caches the Liberty it converts for ABC
+       under $TMPDIR, keyed by the file's time in whole seconds.
+     - low
+     - The check says so before Yosys runs, and each mapping run has its own TMPDIR.
+     - tests/test_mapping.py: test_map_design_without_inverter_or_buffer_fails_before_yosys.
+   * - D7
+     - synth/alu4.v maps onto five distinct cells of the library (a21oi_1, inv_2, nand2_1, nor2_1
+       and xnor2_1), exactly the least the check allows, so another choice by ABC would fail it.
+     - low
+     - None yet; the bound is the specification's and the design stays as it is.
+     - ``make mapcheck`` prints the cells used on every run.

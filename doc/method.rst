@@ -9,16 +9,67 @@ into our files.
 Netlists and arcs
 -----------------
 
-Each cell is cut from the kit's sg13g2_stdcell.spice into build/netlists/. The function comes from
+The netlist step cuts each cell from the kit's sg13g2_stdcell.spice into build/netlists/, and
+rewrites the file only when the cut changed, so make measures only the cells whose netlist did.
+The function comes from
 the kit's Liberty and is confirmed by a DC truth table of the netlist (truth.sp) over every input
 vector before any transient runs. Each output must settle within 10 % of VDD of the rail the
 function gives, and the simulated levels are kept in build/truth/CELL.json. Side states are found
 by the Boolean difference of the function with respect to each input, and each state gives a sense.
 
-The kit step compares every cut netlist with the kit's subcircuit device by device (ports, nodes,
-model and every parameter by value) and stops on any difference. Verification never uses the cut
+The netlist step compares every cut netlist with the kit's subcircuit device by device (ports,
+nodes, model and every parameter by value) and stops on any difference. Verification never uses the cut
 netlists. Sign-off simulates the kit's SPICE, and the unseen-point runs include the kit's
 sg13g2_stdcell.spice directly.
+
+States, when and default groups
+-------------------------------
+
+Each arc is written by the number of its side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side states of the arc
+     - Timing groups
+   * - one
+     - one group without ``when``
+   * - several, one sense
+     - one group per state with ``when``, ``sdf_cond`` and its sense, and a default group
+       without ``when``
+   * - several, both senses
+     - the same, and the default group is ``non_unate``
+
+At each grid point the default group takes the delay and the transition of the state with the
+slowest delay for that output edge, both from that one run, so every written pair is one that a
+run produced. A larger transition of another state is not taken. ``make defaults`` reports, per
+default group and edge, how far the largest transition over the states lies above the written one
+(doc/reports/default_groups_typ.md). It is a finding and gates nothing.
+
+Where the slowest state changes between two grid points, the default group's transition jumps, and
+interpolation between the points gives a value that no state has. ``make grids`` therefore checks
+each default group at every edge midpoint and cell centre of the finished grid against the same
+half bound, with the slowest state at that point as reference, and records the worst point in the
+grid file. A default group that misses is left out of the cell, and its arc keeps every state
+group. It is listed in CELL.omitted and must stand on signoff/pending as
+``omitted:arc:CELL/PIN->OUTPUT/default`` with its measured error, as a left-out arc does. In this
+release every default group misses (doc/reports/default_groups_typ.md), so no default group is
+written.
+
+The ``when`` and ``sdf_cond`` texts follow the kit where the kit has a timing group for the same
+cell and related pin whose ``when`` is true in exactly that side state. Its ``when`` text is kept
+as the kit writes it, and so is its ``sdf_cond`` where it has one. Every other state is written in
+our own spelling, ``(A1 * !A2)`` and ``A1 == 1'b1 && A2 == 1'b0``. The arcs step stores the
+spelling with each state in build/arcs/CELL.json, and the writer copies it. We differ from the kit
+in these places:
+
+- sg13g2_mux2_1 A0 and A1. The kit writes one group without ``when`` for each. We write a group per
+  side state (the other data input high or low) and a default group, because the state of the
+  other data input changes the delay and a delay calculator that knows the state should get it.
+  These states have no kit text, so they are in our spelling.
+- sg13g2_a21oi_1 B1. The kit's ``sdf_cond`` is in parentheses and ours would not be; the kit's
+  text is kept.
+- sg13g2_xnor2_1 and sg13g2_mux2_1 S take the kit's text for every state.
 
 Delay and transition
 --------------------
@@ -73,9 +124,15 @@ Pin capacitance
 
 pincap.sp drives the pin through a full swing up and then down, with the other inputs at each side
 state, and integrates the current of a probe in series with the pin. Rise and fall capacitance are
-the charge of each edge over VDD. pincap_qs.sp gives the quasi-static value: the small-signal
+the charge of each edge over VDD. A pin is measured at every side state of its arcs. The written
+``capacitance`` is that of the state whose mean of rise and fall is the largest, and
+``rise_capacitance`` and ``fall_capacitance`` are taken from the same state. pincap_qs.sp gives the quasi-static value: the small-signal
 capacitance at 121 DC bias points of the input (1 MHz, output unloaded so that it follows the DC
-transfer), integrated over the swing. Both must agree within 5 % (``make capcheck``). The table
+transfer), integrated over the swing. Where the output follows the input without inversion, the
+Miller term makes the small-signal value negative in a span under 1 mV wide near the trip point
+(xnor2_1 B with A high). Each bias interval whose step in capacitance could move the charge by more
+than 0.5 % is therefore swept again with 121 points across it, at most four times, after which the
+measurement fails. Both must agree within 5 % (``make capcheck``). The table
 of every pin and state goes to build/reports/pincap_typ.md, and the copy from the landed build is
 kept in doc/reports/. The small-signal capacitance at a rail bias is also listed there. It leaves
 out the inversion and Miller charge taken near mid-swing, so it is lower than either value and is
@@ -87,11 +144,16 @@ Grids
 Each arc starts from the kit's index for that cell (7 slews, 7 loads) plus two loads at
 c0 times 5^(1/3) and 5^(2/3), where c0 is the smallest kit load, because delay bends most below
 five times the smallest load. ``make grids`` simulates the midpoint of every interval in each axis
-and compares it with bilinear interpolation of its neighbours. A midpoint that misses half the bound (2.5 % or 1 ps, whichever is larger) in any table
-of any state joins the index, and only the new intervals are checked again. At most 6 points are
-added per axis. The refined indices are committed in grids/typ/ with the command that made them
-and the bound they were refined to, and CI measures on them without refining. The measure step
-refuses a grid whose recorded bound or cap is not the method's.
+and the centre of every grid cell. Each edge midpoint is compared with linear interpolation between
+its neighbours, and each centre with bilinear interpolation of its cell's four corners, as OpenSTA
+and sign-off's between-point check do. A point that misses half the bound (2.5 % or 1 ps,
+whichever is larger) in any table of any state adds the midpoint of its interval. A centre that
+misses splits the axis whose straight line through the centre misses more (the slew axis on a
+tie). Only the new intervals are checked again, at their edge midpoints and at the centres of
+their cells against every interval of the other axis. At most 6 points are added per axis. The
+refined indices are committed in grids/typ/ with the command that made them and the bound and
+checks they were refined to, and CI measures on them without refining. The measure step refuses a
+grid whose recorded bound, cap or checks are not the method's.
 
 An arc whose grid still misses at the cap is not a build failure. The model step leaves that arc's
 timing groups out of the cell and records the arc with its measured error in CELL.omitted beside the
@@ -105,8 +167,30 @@ Unseen points
 Every state-edge gets eight unseen points, drawn log-uniformly with a fixed seed: one in each of
 the four corner intervals, one off the grid in slew only, one in load only and two anywhere. Each is
 simulated on the kit's own netlist and compared with the written table, interpolated bilinearly as
-OpenSTA does. The worst error of each timing group must be within 5 % or 2 ps, whichever is larger.
-Refinement never sees these points. The gate runs in ``make check`` and fails CI when it is missed.
+OpenSTA does. A default group is compared at the same points with the state that has the slowest
+delay there, in delay and transition from that one run. The worst error of each timing group must
+be within 5 % or 2 ps, whichever is larger. Refinement never sees these points. The gate runs in
+``make check`` and fails CI when it is missed.
+
+Reading and mapping
+-------------------
+
+``make mapcheck`` (part of ``make check``) reads every Liberty file of the build, the merged
+library and each per-cell file, in OpenSTA (``read_liberty``) and in Yosys (``read_liberty -lib``).
+Any warning or error from either fails. Yosys then maps synth/alu4.v (a 4-bit adder, a comparator
+and a parity tree) onto each whole library with ``synth -flatten`` and ``abc -liberty``. The mapped
+netlist must use at least five distinct cells and only cells of that library. ABC cannot map onto
+a library without a two-input NAND or NOR (or AND or OR), nor without an inverter and a buffer, so
+the check says so before running Yosys on such a library. Per-cell files are read and not mapped.
+
+Error against the kit
+---------------------
+
+Sign-off's reference check compares every table entry with the kit's table of the same cell and
+corner and writes the entries to build/signoff/etalonlib/models/reference.typ.csv. ``make
+histograms`` reads that file after a sign-off run and writes doc/reports/reference_typ.md: per table
+type (cell_rise, cell_fall, rise_transition, fall_transition), a histogram of (ours - kit) / kit in
+bins of 2.5 %, the median and the worst entry with its cell, arc and index.
 
 CI
 --

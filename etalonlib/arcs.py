@@ -223,6 +223,8 @@ def sense_in_state(expr, pin, side):
 class State:
     side: dict
     sense: str
+    when: str | None = field(default=None, compare=False)
+    sdf_cond: str | None = field(default=None, compare=False)
 
 
 @dataclass
@@ -309,8 +311,8 @@ def groups_for(arc):
     groups = []
     for index, state in enumerate(arc.states):
         groups.append({"kind": "state",
-                       "when": when_text(state.side, list(state.side)),
-                       "sdf_cond": sdf_cond_text(state.side, list(state.side)),
+                       "when": state.when or when_text(state.side, list(state.side)),
+                       "sdf_cond": state.sdf_cond or sdf_cond_text(state.side, list(state.side)),
                        "timing_sense": state.sense,
                        "states": [index]})
     groups.append({"kind": "default", "when": None, "sdf_cond": None,
@@ -319,46 +321,105 @@ def groups_for(arc):
     return groups
 
 
+# KIT SPELLING
+def kit_condition(conditions, pin, side, inputs):
+    """The kit's when and sdf_cond of the state group that holds exactly this side state, or None.
+
+    A kit when matches when, over the side pins, it is true in this state alone and does not
+    depend on the related pin."""
+    others = [name for name in inputs if name != pin]
+    found = []
+    for condition in conditions:
+        text = condition.get("when") if isinstance(condition, dict) else None
+        if not isinstance(text, str):
+            raise ValueError(f"kit condition {condition!r} of related pin {pin} has no when text")
+        try:
+            expr = parse_function(text)
+            _check_inputs(expr, inputs, pin)
+        except ValueError as exc:
+            raise ValueError(f"kit when {text!r} of related pin {pin}: {exc}") from exc
+        if pin in expr.variables():
+            continue
+        holds = []
+        for number in range(2 ** len(others)):
+            assignment = {name: (number >> (len(others) - 1 - bit)) & 1 for bit, name in enumerate(others)}
+            if expr.evaluate({**assignment, pin: 0}):
+                holds.append(assignment)
+        if holds == [side]:
+            found.append(condition)
+    if len(found) > 1:
+        raise ValueError(f"the kit has {len(found)} timing groups of related pin {pin} for state {side}")
+    if not found:
+        return None
+    sdf_cond = found[0].get("sdf_cond")
+    if sdf_cond is not None and not isinstance(sdf_cond, str):
+        raise ValueError(f"kit sdf_cond {sdf_cond!r} of related pin {pin} is not text")
+    return {"when": found[0]["when"], "sdf_cond": sdf_cond}
+
+
 # ARCS RECORD
 
-def _state_record(state, inputs):
+def _state_record(state, inputs, kit=None):
     has_side = bool(state.side)
+    kit = kit or {}
     return {
         "side": dict(state.side),
         "sense": state.sense,
-        "when": when_text(state.side, inputs) if has_side else None,
-        "sdf_cond": sdf_cond_text(state.side, inputs) if has_side else None,
+        "when": (kit.get("when") or when_text(state.side, inputs)) if has_side else None,
+        "sdf_cond": (kit.get("sdf_cond") or sdf_cond_text(state.side, inputs)) if has_side else None,
+        "spelling": ("kit" if kit.get("when") else "etalonlib") if has_side else None,
         "edges": [{"output_edge": edge, "input_edge": input_edge(state.sense, edge)}
                   for edge in EDGES],
     }
 
 
-def arcs_record(cell, inputs, outputs, functions):
+def arcs_record(cell, inputs, outputs, functions, kit_conditions=None):
+    """Arcs of a cell from its functions. kit_conditions maps RELATED->PIN to the kit's timing
+    groups with when, whose spelling is kept for the state each one selects."""
     missing = [name for name in outputs if name not in functions]
     if missing:
         raise ValueError(f"{cell}: no function for outputs {missing}")
     extra = [name for name in functions if name not in outputs]
     if extra:
         raise ValueError(f"{cell}: functions given for pins {extra} that are not outputs")
+    kit_conditions = kit_conditions or {}
+    if not isinstance(kit_conditions, dict):
+        raise ValueError(f"{cell}: kit conditions must map arcs to lists, got {kit_conditions!r}")
 
     ordered = {name: functions[name] for name in outputs}
     arcs = find_arcs(ordered, list(inputs))
-    return {
+    entries = []
+    for arc in arcs:
+        conditions = kit_conditions.get(f"{arc.related_pin}->{arc.pin}", [])
+        if not isinstance(conditions, list):
+            raise ValueError(f"{cell}: kit conditions of {arc.related_pin}->{arc.pin} are not a list")
+        states = []
+        for state in arc.states:
+            kit = None
+            if len(arc.states) > 1:
+                try:
+                    kit = kit_condition(conditions, arc.related_pin, state.side, list(inputs))
+                except ValueError as exc:
+                    raise ValueError(f"{cell}: {exc}") from exc
+            states.append(_state_record(state, inputs, kit))
+        entries.append({"pin": arc.pin, "related_pin": arc.related_pin,
+                        "timing_sense": arc.timing_sense, "states": states})
+    record = {
         "cell": cell,
         "inputs": list(inputs),
         "outputs": list(outputs),
         "functions": ordered,
-        "arcs": [{"pin": arc.pin,
-                  "related_pin": arc.related_pin,
-                  "timing_sense": arc.timing_sense,
-                  "states": [_state_record(state, inputs) for state in arc.states]}
-                 for arc in arcs],
+        "arcs": entries,
     }
+    if kit_conditions:
+        record["kit_conditions"] = kit_conditions
+    return record
 
 
 def record_arcs(record):
     return [Arc(entry["pin"], entry["related_pin"],
-                [State(dict(state["side"]), state["sense"]) for state in entry["states"]],
+                [State(dict(state["side"]), state["sense"], state.get("when"), state.get("sdf_cond"))
+                 for state in entry["states"]],
                 entry["timing_sense"])
             for entry in record["arcs"]]
 
@@ -372,7 +433,8 @@ def load_arcs(path):
     # A record that disagrees with its own functions is refused, because the
     # writer takes when, sdf_cond and senses from the stored states.
     try:
-        expected = arcs_record(record["cell"], record["inputs"], record["outputs"], record["functions"])
+        expected = arcs_record(record["cell"], record["inputs"], record["outputs"], record["functions"],
+                               record.get("kit_conditions"))
     except (ValueError, TypeError, AttributeError) as exc:
         raise ValueError(f"{path}: arcs file is inconsistent: {exc}") from exc
     if expected != record:

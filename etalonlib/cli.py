@@ -1,18 +1,27 @@
 import argparse
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from etalonlib import kit as kitmod
 from etalonlib.liberty import LibertyError
-from etalonlib.records import read_json, write_json
+from etalonlib.records import read_json, write_json, write_json_if_changed
 
 
-def count_decks(build, stage, cell, decks, repeats=None):
+STARTED = time.monotonic()
+
+
+def count_decks(build, stage, cell, decks, repeats=None, timed=True):
+    """Record a stage's deck count and the command's wall time so far (None where the decks ran
+    in another stage's pool)."""
+    seconds = round(time.monotonic() - STARTED, 1) if timed else None
     path = Path(build) / "decks" / f"{stage}.{cell}.json"
-    write_json(path, {"stage": stage, "cell": cell, "decks": decks, "repeats": repeats or 0})
+    write_json(path, {"stage": stage, "cell": cell, "decks": decks, "repeats": repeats or 0,
+                      "seconds": seconds})
     repeated = "" if repeats is None else f", {repeats} of them settle repeats"
-    print(f"etalonlib {stage} {cell}: {decks} ngspice decks{repeated}")
+    took = f", {seconds:.1f} s" if timed else ""
+    print(f"etalonlib {stage} {cell}: {decks} ngspice decks{repeated}{took}")
 
 
 def commit_label():
@@ -40,19 +49,21 @@ def cmd_kit(args):
     paths = kitmod.kit_paths(args.kit, args.corner)
     header = kitmod.read_header(paths["lib"], args.cells, args.corner)
     spice_text = paths["spice"].read_text()
-    netlists = {}
     for cell in args.cells:
-        netlists[cell] = kitmod.cut_netlist(paths["spice"], cell)
-        kitmod.compare_cut(netlists[cell], spice_text, cell)
-
-    for cell, text in netlists.items():
-        netlist = Path(args.build) / "netlists" / f"{cell}.sp"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(text)
+        kitmod.subckt_text(spice_text, cell)
 
     # Make takes the header as the target of the whole kit step, so it is written last
     write_json(header_path, header)
-    print(f"etalonlib kit: header of {paths['lib'].name} and {len(args.cells)} netlists")
+    print(f"etalonlib kit: header of {paths['lib'].name} for {len(args.cells)} cells")
+
+
+def cmd_netlist(args):
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
+    if args.cell not in header["cells"]:
+        raise kitmod.KitError(f"{args.cell} is not in the kit header of this build")
+    path = Path(args.build) / "netlists" / f"{args.cell}.sp"
+    changed = kitmod.write_netlist(kitmod.kit_paths(args.kit, args.corner)["spice"], args.cell, path)
+    print(f"etalonlib netlist {args.cell}: {'written' if changed else 'unchanged'}, equal to the kit's")
 
 
 def cmd_arcs(args):
@@ -72,17 +83,19 @@ def cmd_arcs(args):
     if missing:
         raise kitmod.KitError(f"{args.cell}: Liberty pins {sorted(missing)} are not netlist ports")
     functions = {pin: pins[pin]["function"] for pin in outputs}
-    record = arcs_record(args.cell, inputs, outputs, functions)
+    record = arcs_record(args.cell, inputs, outputs, functions,
+                         header["cells"][args.cell].get("conditions"))
     truth = check_truth(args.cell, netlist_text, str(netlist.resolve()), inputs, functions,
                         kitmod.CORNERS[args.corner]["vdd"],
                         Path(args.build) / "runs" / args.cell / "truth")
-    write_json(Path(args.build) / "arcs" / f"{args.cell}.json", record)
-    write_json(Path(args.build) / "truth" / f"{args.cell}.json", truth)
+    write_json_if_changed(Path(args.build) / "truth" / f"{args.cell}.json", truth)
+    write_json_if_changed(Path(args.build) / "arcs" / f"{args.cell}.json", record)
     count_decks(args.build, "truth", args.cell, 1)
 
 
 def cmd_grids(args):
     from etalonlib.arcs import load_arcs
+    from etalonlib.defaults import default_check
     from etalonlib.measure.cell import ArcRunner, arc_key
     from etalonlib.measure.grid import BOUND, refine, seed_loads
     from etalonlib.measure.nldm import Thresholds
@@ -106,6 +119,11 @@ def cmd_grids(args):
                            label=f"etalonlib grids {args.cell} {key}")
         result = refine(index["slews"], seed_loads(index["loads"]), runner.tables)
         grid["arcs"][key] = result.record()
+        if len(arc["states"]) > 1:
+            grid["arcs"][key]["default"] = default_check(arc, runner, result.slews, result.loads)
+            worst = grid["arcs"][key]["default"]["worst"]
+            print(f"{args.cell} {key} default group: {'within' if worst['ratio'] <= 1 else 'misses'} "
+                  f"the bound between points, worst {100 * worst['relative']:+.1f} % in {worst['table']}")
         decks += runner.decks
         repeats += runner.repeats
         state = "converged" if result.converged else f"still misses: {result.open_miss}"
@@ -127,9 +145,10 @@ def cmd_measure(args):
     meas.update({key: record[key] for key in ("inputs", "outputs", "functions")})
     meas["grid_converged"] = {key: entry["converged"] for key, entry in grid["arcs"].items()}
     meas["grid_open_miss"] = {key: entry["open_miss"] for key, entry in grid["arcs"].items()}
+    meas["grid_default"] = {key: entry["default"] for key, entry in grid["arcs"].items() if "default" in entry}
     write_json(Path(args.build) / "meas" / f"{args.cell}.json", meas)
     count_decks(args.build, "measure", args.cell, meas["decks"]["delay"], meas["decks"]["repeats"])
-    count_decks(args.build, "pincap", args.cell, meas["decks"]["pincap"])
+    count_decks(args.build, "pincap", args.cell, meas["decks"]["pincap"], timed=False)
 
 
 def cmd_model(args):
@@ -189,16 +208,19 @@ def cmd_unseen(args):
         record = load_arcs(Path(args.build) / "arcs" / f"{cell}.json")
         grid = load_grid(Path(args.grids) / f"{cell}.json", cell)
         omit = {entry["arc"] for entry in omissions.get(cell, {"arcs": []})["arcs"]}
-        unknown = omit - {arc_key(arc) for arc in record["arcs"]}
+        known = {arc_key(arc) for arc in record["arcs"]}
+        known |= {arc_key(arc) + "/default" for arc in record["arcs"] if len(arc["states"]) > 1}
+        unknown = omit - known
         if unknown:
             raise kitmod.KitError(f"{cell}: the omission record leaves out {', '.join(sorted(unknown))}, "
-                                  "not arcs of the cell")
+                                  "not arcs or default groups of the cell")
 
-        # An arc left out of the library has no table to compare
+        # An arc or default group left out of the library has no table to compare
         kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
         measured, count, repeated = heldout_points(cell, kept, grid, header,
                                                    Path(args.build) / "runs" / "unseen", args.corner)
-        points += measured + default_group_points(measured, kept, cell)
+        with_default = dict(kept, arcs=[arc for arc in kept["arcs"] if arc_key(arc) + "/default" not in omit])
+        points += measured + default_group_points(measured, with_default, cell)
         decks += count
         repeats += repeated
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
@@ -277,19 +299,56 @@ def cmd_capcheck(args):
     return 0
 
 
+def cmd_defaults(args):
+    from etalonlib.defaults import report_markdown, transition_gaps
+    from etalonlib.model import load_measurements
+
+    rows = []
+    for cell in args.cells:
+        rows += transition_gaps(load_measurements(Path(args.build) / "meas" / f"{cell}.json"))
+    if not rows:
+        raise kitmod.KitError(f"no default group among {', '.join(args.cells)}")
+    header = [f"Generated by `etalonlib defaults` (make defaults) at commit {commit_label()}; do not edit.",
+              "Each default group takes, at each grid point, the delay and the transition of the state "
+              "with the slowest delay. The gap is the largest transition over the arc's states less the "
+              "written one, at the grid point where it is largest; it is a finding, not a gate."]
+    write_report(args.report, report_markdown(rows, header))
+    return 0
+
+
+def cmd_histograms(args):
+    from etalonlib.histograms import write_histograms
+
+    text = write_histograms(args.csv, args.report, commit_label())
+    print(f"etalonlib histograms: {args.report} from {args.csv}, {text.count(chr(10))} lines")
+    return 0
+
+
+def cmd_mapcheck(args):
+    from etalonlib.mapping import main as mapping_main
+
+    argv = ["--merged", *args.merged, "--cells", *args.cells, "--design", args.design, "--work", args.work]
+    if args.report:
+        argv += ["--report", args.report]
+    return mapping_main(argv)
+
+
 def cmd_decks(args):
     totals = {}
     for path in sorted((Path(args.build) / "decks").glob("*.json")):
         entry = read_json(path, "deck count")
-        decks, repeats = totals.get(entry["stage"], (0, 0))
+        decks, repeats, seconds = totals.get(entry["stage"], (0, 0, 0.0))
         try:
-            totals[entry["stage"]] = (decks + int(entry["decks"]), repeats + int(entry["repeats"]))
+            took = entry.get("seconds")
+            totals[entry["stage"]] = (decks + int(entry["decks"]), repeats + int(entry["repeats"]),
+                                      None if took is None or seconds is None else seconds + float(took))
         except (KeyError, TypeError, ValueError) as error:
             raise kitmod.KitError(f"{path}: garbled deck count") from error
     if not totals:
         raise kitmod.KitError(f"no deck counts under {args.build}/decks")
-    for stage, (decks, repeats) in totals.items():
-        print(f"ngspice decks, {stage}: {decks}, of them settle repeats: {repeats}")
+    for stage, (decks, repeats, seconds) in totals.items():
+        took = "run in the measure pool" if seconds is None else f"{seconds:.0f} s wall time"
+        print(f"ngspice decks, {stage}: {decks}, of them settle repeats: {repeats}, {took}")
 
 
 # COMMAND LINE
@@ -299,10 +358,15 @@ def parser():
     top.add_argument("--corner", default="typ")
     commands = top.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("kit", help="read the kit header and cut the cell netlists")
+    command = commands.add_parser("kit", help="read the kit header of the cells")
     command.add_argument("--kit", default=kitmod.KIT)
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=cmd_kit)
+
+    command = commands.add_parser("netlist", help="cut one cell from the kit netlist and compare it")
+    command.add_argument("--kit", default=kitmod.KIT)
+    command.add_argument("cell")
+    command.set_defaults(run=cmd_netlist)
 
     command = commands.add_parser("arcs", help="arcs, side states and the DC truth table")
     command.add_argument("cell")
@@ -342,6 +406,24 @@ def parser():
     command.add_argument("measurements", nargs="*")
     command.add_argument("--report")
     command.set_defaults(run=cmd_capcheck)
+
+    command = commands.add_parser("defaults", help="transition gap of each default group (a finding)")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--report", required=True)
+    command.set_defaults(run=cmd_defaults)
+
+    command = commands.add_parser("histograms", help="error histograms against the kit from sign-off's CSV")
+    command.add_argument("csv")
+    command.add_argument("--report", required=True)
+    command.set_defaults(run=cmd_histograms)
+
+    command = commands.add_parser("mapcheck", help="OpenSTA and Yosys read every library; ABC maps a design")
+    command.add_argument("--merged", nargs="+", required=True)
+    command.add_argument("--cells", nargs="*", default=[])
+    command.add_argument("--design", required=True)
+    command.add_argument("--work", required=True)
+    command.add_argument("--report")
+    command.set_defaults(run=cmd_mapcheck)
 
     command = commands.add_parser("decks", help="ngspice deck counts of each stage")
     command.set_defaults(run=cmd_decks)

@@ -137,7 +137,7 @@ def read_header(lib_path, cells, corner="typ"):
 
 def read_cell(cell, scale):
     record = {"area": cell.get_float("area"), "footprint": cell.get("cell_footprint"),
-              "pins": {}, "indices": {}, "tables": {}}
+              "pins": {}, "indices": {}, "tables": {}, "conditions": {}}
     for pin in cell.groups("pin"):
         direction = pin.get("direction")
         entry = {"direction": direction}
@@ -149,6 +149,11 @@ def read_cell(cell, scale):
             entry["max_capacitance"] = pin.get_float("max_capacitance") * scale["capacitance"]
             for timing in pin.groups("timing"):
                 related = timing.get("related_pin")
+
+                # The kit's own spelling of each state, kept for the writer
+                if timing.get("when") is not None:
+                    record["conditions"].setdefault(f"{related}->{pin.name}", []).append(
+                        {"when": timing.get("when"), "sdf_cond": timing.get("sdf_cond")})
                 table = timing.group("cell_rise") or timing.group("cell_fall")
                 if table is None:
                     lone_transition(timing, f"{cell.name} {related}->{pin.name}")
@@ -290,7 +295,20 @@ def cell_ports(netlist_text, cell):
 
 def cut_netlist(spice_path, cell):
     body = subckt_text(Path(spice_path).read_text(), cell)
-    return f"* {cell} cut from the kit's sg13g2_stdcell.spice by etalonlib kit\n" + body
+    return f"* {cell} cut from the kit's sg13g2_stdcell.spice by etalonlib netlist\n" + body
+
+
+def write_netlist(spice_path, cell, path):
+    """Cut one cell, compare it device by device with the kit, and write it when it changed."""
+    text = cut_netlist(spice_path, cell)
+    compare_cut(text, Path(spice_path).read_text(), cell)
+
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return True
 
 
 # SPICE NUMBERS

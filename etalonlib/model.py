@@ -70,6 +70,25 @@ def default_edge(states, edge):
     return {"delay": delays[slowest, rows, columns], "transition": transitions[slowest, rows, columns]}
 
 
+def largest_state(cell, pin, states):
+    """The side state with the largest pin capacitance (mean of rise and fall); a tie keeps the first.
+    Its rise and fall capacitance are written with it, so that all three come from one state."""
+    if not states:
+        raise KitError(f"{cell}: no pin capacitance measured for {pin}")
+    chosen = None
+    for state in states:
+        try:
+            values = {"rise": float(state["rise"]), "fall": float(state["fall"])}
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{cell}/{pin}: garbled pin capacitance {state!r}") from error
+        if not all(np.isfinite(value) and value > 0 for value in values.values()):
+            raise KitError(f"{cell}/{pin}: pin capacitance {values} is not positive and finite")
+        mean = (values["rise"] + values["fall"]) / 2
+        if chosen is None or mean > chosen["mean"]:
+            chosen = {**values, "mean": mean, "side": state.get("side")}
+    return chosen
+
+
 def timing_group(cell, arc, group_spec, scale):
     timing = Group("timing", [])
     timing.set("related_pin", arc["related_pin"], quoted=True)
@@ -99,9 +118,12 @@ def timing_group(cell, arc, group_spec, scale):
 def cell_group(cell, meas, header, omit=()):
     scale = header["scale"]
     kit_cell = header["cells"][cell]
-    unknown = set(omit) - {arc_key(arc) for arc in meas["arcs"]}
+    known = {arc_key(arc) for arc in meas["arcs"]}
+    known |= {arc_key(arc) + "/default" for arc in meas["arcs"] if len(arc["states"]) > 1}
+    unknown = set(omit) - known
     if unknown:
-        raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs of the cell")
+        raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs or default "
+                       "groups of the cell")
 
     group = Group("cell", [cell])
     group.set("area", format(kit_cell["area"], "g"))
@@ -124,17 +146,17 @@ def cell_group(cell, meas, header, omit=()):
             if arc_key(arc) in omit:
                 continue
             for group_spec in groups_for(arc_objects[(arc["related_pin"], arc["pin"])]):
+                if group_spec["kind"] == "default" and arc_key(arc) + "/default" in omit:
+                    continue
                 pin_group.add(timing_group(cell, arc, group_spec, scale))
         group.add(pin_group)
 
     for pin_name, pin in kit_cell["pins"].items():
         if pin["direction"] != "input":
             continue
-        states = meas["pins"].get(pin_name)
-        if not states:
-            raise KitError(f"{cell}: no pin capacitance measured for {pin_name}")
-        rise = float(np.mean([state["rise"] for state in states])) / scale["capacitance"]
-        fall = float(np.mean([state["fall"] for state in states])) / scale["capacitance"]
+        state = largest_state(cell, pin_name, meas["pins"].get(pin_name))
+        rise = state["rise"] / scale["capacitance"]
+        fall = state["fall"] / scale["capacitance"]
         pin_group = Group("pin", [pin_name])
         pin_group.set("direction", "input")
         pin_group.set("capacitance", number((rise + fall) / 2))

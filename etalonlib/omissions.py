@@ -14,7 +14,13 @@ def error_text(relative):
     return f"{100 * relative:+.1f} %"
 
 
+DEFAULT = "/default"  # suffix of a default group left out while its arc's state groups stay
+
+
 def pending_row(cell, arc, relative):
+    if arc.endswith(DEFAULT):
+        return (f"{PREFIX}{cell}/{arc}    default group misses by {error_text(relative)} between "
+                "grid points, where the slowest state changes")
     return f"{PREFIX}{cell}/{arc}    grid misses by {error_text(relative)} at its cap"
 
 
@@ -38,15 +44,24 @@ def omission(cell, arc, miss):
         raise ValueError(f"{where}: open miss has axis {miss.get('axis')!r}, expected slew or load")
     if not isinstance(miss.get("table"), str) or not miss["table"]:
         raise ValueError(f"{where}: open miss names no table")
-    for name in ("midpoint", "at", "seconds"):
+    centre = miss.get("check") == "centre"
+    for name in ("midpoint", "seconds") if centre else ("midpoint", "at", "seconds"):
         if not _number(miss.get(name)):
             raise ValueError(f"{where}: open miss has {name} {miss.get(name)!r}, not a finite number")
+    if centre:
+        cell_box = miss.get("cell")
+        if (not isinstance(cell_box, list) or len(cell_box) != 2
+                or not all(isinstance(side, list) and len(side) == 2 and all(_number(value) for value in side)
+                           for side in cell_box)):
+            raise ValueError(f"{where}: open miss at a cell centre has cell {cell_box!r}, not two intervals")
 
     # A midpoint whose table value is zero has an infinite relative error, which is still a miss
     if not _number(miss.get("relative"), allow_infinite=True):
         raise ValueError(f"{where}: open miss has relative error {miss.get('relative')!r}")
 
-    if miss["axis"] == "slew":
+    if centre:
+        point = {"slew": sum(miss["cell"][0]) / 2, "load": sum(miss["cell"][1]) / 2}
+    elif miss["axis"] == "slew":
         point = {"slew": float(miss["midpoint"]), "load": float(miss["at"])}
     else:
         point = {"slew": float(miss["at"]), "load": float(miss["midpoint"])}
@@ -58,7 +73,8 @@ def omission(cell, arc, miss):
 def open_arcs(cell, meas):
     converged = meas.get("grid_converged")
     misses = meas.get("grid_open_miss")
-    if not isinstance(converged, dict) or not isinstance(misses, dict):
+    defaults = meas.get("grid_default", {})
+    if not isinstance(converged, dict) or not isinstance(misses, dict) or not isinstance(defaults, dict):
         raise ValueError(f"measurements of {cell} lack grid_converged or grid_open_miss")
 
     entries = []
@@ -66,11 +82,18 @@ def open_arcs(cell, meas):
         key = arc_key(arc)
         if key not in converged:
             raise ValueError(f"measurements of {cell} do not say whether the grid of {key} converged")
-        if converged[key] is True:
-            continue
-        if converged[key] is not False:
+        if converged[key] is not True and converged[key] is not False:
             raise ValueError(f"measurements of {cell}: grid_converged of {key} is {converged[key]!r}")
-        entries.append(omission(cell, key, misses.get(key)))
+        if converged[key] is False:
+            entries.append(omission(cell, key, misses.get(key)))
+            continue
+        if len(arc["states"]) > 1:
+            check = defaults.get(key)
+            if not isinstance(check, dict) or not isinstance(check.get("passed"), bool):
+                raise ValueError(f"measurements of {cell} hold no default-group check of {key}; "
+                                 "its grid predates the check, so run make grids again")
+            if not check["passed"]:
+                entries.append(omission(cell, key + DEFAULT, check.get("worst")))
     return entries
 
 
@@ -84,8 +107,8 @@ def _check_entry(path, cell, number, entry):
     if not isinstance(entry, dict):
         raise ValueError(f"{where} is not an object")
     arc = entry.get("arc")
-    if not isinstance(arc, str) or not re.fullmatch(r"[^\s/>-]+->[^\s/>-]+", arc):
-        raise ValueError(f"{where}: arc {arc!r} is not of the form PIN->PIN")
+    if not isinstance(arc, str) or not re.fullmatch(r"[^\s/>-]+->[^\s/>-]+(/default)?", arc):
+        raise ValueError(f"{where}: arc {arc!r} is not of the form PIN->PIN or PIN->PIN/default")
     if not isinstance(entry.get("table"), str) or not entry["table"]:
         raise ValueError(f"{where} ({arc}) names no table")
     if entry.get("axis") not in AXES:
@@ -192,7 +215,7 @@ def left_out_lines(records):
     """Report lines that list every arc left out, or none when no arc is."""
     if not records:
         return []
-    lines = ["", "Arcs left out of the library, so not compared:", "",
+    lines = ["", "Arcs and default groups left out of the library, so not compared:", "",
              "| Arc | Pending row |", "|---|---|"]
     for cell, record in records.items():
         for entry in record["arcs"]:

@@ -30,3 +30,14 @@ def write_json(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def write_json_if_changed(path, data):
+    """Write only when the content differs, so that make sees an unchanged file as up to date."""
+    path = Path(path)
+    text = json.dumps(data, indent=1) + "\n"
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return True

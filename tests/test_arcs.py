@@ -205,7 +205,7 @@ def test_record_contents():
     assert a1["pin"] == "Y" and a1["related_pin"] == "A1"
     assert a1["states"][0] == {
         "side": {"A2": 1, "B1": 0}, "sense": "negative_unate",
-        "when": "(A2 * !B1)", "sdf_cond": "A2 == 1'b1 && B1 == 1'b0",
+        "when": "(A2 * !B1)", "sdf_cond": "A2 == 1'b1 && B1 == 1'b0", "spelling": "etalonlib",
         "edges": [{"output_edge": "rise", "input_edge": "fall"},
                   {"output_edge": "fall", "input_edge": "rise"}]}
 
@@ -241,4 +241,74 @@ def test_load_record_that_disagrees_with_function(tmp_path):
     del record["functions"]
     path.write_text(json.dumps(record))
     with pytest.raises(ValueError, match="lacks 'functions'"):
+        load_arcs(path)
+
+
+# KIT SPELLING
+
+XNOR_KIT = {"A->Y": [{"when": "B", "sdf_cond": "(B == 1'b1)"}, {"when": "!B", "sdf_cond": "(B == 1'b0)"}],
+            "B->Y": [{"when": "!A", "sdf_cond": None}]}
+
+
+def test_kit_spelling_is_kept_for_its_state():
+    record = arcs_record("sg13g2_xnor2_1", ["A", "B"], ["Y"], {"Y": "!(A^B)"}, XNOR_KIT)
+    a, b = record["arcs"]
+    assert [(state["side"], state["when"], state["sdf_cond"], state["spelling"]) for state in a["states"]] == [
+        ({"B": 0}, "!B", "(B == 1'b0)", "kit"), ({"B": 1}, "B", "(B == 1'b1)", "kit")]
+
+    # A kit group without sdf_cond keeps its when, and a state the kit lacks gets our text
+    assert [(state["when"], state["sdf_cond"], state["spelling"]) for state in b["states"]] == [
+        ("!A", "A == 1'b0", "kit"), ("A", "A == 1'b1", "etalonlib")]
+    groups = groups_for(record_arcs(record)[0])
+    assert [(group["when"], group["sdf_cond"]) for group in groups] == [
+        ("!B", "(B == 1'b0)"), ("B", "(B == 1'b1)"), (None, None)]
+
+
+def test_kit_spelling_of_two_literals():
+    kit = {"B1->Y": [{"when": "(A1 * !A2)", "sdf_cond": "(A1 == 1'b1 && A2 == 1'b0)"},
+                     {"when": "!A1&A2", "sdf_cond": None},
+                     {"when": "A1", "sdf_cond": "A1 == 1'b1"}]}
+    record = arcs_record("sg13g2_a21oi_1", ["A1", "A2", "B1"], ["Y"], {"Y": "!((A1*A2)+B1)"}, kit)
+    b1 = record["arcs"][2]
+    assert [(state["when"], state["sdf_cond"]) for state in b1["states"]] == [
+        ("(!A1 * !A2)", "A1 == 1'b0 && A2 == 1'b0"), ("!A1&A2", "A1 == 1'b0 && A2 == 1'b1"),
+        ("(A1 * !A2)", "(A1 == 1'b1 && A2 == 1'b0)")]
+
+
+def test_kit_when_on_the_related_pin_or_on_no_state_is_passed_over():
+    kit = {"A->Y": [{"when": "A&B", "sdf_cond": None}, {"when": "B&!B", "sdf_cond": None}]}
+    record = arcs_record("sg13g2_xnor2_1", ["A", "B"], ["Y"], {"Y": "!(A^B)"}, kit)
+    assert [state["spelling"] for state in record["arcs"][0]["states"]] == ["etalonlib", "etalonlib"]
+
+
+def test_single_state_arc_takes_no_kit_spelling():
+    kit = {"A->Y": [{"when": "B", "sdf_cond": "(B == 1'b1)"}]}
+    record = arcs_record("sg13g2_nand2_1", ["A", "B"], ["Y"], {"Y": "!(A*B)"}, kit)
+    assert record["arcs"][0]["states"][0]["when"] == "B"
+    assert record["arcs"][0]["states"][0]["sdf_cond"] == "B == 1'b1"
+    assert groups_for(record_arcs(record)[0])[0]["when"] is None
+
+
+@pytest.mark.parametrize("kit, message", [
+    ({"A->Y": [{"when": "B", "sdf_cond": None}, {"when": "(B)", "sdf_cond": None}]}, "2 timing groups"),
+    ({"A->Y": [{"when": "B +", "sdf_cond": None}]}, "bad function"),
+    ({"A->Y": [{"when": "C", "sdf_cond": None}]}, "not inputs"),
+    ({"A->Y": [{"sdf_cond": "B == 1'b1"}]}, "no when text"),
+    ({"A->Y": [{"when": "B", "sdf_cond": 1}]}, "not text"),
+    ({"A->Y": {"when": "B"}}, "not a list"),
+])
+def test_garbled_kit_spelling_fails(kit, message):
+    with pytest.raises(ValueError, match=message):
+        arcs_record("sg13g2_xnor2_1", ["A", "B"], ["Y"], {"Y": "!(A^B)"}, kit)
+
+
+def test_load_checks_the_stored_kit_spelling(tmp_path):
+    record = arcs_record("sg13g2_xnor2_1", ["A", "B"], ["Y"], {"Y": "!(A^B)"}, XNOR_KIT)
+    path = tmp_path / "sg13g2_xnor2_1.json"
+    path.write_text(json.dumps(record))
+    assert load_arcs(path) == record
+
+    record["arcs"][0]["states"][1]["when"] = "!B"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="do not match"):
         load_arcs(path)

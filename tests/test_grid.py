@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 from scipy.interpolate import PchipInterpolator
 
+from conftest import CELLS
 from etalonlib.kit import KitError
 from etalonlib.measure.cell import load_grid
-from etalonlib.measure.grid import BOUND, refine, seed_loads
+from etalonlib.measure.grid import BOUND, dense_axis, refine, seed_loads, worst_between
 
 PS = 1e-12
 FF = 1e-15
@@ -184,11 +185,13 @@ def write_grid(tmp_path, bound):
 
 
 def test_method_bound_loads(tmp_path):
-    grid = load_grid(write_grid(tmp_path, {"rel": 0.025, "abs_s": 1e-12, "max_added": 6}), "sg13g2_inv_2")
+    grid = load_grid(write_grid(tmp_path, {"rel": 0.025, "abs_s": 1e-12, "max_added": 6,
+                                          "checks": "edge midpoints and cell centres"}),
+                     "sg13g2_inv_2")
     assert grid["bound"] == BOUND
 
 
-@pytest.mark.parametrize("cell", ["sg13g2_inv_2", "sg13g2_buf_8", "sg13g2_nand4_1"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_committed_grids_carry_the_method_bound(cell):
     assert load_grid(GRIDS / f"{cell}.json", cell)["bound"] == BOUND
 
@@ -196,7 +199,7 @@ def test_committed_grids_carry_the_method_bound(cell):
 @pytest.mark.parametrize("name, value", [
     ("rel", 0.0251), ("rel", 0.0249), ("rel", 0.05),
     ("abs_s", 1.01e-12), ("abs_s", 0.99e-12), ("abs_s", 2e-12),
-    ("max_added", 7), ("max_added", 5), ("max_added", True),
+    ("max_added", 7), ("max_added", 5), ("max_added", True), ("checks", "edge midpoints"),
 ])
 def test_other_bound_is_refused(tmp_path, name, value):
     bound = dict(BOUND, **{name: value})
@@ -218,3 +221,92 @@ def test_grid_of_another_cell_or_garbled_is_refused(tmp_path):
     garbled.write_text('{"cell": "sg13g2_inv_2", "arcs": {')
     with pytest.raises(ValueError, match="garbled grid"):
         load_grid(garbled, "sg13g2_inv_2")
+
+
+# GRID CELL CENTRES
+
+def diamond_simulator(height, slew_reach, load_reach):
+    """A peak at the centre of the cell 100..300 ps by 1..3 fF that no edge midpoint sees."""
+    def simulate(slews, loads):
+        s = (np.asarray(slews)[:, None] / PS - 200) / 100
+        c = (np.asarray(loads)[None, :] / FF - 2)
+        peak = height * np.maximum(0.0, 1 - np.abs(s) / slew_reach - np.abs(c) / load_reach)
+        return {"cell_rise": (100 + peak) * PS}
+    return simulate
+
+
+@pytest.mark.parametrize("slew_reach, load_reach, axis", [(1.0, 1.0, "slew"), (2.0, 1.0, "load"),
+                                                          (1.0, 2.0, "slew")])
+def test_centre_miss_splits_the_axis_whose_line_misses_more(slew_reach, load_reach, axis):
+    result = refine([100 * PS, 300 * PS], [1 * FF, 3 * FF], diamond_simulator(4.0, slew_reach, load_reach))
+    assert result.converged
+    first = result.log[0]["tried"]
+    assert all(not entry["miss"] for entry in first if entry["check"] == "edge")
+    centre = [entry for entry in first if entry["check"] == "centre"]
+    assert len(centre) == 1 and centre[0]["miss"] and centre[0]["accepted"]
+    assert centre[0]["axis"] == axis
+    assert centre[0]["seconds"] == pytest.approx(-4 * PS)
+    other = "load" if axis == "slew" else "slew"
+    assert result.added == {axis: 1, other: 0}
+
+
+@pytest.mark.parametrize("height, added", [(2.6, 1), (2.4, 0)])
+def test_centre_just_past_the_bound(height, added):
+    result = refine([100 * PS, 300 * PS], [1 * FF, 3 * FF], diamond_simulator(height, 1.0, 1.0))
+    assert result.added["slew"] == added and result.added["load"] == 0
+
+
+def test_new_interval_centres_are_checked_across_every_interval():
+    # The slew kink adds 150 ps; the load peak sits in the cell 100..150 ps by 3..5 fF, whose
+    # centre is only simulated once the new interval exists.
+    def simulate(slews, loads):
+        s = np.asarray(slews)[:, None] / PS
+        c = np.asarray(loads)[None, :] / FF
+        kink = 0.5 * np.maximum(0.0, s - 150)
+        peak = 4.0 * np.maximum(0.0, 1 - np.abs(s - 125) / 25 - np.abs(c - 4))
+        return {"cell_rise": (100 + 0.2 * s + kink + 3 * c + peak) * PS}
+
+    result = refine([100 * PS, 200 * PS], [1 * FF, 3 * FF, 5 * FF], simulate)
+    assert result.converged
+    later = [entry for round_log in result.log[1:] for entry in round_log["tried"]
+             if entry["check"] == "centre" and entry["accepted"]]
+    assert [entry["cell"] for entry in later] == [[[100 * PS, 150 * PS], [3 * FF, 5 * FF]]]
+    assert 125 * PS in result.slews or 4 * FF in result.loads
+
+
+def test_committed_log_keeps_misses_and_the_worst_pass():
+    result = refine([100 * PS, 300 * PS], [1 * FF, 3 * FF], diamond_simulator(4.0, 1.0, 1.0))
+    log = result.record()["log"]
+    assert [entry["round"] for entry in log] == [1, 2]
+    assert log[0]["checks"] == {"edge": 2, "centre": 1}
+    assert [miss["check"] for miss in log[0]["misses"]] == ["centre"]
+    assert log[0]["worst_pass"]["check"] == "edge"
+    assert log[1]["misses"] == [] and log[1]["worst_pass"]["ratio"] <= 1
+    json.dumps(log)
+
+
+# WHOLE-GRID CHECK
+
+@pytest.mark.parametrize("edge_height, centre_height, check", [(4.0, 3.0, "edge"), (3.0, 4.0, "centre")])
+def test_worst_between_picks_the_larger_miss(edge_height, centre_height, check):
+    # A bump at the slew midpoint of the first row, and a diamond at the centre of the first cell
+    slews, loads = [100 * PS, 300 * PS], [1 * FF, 3 * FF, 5 * FF]
+    dense_slews, dense_loads = dense_axis(slews), dense_axis(loads)
+    s = (np.asarray(dense_slews)[:, None] / PS - 200) / 100
+    c = np.asarray(dense_loads)[None, :] / FF
+    edge = edge_height * np.maximum(0.0, 1 - np.abs(s) - np.abs(c - 1) / 0.5)
+    centre = centre_height * np.maximum(0.0, 1 - np.abs(s) - np.abs(c - 2))
+    table = (100 + edge + centre) * PS
+    worst = worst_between({"cell_rise": table}, slews, loads)
+    assert worst["check"] == check
+    assert worst["seconds"] == pytest.approx(-max(edge_height, centre_height) * PS)
+    assert worst["miss"]
+
+
+def test_worst_between_needs_the_dense_tables():
+    with pytest.raises(ValueError, match="not a finite table"):
+        worst_between({"cell_rise": np.ones((2, 3))}, [1e-11, 2e-11], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError, match="not a finite table"):
+        worst_between({"cell_rise": np.full((3, 5), np.nan)}, [1e-11, 2e-11], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError, match="no point between"):
+        worst_between({"cell_rise": np.ones((1, 1))}, [1e-11], [1e-15])

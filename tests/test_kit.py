@@ -1,3 +1,4 @@
+import os
 import copy
 import subprocess
 import sys
@@ -172,14 +173,28 @@ def test_garbled_kit_side_fails(cut_inv, spice_text):
         kitmod.compare_cut(empty, empty, "sg13g2_inv_2")
 
 
-# KIT STEP
-def test_kit_step_writes_compared_netlists(tmp_path):
+# KIT AND NETLIST STEPS
+def test_netlist_step_writes_a_compared_netlist_once(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2", "sg13g2_a21oi_1"]) == 0
-    assert (tmp_path / "netlists" / "sg13g2_a21oi_1.sp").is_file()
     assert (tmp_path / "kit" / "header.json").is_file()
+    assert not (tmp_path / "netlists").exists()
+
+    assert cli.main(["--build", str(tmp_path), "netlist", "sg13g2_a21oi_1"]) == 0
+    netlist = tmp_path / "netlists" / "sg13g2_a21oi_1.sp"
+    assert netlist.is_file()
+    assert "sg13g2_a21oi_1: written" in capsys.readouterr().out
+
+    # An unchanged cut keeps its file, so make does not measure the cell again
+    os.utime(netlist, (1_000_000, 1_000_000))
+    assert cli.main(["--build", str(tmp_path), "netlist", "sg13g2_a21oi_1"]) == 0
+    assert "sg13g2_a21oi_1: unchanged" in capsys.readouterr().out
+    assert netlist.stat().st_mtime == 1_000_000
+
+    assert cli.main(["--build", str(tmp_path), "netlist", "sg13g2_nand2_1"]) == 1
+    assert "sg13g2_nand2_1 is not in the kit header" in capsys.readouterr().err
 
 
-def test_kit_step_stops_on_a_cutter_fault(tmp_path, capsys, monkeypatch):
+def test_netlist_step_stops_on_a_cutter_fault(tmp_path, capsys, monkeypatch):
     cut_netlist = kitmod.cut_netlist
 
     def faulty_cut(spice_path, cell):
@@ -188,14 +203,23 @@ def test_kit_step_stops_on_a_cutter_fault(tmp_path, capsys, monkeypatch):
             return edit_device(text, "XN1", "l=130.00n", "l=260.00n")
         return text
 
+    assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2", "sg13g2_a21oi_1"]) == 0
     monkeypatch.setattr(kitmod, "cut_netlist", faulty_cut)
-    assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2", "sg13g2_a21oi_1"]) == 1
+    assert cli.main(["--build", str(tmp_path), "netlist", "sg13g2_inv_2"]) == 0
+    assert cli.main(["--build", str(tmp_path), "netlist", "sg13g2_a21oi_1"]) == 1
     error = capsys.readouterr().err
-    assert "etalonlib kit: error: sg13g2_a21oi_1: " in error
+    assert "etalonlib netlist: error: sg13g2_a21oi_1: " in error
     assert "device XN1: l is 260.00n in the cut, 130.00n in the kit" in error
     assert "Traceback" not in error
+    assert not (tmp_path / "netlists" / "sg13g2_a21oi_1.sp").exists()
+
+
+def test_kit_step_of_a_cell_without_netlist_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(kitmod, "subckt_text", lambda text, cell: (_ for _ in ()).throw(
+        kitmod.KitError(f"no subcircuit {cell} in the kit netlist")))
+    assert cli.main(["--build", str(tmp_path), "kit", "sg13g2_inv_2"]) == 1
+    assert "no subcircuit sg13g2_inv_2" in capsys.readouterr().err
     assert not (tmp_path / "kit" / "header.json").exists()
-    assert not (tmp_path / "netlists").exists()
 
 
 # SPICE NUMBERS

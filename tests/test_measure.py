@@ -1,9 +1,11 @@
 import math
 
+import numpy as np
 import pytest
 
 from etalonlib.kit import cut_netlist, read_subckt, spice_number
 from etalonlib.measure import nldm
+from etalonlib.measure import capacitance as capacitance_module
 from etalonlib.measure.capacitance import check_pincap, measure_pins
 from etalonlib.measure.nldm import Thresholds, deck_name, ramp_time, run_delay_points, transition_value
 from etalonlib.spice import Deck, DeckPool, SpiceError, run_batch
@@ -248,3 +250,99 @@ def test_pincap_check_halved_value_fails():
 def test_pincap_check_missing_or_garbled_input_fails(pins):
     with pytest.raises(ValueError):
         check_pincap([meas("c", pins)])
+
+
+# UNRESOLVED QUASI-STATIC SPANS
+
+def test_unresolved_spans_just_past_the_resolution():
+    bias = np.array([0.0, 0.5, 1.0])
+    # Charge 1.0 after scaling; the second interval's share is |dc| * 0.5 / 2, 0.51 % and 0.49 %
+    for step, flagged in ((4 * 0.0051 / (1 - 0.0051), True), (4 * 0.0049 / (1 - 0.0049), False)):
+        capacitance = np.array([1.0, 1.0, 1.0 + step])
+        capacitance *= 1.0 / np.trapezoid(capacitance, bias)
+        spans = capacitance_module.unresolved_spans(bias, capacitance)
+        assert spans == ([(0.5, 1.0)] if flagged else [])
+
+
+def test_unresolved_spans_merge_and_order():
+    bias = np.linspace(0.0, 1.0, 11)
+    capacitance = np.ones(11)
+    capacitance[[3, 8]] = [3.0, -1.0]
+    assert capacitance_module.unresolved_spans(bias, capacitance) == [
+        (pytest.approx(0.2), pytest.approx(0.4)), (pytest.approx(0.7), pytest.approx(0.9))]
+    with pytest.raises(SpiceError, match="charge is zero"):
+        capacitance_module.unresolved_spans(bias, np.zeros(11))
+
+
+def dip(volts):
+    """A Miller dip 2 mV wide at 0.6053 V, of area -0.5 fC, on a shoulder 30 mV wide and 20 fF high
+    over a flat 5 fF, as the xnor2_1 B sweep with A high shows."""
+    volts = np.asarray(volts)
+    shoulder = 20e-15 * np.maximum(0.0, 1 - np.abs(volts - 0.6) / 15e-3)
+    return 5e-15 + shoulder - 0.5e-15 / 1e-3 * np.maximum(0.0, 1 - np.abs(volts - 0.6053) / 1e-3)
+
+
+DIP_CHARGE = 5e-15 * 1.2 + 20e-15 * 15e-3 - 0.5e-15
+
+
+def hidden_dip(volts):
+    """The same dip with no shoulder, between two coarse points."""
+    volts = np.asarray(volts)
+    return 5e-15 - 0.5e-15 / 1e-3 * np.maximum(0.0, 1 - np.abs(volts - 0.6053) / 1e-3)
+
+
+def fake_qs_deck(**build):
+    biases = np.asarray(build.pop("biases"), dtype=float)
+    return Deck(name=f"fine{build.pop('round_number')}_{biases[0]:.6f}", text="", expect=[],
+                meta={"bias": list(biases), "function": build["function"]})
+
+
+def resolve(function, monkeypatch):
+    monkeypatch.setattr(capacitance_module, "pincap_qs_deck", fake_qs_deck)
+    bias = np.linspace(0.0, 1.2, 121)
+    deck = Deck(name="coarse", text="", expect=[], meta={"bias": list(bias), "build": {"function": function}})
+    run = lambda decks: [{f"c_{i}": value for i, value in enumerate(function(d.meta["bias"]))} for d in decks]
+    return bias, capacitance_module.resolve_quasi_static(deck, run([deck])[0], run)
+
+
+def test_dip_on_a_shoulder_is_swept_finer(monkeypatch):
+    bias, (resolved_bias, resolved, rounds) = resolve(dip, monkeypatch)
+    assert rounds >= 1
+    assert abs(np.trapezoid(dip(bias), bias) - DIP_CHARGE) > 0.02 * DIP_CHARGE
+    assert np.trapezoid(resolved, resolved_bias) == pytest.approx(DIP_CHARGE, rel=0.002)
+    assert np.all(np.diff(resolved_bias) > 0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a dip narrower than the 10 mV steps with no "
+                   "shoulder leaves no trace in the coarse sweep, so only make capcheck would show it")
+def test_hidden_dip_is_swept_finer(monkeypatch):
+    _, (resolved_bias, resolved, rounds) = resolve(hidden_dip, monkeypatch)
+    assert np.trapezoid(resolved, resolved_bias) == pytest.approx(5e-15 * 1.2 - 0.5e-15, rel=0.002)
+
+
+def test_ringing_that_never_resolves_fails(monkeypatch):
+    # Alternating samples whose swing grows as the spacing shrinks stay unresolved in every round
+    monkeypatch.setattr(capacitance_module, "pincap_qs_deck", fake_qs_deck)
+
+    def ringing(volts):
+        volts = np.asarray(volts)
+        swing = 1e-16 / (volts[1] - volts[0])
+        return 5e-15 + swing * (-1.0) ** np.arange(volts.size) * ((volts > 0.6) & (volts < 0.62))
+
+    bias = np.linspace(0.0, 1.2, 121)
+    deck = Deck(name="coarse", text="", expect=[], meta={"bias": list(bias), "build": {"function": ringing}})
+    run = lambda decks: [{f"c_{i}": value for i, value in enumerate(ringing(d.meta["bias"]))} for d in decks]
+    with pytest.raises(SpiceError, match="still unresolved in .* spans after 4 finer sweeps"):
+        capacitance_module.resolve_quasi_static(deck, run([deck])[0], run)
+
+
+def test_xnor2_b_with_a_high_against_quasi_static_charge(kit, tmp_path):
+    # B to Y does not invert with A high, so the small-signal capacitance dips below zero in a
+    # span under 1 mV wide near the trip point; 10 mV steps alone miss it by 8 %.
+    netlist = tmp_path / "sg13g2_xnor2_1.sp"
+    netlist.write_text(cut_netlist(kit["spice"], "sg13g2_xnor2_1"))
+    pins = measure_pins("sg13g2_xnor2_1", netlist.read_text(), str(netlist), {"B": [{"A": 1}]}, ["Y"],
+                        1.2, tmp_path / "runs", jobs=2)["B"][0]
+    assert pins["quasi_static_rounds"] >= 1
+    for edge in ("rise", "fall"):
+        assert pins[edge] == pytest.approx(pins["quasi_static"], rel=0.05)

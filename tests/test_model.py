@@ -4,6 +4,7 @@ import pytest
 from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
 from etalonlib.liberty.ops import merge
 from etalonlib.liberty.timing import library_lookup
+from etalonlib.kit import KitError
 from etalonlib.model import cell_library, default_edge
 
 HEADER = {
@@ -152,3 +153,37 @@ def test_library_lookup_returns_seconds_and_farads(library, tmp_path):
     assert values[0, 0] == pytest.approx(15.38e-12)
     with pytest.raises(ValueError, match="no table"):
         lookup("cell_x/Y/A when B", "cell_rise")
+
+
+# PIN CAPACITANCE OVER SIDE STATES
+
+def pin_states(first, second):
+    return [{"side": {"B": 0}, "rise": first[0], "fall": first[1], "quasi_static": 1e-15},
+            {"side": {"B": 1}, "rise": second[0], "fall": second[1], "quasi_static": 1e-15}]
+
+
+@pytest.mark.parametrize("first, second, written", [
+    ((3.0e-15, 2.4e-15), (2.6e-15, 2.6e-15), (3.0, 2.4, 2.7)),   # first state larger by its mean
+    ((2.6e-15, 2.6e-15), (3.0e-15, 2.0e-15), (2.6, 2.6, 2.6)),   # second state larger, though its rise is not
+    ((2.0e-15, 3.0e-15), (3.0e-15, 2.0e-15), (2.0, 3.0, 2.5)),   # a tie keeps the first state
+])
+def test_pin_capacitance_is_the_largest_state_whole(first, second, written):
+    meas = measurements(single_state())
+    meas["pins"]["A"] = pin_states(first, second)
+    pin = parse_text(write_text(cell_library("cell_x", meas, HEADER))).find("cell(cell_x)/pin(A)")
+    assert (pin.get_float("rise_capacitance"), pin.get_float("fall_capacitance"),
+            pin.get_float("capacitance")) == pytest.approx(tuple(value * 1e-3 for value in written))
+
+
+@pytest.mark.parametrize("states, message", [
+    ([], "no pin capacitance measured for A"),
+    ([{"side": {}, "rise": 1e-15}], "garbled pin capacitance"),
+    ([{"side": {}, "rise": "1e-15x", "fall": 1e-15}], "garbled pin capacitance"),
+    ([{"side": {}, "rise": 0.0, "fall": 1e-15}], "not positive"),
+    ([{"side": {}, "rise": float("nan"), "fall": 1e-15}], "not positive"),
+])
+def test_missing_or_garbled_pin_capacitance_fails(states, message):
+    meas = measurements(single_state())
+    meas["pins"]["A"] = states
+    with pytest.raises(KitError, match=message):
+        cell_library("cell_x", meas, HEADER)

@@ -3,13 +3,15 @@ from pathlib import Path
 import numpy as np
 
 from etalonlib.kit import CORNERS, cell_ports
-from etalonlib.spice import (Deck, SpiceError, fill, instance_line, run_batch, side_comments,
-                             side_mapping, state_label)
+from etalonlib.spice import (Deck, DeckPool, SpiceError, fill, instance_line, run_batch,
+                             side_comments, side_mapping, state_label)
 
 PINCAP_SLEW = 96.6e-12        # 20-80 index slew of the swing; charge does not depend on it
 SETTLE = 4e-9                 # after each edge, for the output and the input charge to settle
-QS_POINTS = 121               # DC bias points over the swing, 10 mV apart at 1.2 V
+QS_POINTS = 121               # DC bias points of one deck, 10 mV apart over the whole swing at 1.2 V
 QS_FREQUENCY = 1e6            # low enough that the output follows the input
+QS_RESOLUTION = 0.005         # share of the charge one bias interval may leave unresolved, a tenth of the 5 % bound
+QS_ROUNDS = 4                 # finer sweeps of the unresolved spans before the measurement fails
 
 
 def pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corner="typ"):
@@ -37,15 +39,17 @@ def pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corne
                 meta={"pin": pin, "side": side})
 
 
-def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corner="typ"):
+def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corner="typ",
+                   biases=None, round_number=0):
     ports = cell_ports(netlist_text, cell)
+    biases = np.linspace(0.0, vdd, QS_POINTS) if biases is None else np.asarray(biases, dtype=float)
     instances, prints, expect = [], [], []
-    for index, bias in enumerate(np.linspace(0.0, vdd, QS_POINTS)):
+    for index, bias in enumerate(biases):
         mapping = {"VDD": "vdd", "VSS": "vss", pin: f"in_{index}"}
         mapping.update(side_mapping(side))
         for other in outputs:
             mapping[other] = f"{other.lower()}_{index}"
-        instances.append(f"vin_{index} in_{index} 0 dc {bias:.6f} ac 1")
+        instances.append(f"vin_{index} in_{index} 0 dc {bias:.9f} ac 1")
         instances.append(instance_line(ports, cell, mapping, index))
         prints.append(f"let c_{index} = -imag(i(vin_{index})) / (2 * pi * {QS_FREQUENCY:g})")
         prints.append(f"print c_{index}")
@@ -56,8 +60,57 @@ def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, co
                 sides=side_comments(side),
                 instances="\n".join(instances), frequency=f"{QS_FREQUENCY:g}",
                 prints="\n".join(prints))
-    return Deck(name=f"pincap_qs_{pin}_{state_label(side)}", text=text, expect=expect,
-                meta={"pin": pin, "side": side, "bias": list(np.linspace(0.0, vdd, QS_POINTS))})
+    name = f"pincap_qs_{pin}_{state_label(side)}"
+    if round_number:
+        name += f"_fine{round_number}_{biases[0]:.6f}"
+    return Deck(name=name, text=text, expect=expect,
+                meta={"pin": pin, "side": side, "bias": [float(value) for value in biases],
+                      "build": dict(cell=cell, netlist_text=netlist_text, netlist_path=netlist_path,
+                                    pin=pin, outputs=outputs, side=side, vdd=vdd, corner=corner)})
+
+
+def unresolved_spans(bias, capacitance):
+    """Spans of adjacent bias intervals whose step in capacitance could move the charge by more
+    than QS_RESOLUTION. A non-inverting path inside the cell makes a narrow Miller dip near its trip
+    point, below zero where the gain passes one, which 10 mV steps do not resolve."""
+    total = abs(float(np.trapezoid(capacitance, bias)))
+    if not total > 0:
+        raise SpiceError("quasi-static charge is zero")
+    bound = np.abs(np.diff(capacitance)) * np.diff(bias) / 2
+    flagged = bound > QS_RESOLUTION * total
+    spans = []
+    for index in np.flatnonzero(flagged):
+        if spans and spans[-1][1] == bias[index]:
+            spans[-1][1] = float(bias[index + 1])
+        else:
+            spans.append([float(bias[index]), float(bias[index + 1])])
+    return [tuple(span) for span in spans]
+
+
+def resolve_quasi_static(deck, values, run):
+    """Small-signal capacitance over the swing, with the unresolved spans swept again finer.
+    run(decks) returns the values of each deck."""
+    bias, capacitance = small_signal_capacitance(deck, values)
+    for round_number in range(1, QS_ROUNDS + 1):
+        spans = unresolved_spans(bias, capacitance)
+        if not spans:
+            return bias, capacitance, round_number - 1
+        fine = [pincap_qs_deck(**deck.meta["build"], biases=np.linspace(low, high, QS_POINTS),
+                               round_number=round_number) for low, high in spans]
+        for fine_deck, fine_values in zip(fine, run(fine)):
+            fine_bias, fine_capacitance = small_signal_capacitance(fine_deck, fine_values)
+            low, high = fine_bias[0], fine_bias[-1]
+            keep = (bias < low) | (bias > high)
+            bias = np.concatenate([bias[keep], fine_bias])
+            capacitance = np.concatenate([capacitance[keep], fine_capacitance])
+            order = np.argsort(bias)
+            bias, capacitance = bias[order], capacitance[order]
+    spans = unresolved_spans(bias, capacitance)
+    if spans:
+        raise SpiceError(f"{deck.name}: the small-signal capacitance is still unresolved in "
+                         f"{len(spans)} spans after {QS_ROUNDS} finer sweeps, first at "
+                         f"{spans[0][0]:.6f} V to {spans[0][1]:.6f} V")
+    return bias, capacitance, QS_ROUNDS
 
 
 def charge_capacitance(values, vdd):
@@ -73,8 +126,8 @@ def charge_capacitance(values, vdd):
 def small_signal_capacitance(deck, values):
     bias = np.array(deck.meta["bias"])
     capacitance = np.array([values[f"c_{index}"] for index in range(len(bias))])
-    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
-        raise SpiceError(f"{deck.name}: small-signal capacitance not positive at every bias")
+    if not np.all(np.isfinite(capacitance)):
+        raise SpiceError(f"{deck.name}: small-signal capacitance not finite at every bias")
     return bias, capacitance
 
 
@@ -94,20 +147,27 @@ def pin_decks(cell, netlist_text, netlist_path, pin_states, outputs, vdd):
 
 def measure_pins(cell, netlist_text, netlist_path, pin_states, outputs, vdd, base, jobs=None):
     decks = pin_decks(cell, netlist_text, netlist_path, pin_states, outputs, vdd)
-    return read_pins(decks, run_batch(decks, base, jobs=jobs), vdd, base)
+    base = Path(base)
+    with DeckPool(jobs) as pool:
+        values = run_batch(decks, base, pool=pool)
+        return read_pins(decks, values, vdd, base, lambda fine: run_batch(fine, base, pool=pool))
 
 
-def read_pins(decks, values, vdd, base):
+def read_pins(decks, values, vdd, base, run):
+    """Pin capacitance of every pin and side state; run(decks) sweeps unresolved spans finer."""
     base = Path(base)
     result = {}
     for position in range(0, len(decks), 2):
         charge_deck, qs_deck = decks[position], decks[position + 1]
         rise, fall = charge_capacitance(values[position], vdd)
-        bias, small_signal = small_signal_capacitance(qs_deck, values[position + 1])
+        bias, small_signal, rounds = resolve_quasi_static(qs_deck, values[position + 1], run)
         quasi_static = quasi_static_capacitance(bias, small_signal, vdd)
+        if not quasi_static > 0:
+            raise SpiceError(f"{qs_deck.name}: quasi-static capacitance {quasi_static:.4g} F is not positive")
         result.setdefault(charge_deck.meta["pin"], []).append({
             "side": charge_deck.meta["side"], "rise": rise, "fall": fall,
             "quasi_static": quasi_static, "small_signal_rails": [float(small_signal[0]), float(small_signal[-1])],
+            "quasi_static_points": int(bias.size), "quasi_static_rounds": rounds,
             "run": str(base / charge_deck.name),
         })
     return result

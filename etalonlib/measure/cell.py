@@ -7,7 +7,7 @@ from etalonlib.measure.capacitance import pin_decks, read_pins
 from etalonlib.measure.grid import BOUND
 from etalonlib.measure.nldm import Thresholds, run_delay_points
 from etalonlib.records import read_json
-from etalonlib.spice import DeckPool, state_label
+from etalonlib.spice import DeckPool, run_batch, state_label
 
 QUANTITIES = ("delay", "transition", "trip_1090", "trip_3070")
 
@@ -147,9 +147,16 @@ def measure_cell(cell, record, grid, header, netlist_path, base, corner="typ", j
         results, decks_run = run_delay_points(requests, base, thresholds, pool=pool,
                                               label=f"etalonlib measure {cell}")
         pin_values = [future.result() for future in pin_futures]
+        fine = []
+
+        def run_fine(decks):
+            fine.extend(decks)
+            return run_batch(decks, base / "pincap", pool=pool)
+
+        result["pins"] = read_pins(pins, pin_values, vdd, base / "pincap", run_fine)
     for (key, entry), values in zip(owners, results):
         runners[key][0].store([entry], [values])
-    result["decks"].update(delay=decks_run, repeats=decks_run - len(requests), pincap=len(pins))
+    result["decks"].update(delay=decks_run, repeats=decks_run - len(requests), pincap=len(pins) + len(fine))
 
     for arc in record["arcs"]:
         runner, slews, loads = runners[arc_key(arc)]
@@ -163,5 +170,4 @@ def measure_cell(cell, record, grid, header, netlist_path, base, corner="typ", j
                 state_entry["edges"][edge["output_edge"]] = {"input_edge": edge["input_edge"], **tables}
             entry["states"].append(state_entry)
         result["arcs"].append(entry)
-    result["pins"] = read_pins(pins, pin_values, vdd, base / "pincap")
     return result

@@ -3,12 +3,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from etalonlib.interp import lookup_1d
+from etalonlib.interp import lookup, lookup_1d
 
 AXES = ("slew", "load")
 
-# Refinement bound: half of the 5 % or 2 ps gate, at most 6 added points per axis
-BOUND = {"rel": 0.025, "abs_s": 1e-12, "max_added": 6}
+# Refinement bound: half of the 5 % or 2 ps gate at every edge midpoint and cell centre of a new
+# interval, at most 6 added points per axis
+BOUND = {"rel": 0.025, "abs_s": 1e-12, "max_added": 6, "checks": "edge midpoints and cell centres"}
 
 
 def seed_loads(kit_loads):
@@ -56,8 +57,24 @@ class Refinement:
             "rounds": self.rounds,
             "converged": self.converged,
             "open_miss": self.open_miss,
-            "log": self.log,
+            "log": compact_log(self.log),
         }
+
+
+def compact_log(log):
+    """Per round, the count of each kind of check, every miss and the worst point that passed."""
+    rounds = []
+    for entry in log:
+        tried = entry["tried"]
+        passed = [point for point in tried if not point["miss"]]
+        rounds.append({
+            "round": entry["round"],
+            "checks": {kind: sum(1 for point in tried if point.get("check", "edge") == kind)
+                       for kind in ("edge", "centre")},
+            "misses": [point for point in tried if point["miss"]],
+            "worst_pass": max(passed, key=lambda point: point["ratio"]) if passed else None,
+        })
+    return rounds
 
 
 def _simulate(simulate, slews, loads):
@@ -114,7 +131,51 @@ def _check_midpoint(axis, interval, tables, grid_slews, grid_loads, across, rel,
     return worst
 
 
+def _check_centre(slew_interval, load_interval, tables, grid_slews, grid_loads, rel, abs_s):
+    """Worst comparison of one grid cell's centre against the bilinear value of its four corners.
+
+    The miss is put on the axis whose straight line through the centre misses more: the line
+    between the slew edges at the middle load, or the line between the load edges at the middle
+    slew. A tie goes to the slew axis."""
+    slews = [slew_interval[0], (slew_interval[0] + slew_interval[1]) / 2, slew_interval[1]]
+    loads = [load_interval[0], (load_interval[0] + load_interval[1]) / 2, load_interval[1]]
+    rows = [grid_slews.index(value) for value in slews]
+    columns = [grid_loads.index(value) for value in loads]
+
+    worst = None
+    for name, array in tables.items():
+        block = array[np.ix_(rows, columns)]
+        centre = block[1, 1]
+        corners = block[np.ix_([0, 2], [0, 2])]
+        predicted = lookup([slews[0], slews[2]], [loads[0], loads[2]], corners, slews[1], loads[1])
+        error = predicted - centre
+        allowed = max(rel * abs(centre), abs_s)
+        ratio = abs(error) / allowed
+        if worst is None or ratio > worst["ratio"]:
+            along_slew = (block[0, 1] + block[2, 1]) / 2 - centre
+            along_load = (block[1, 0] + block[1, 2]) / 2 - centre
+            axis = "slew" if abs(along_slew) >= abs(along_load) else "load"
+            interval = slew_interval if axis == "slew" else load_interval
+            worst = {
+                "axis": axis,
+                "check": "centre",
+                "interval": list(interval),
+                "midpoint": (interval[0] + interval[1]) / 2,
+                "cell": [list(slew_interval), list(load_interval)],
+                "table": name,
+                "seconds": float(error),
+                "relative": float(error / centre) if centre != 0 else math.inf,
+                "ratio": float(ratio),
+                "along_slew": float(along_slew),
+                "along_load": float(along_load),
+            }
+    worst["miss"] = worst["ratio"] > 1
+    return worst
+
+
 def refine(slews, loads, simulate, rel=BOUND["rel"], abs_s=BOUND["abs_s"], max_added=BOUND["max_added"]):
+    """Add index points until every edge midpoint and every grid cell centre of each new interval
+    lies within the bound of the straight or bilinear value between its neighbours."""
     if rel < 0 or abs_s < 0 or max(rel, abs_s) <= 0:
         raise ValueError(f"bound must be positive, got rel={rel} abs_s={abs_s}")
     if max_added < 0:
@@ -129,39 +190,57 @@ def refine(slews, loads, simulate, rel=BOUND["rel"], abs_s=BOUND["abs_s"], max_a
 
     while to_check["slew"] or to_check["load"]:
         rounds += 1
-        middles = {axis: [(low + high) / 2 for low, high in to_check[axis]] for axis in AXES}
-        grid_slews = sorted(points["slew"] + middles["slew"])
-        grid_loads = sorted(points["load"] + middles["load"])
+        # The centres of a new interval's cells need the midpoints of every interval across it
+        middles = {}
+        for axis in AXES:
+            other = "load" if axis == "slew" else "slew"
+            intervals = _intervals(points[axis]) if to_check[other] else to_check[axis]
+            middles[axis] = sorted({(low + high) / 2 for low, high in intervals + to_check[axis]})
+        grid_slews = sorted(set(points["slew"] + middles["slew"]))
+        grid_loads = sorted(set(points["load"] + middles["load"]))
         tables = _simulate(simulate, grid_slews, grid_loads)
 
-        # Compare every midpoint
+        # Compare every edge midpoint and every cell centre of the intervals to check
         tried = []
         for axis in AXES:
             across = points["load"] if axis == "slew" else points["slew"]
             for interval in to_check[axis]:
-                tried.append(_check_midpoint(axis, interval, tables, grid_slews, grid_loads,
-                                             across, rel, abs_s))
+                entry = _check_midpoint(axis, interval, tables, grid_slews, grid_loads,
+                                        across, rel, abs_s)
+                entry["check"] = "edge"
+                tried.append(entry)
+        cells = [(interval, other) for interval in to_check["slew"]
+                 for other in _intervals(points["load"])]
+        cells += [(other, interval) for interval in to_check["load"]
+                  for other in _intervals(points["slew"]) if other not in to_check["slew"]]
+        for slew_interval, load_interval in cells:
+            tried.append(_check_centre(slew_interval, load_interval, tables, grid_slews, grid_loads,
+                                       rel, abs_s))
 
-        # Accept misses up to the cap
+        # Each interval that misses anywhere is split once; the cap keeps the worst
         left_out = []
-        for axis in AXES:
-            misses = [entry for entry in tried if entry["axis"] == axis and entry["miss"]]
-            room = max_added - added[axis]
-            if len(misses) > room:
-                misses.sort(key=lambda entry: entry["ratio"], reverse=True)
-                left_out += misses[room:]
-                misses = misses[:room]
-            for entry in misses:
-                entry["accepted"] = True
-            added[axis] += len(misses)
         for entry in tried:
-            entry.setdefault("accepted", False)
+            entry["accepted"] = False
+        for axis in AXES:
+            worst = {}
+            for entry in tried:
+                if entry["axis"] == axis and entry["miss"]:
+                    key = tuple(entry["interval"])
+                    if key not in worst or entry["ratio"] > worst[key]["ratio"]:
+                        worst[key] = entry
+            misses = sorted(worst.values(), key=lambda entry: entry["ratio"], reverse=True)
+            room = max_added - added[axis]
+            left_out += misses[room:]
+            for entry in misses[:room]:
+                entry["accepted"] = True
+            added[axis] += len(misses[:room])
         log.append({"round": rounds, "tried": tried})
 
         if left_out:
             worst = max(left_out, key=lambda entry: entry["ratio"])
-            open_miss = {key: worst[key] for key in
-                         ("axis", "interval", "midpoint", "table", "at", "relative", "seconds")}
+            open_miss = {key: worst.get(key) for key in
+                         ("axis", "check", "interval", "midpoint", "table", "at", "cell", "relative",
+                          "seconds")}
 
         # Only the halves of accepted intervals are checked again
         for axis in AXES:
@@ -176,3 +255,36 @@ def refine(slews, loads, simulate, rel=BOUND["rel"], abs_s=BOUND["abs_s"], max_a
 
     return Refinement(points["slew"], points["load"], added, rounds, open_miss is None,
                       open_miss, log)
+
+
+# WHOLE-GRID CHECK
+def dense_axis(points):
+    """The index points and the midpoint of every interval between them."""
+    points = _axis(points, "index")
+    return sorted(set(points) | {(low + high) / 2 for low, high in _intervals(points)})
+
+
+def worst_between(tables, slews, loads, rel=BOUND["rel"], abs_s=BOUND["abs_s"]):
+    """Worst edge midpoint or cell centre of a finished grid. tables hold every table over
+    dense_axis(slews) by dense_axis(loads)."""
+    slews, loads = _axis(slews, "slews"), _axis(loads, "loads")
+    grid_slews, grid_loads = dense_axis(slews), dense_axis(loads)
+    tables = {name: np.asarray(values, dtype=float) for name, values in tables.items()}
+    for name, array in tables.items():
+        if array.shape != (len(grid_slews), len(grid_loads)) or not np.all(np.isfinite(array)):
+            raise ValueError(f"table {name} is not a finite table over the grid and its midpoints")
+
+    tried = []
+    for interval in _intervals(slews):
+        tried.append(dict(_check_midpoint("slew", interval, tables, grid_slews, grid_loads, loads,
+                                          rel, abs_s), check="edge"))
+    for interval in _intervals(loads):
+        tried.append(dict(_check_midpoint("load", interval, tables, grid_slews, grid_loads, slews,
+                                          rel, abs_s), check="edge"))
+    for slew_interval in _intervals(slews):
+        for load_interval in _intervals(loads):
+            tried.append(_check_centre(slew_interval, load_interval, tables, grid_slews, grid_loads,
+                                       rel, abs_s))
+    if not tried:
+        raise ValueError("a grid of one point has no point between its points")
+    return max(tried, key=lambda entry: entry["ratio"])

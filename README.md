@@ -2,14 +2,14 @@
 
 etalonlib characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs of the kit's transistor netlists at the typical corner (mos_tt, 1.2 V, 25 C), and the library is checked against fresh simulations of the kit's own SPICE. The same Python package parses and writes Liberty.
 
-This release holds sg13g2_inv_2, sg13g2_buf_8 and sg13g2_nand4_1. The cells still to come are listed in signoff/pending.
+This release holds eight cells: sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand4_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1. State-dependent arcs are written with `when`, `sdf_cond` and a default group. The parts still to come are listed in signoff/pending.
 
 ## Commands
 
     make lib      # creates .venv, installs the package, builds build/lib/etalonlib_typ.lib
-    make check    # unit tests, then the omission, pin capacitance and unseen-point gates
+    make check    # unit tests, the omission, pin capacitance, mapping and unseen-point gates, and the default-group finding
 
-Both commands do all set-up on a fresh clone. `make grids` refines the committed indices in grids/typ/ and is not part of the build.
+Both commands do all set-up on a fresh clone. `make grids` refines the committed indices in grids/typ/ and is not part of the build. `make histograms` writes doc/reports/reference_typ.md from the reference check of the last sign-off run.
 
 ## Tools
 
@@ -17,18 +17,19 @@ Both commands do all set-up on a fresh clone. `make grids` refines the committed
 |---|---|
 | Python 3.11 or newer | the package, with numpy, scipy and lark; pytest and liberty-parser for the tests |
 | ngspice (with OSDI) | every measurement, one thread per run |
-| OpenSTA (`sta`) | reads the library in sign-off |
-| Yosys | reads the library in sign-off |
+| OpenSTA (`sta`) | reads every written library in `make check` and in sign-off |
+| Yosys | reads every written library, and maps synth/alu4.v onto each whole library with ABC |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | header, netlists, models and .spiceinit |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/etalonlib.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and no release is cut while that list holds a row.
+`signoff run signoff/etalonlib.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, and no release is cut while that list holds a row. signoff/etalonlib.toml also lists the planted faults of tests/faults/, each a patch that sign-off applies to a copy of the project, rebuilds with the make targets it names, and must see fail one of its checks.
 
 ## Data flow
 
 | Step | Writes |
 |---|---|
-| kit | build/kit/header.json, build/netlists/CELL.sp |
+| kit | build/kit/header.json |
+| netlist | build/netlists/CELL.sp, compared with the kit's subcircuit |
 | arcs | build/arcs/CELL.json, build/truth/CELL.json |
 | grids | grids/typ/CELL.json (committed) |
 | measure | build/runs/CELL/..., build/meas/CELL.json |
