@@ -277,7 +277,7 @@ def test_report_sections_in_table_order():
     ("fall_transition", "| 3 | +3.12 | sg13g2_nor2_1 | B-Y | 1 0 | 43.0000 | 40.0000 | +7.50 |"),
 ])
 def test_report_counts_median_and_worst_of_small(table, summary):
-    # Medians by hand: cell_rise of -5, -2, 1, 2.5, 10 and cell_fall of -12.5, -5, 1, 3.33 (mean of the middle two)
+    # Expected medians: cell_rise of -5, -2, 1, 2.5, 10 and cell_fall of -12.5, -5, 1, 3.33 (mean of the middle two)
     lines = section(report_markdown(read_reference(SMALL), SMALL, "abc"), table)
     assert lines[1] == ("| Entries | Median error (%) | Worst cell | Arc | Index | Own (ps) | Kit (ps) "
                         "| Worst error (%) |")

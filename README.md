@@ -36,6 +36,6 @@ Both commands do all set-up on a fresh clone. `make grids` refines the committed
 | model | build/cells/typ/CELL.lib, and build/cells/typ/CELL.omitted when an arc is left out |
 | merge | build/lib/etalonlib_typ.lib |
 
-The measure target of each cell runs all of the cell's decks in one pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count), and prints its progress and its count of settle repeats. Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`).
+The measure target of each cell runs all of the cell's decks in one pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count), and prints its progress and its count of settle repeats. Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`). A default group whose transition jumps between grid points, where the slowest state changes, is left out the same way while its arc keeps every state group, under a row omitted:arc:CELL/ARC/default. In this release that holds for all six default groups, so the state-dependent arcs are written as `when` groups only.
 
 The method is described in doc/method.rst, and the project's review table is doc/design_review.rst.
