@@ -346,3 +346,22 @@ def test_xnor2_b_with_a_high_against_quasi_static_charge(kit, tmp_path):
     assert pins["quasi_static_rounds"] >= 1
     for edge in ("rise", "fall"):
         assert pins[edge] == pytest.approx(pins["quasi_static"], rel=0.05)
+
+
+def test_capcheck_report_rows(tmp_path, capsys):
+    from etalonlib.cli import main
+    from etalonlib.records import write_json
+
+    pins = {"B": [{"side": {"A": 1}, "rise": 4.7151e-15, "fall": 4.8008e-15, "quasi_static": 4.6177e-15,
+                   "small_signal_rails": [4.1e-15, 4.7e-15], "quasi_static_points": 591},
+                  {"side": {"A": 0}, "rise": 5.9e-15, "fall": 5.5e-15, "quasi_static": 5.5e-15,
+                   "small_signal_rails": [4.2e-15, 4.8e-15], "quasi_static_points": 121}]}
+    path = tmp_path / "sg13g2_xnor2_1.json"
+    write_json(path, {"cell": "sg13g2_xnor2_1", "arcs": [], "pins": pins, "inputs": ["A", "B"],
+                      "outputs": ["Y"], "functions": {"Y": "!(A^B)"}})
+    report = tmp_path / "pincap.md"
+    assert main(["capcheck", str(path), "--report", str(report)]) == 1
+    text = report.read_text()
+    assert "| sg13g2_xnor2_1 | B | A=1 | 4.6177 | 591 | 4.7151 | 4.8008 | +3.97 (fall) | yes |" in text
+    assert "| sg13g2_xnor2_1 | B | A=0 | 5.5000 | 121 | 5.9000 | 5.5000 | +7.27 (rise) | no |" in text
+    assert "pin capacitance check FAILED" in capsys.readouterr().out
