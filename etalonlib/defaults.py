@@ -63,9 +63,9 @@ def transition_gaps(meas):
             continue
         for edge in ("rise", "fall"):
             states = _edge_arrays(cell, arc, edge)
-            written = default_edge(states, edge)["transition"]
+            default = default_edge(states, edge)
+            written = default["transition"]
             transitions = np.array([state["edges"][edge]["transition"] for state in states])
-            delays = np.array([state["edges"][edge]["delay"] for state in states])
             gap = transitions.max(axis=0) - written
 
             # Ties keep the first point in slew-major order
@@ -78,7 +78,7 @@ def transition_gaps(meas):
                 "written": float(written[row, column]),
                 "slew": float(arc["slews"][row]),
                 "load": float(arc["loads"][column]),
-                "slowest": states[int(np.argmax(delays[:, row, column]))]["side"],
+                "slowest": states[int(default["state"][row, column])]["side"],
                 "largest": states[int(np.argmax(transitions[:, row, column]))]["side"],
                 "points_above": int(np.count_nonzero(gap > 0)),
                 "points": int(gap.size),

@@ -4,7 +4,7 @@ from etalonlib.arcs import groups_for, record_arcs
 from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
 from etalonlib.liberty import Attribute, Group, set_table
 from etalonlib.liberty.timing import TABLES
-from etalonlib.measure.cell import arc_key
+from etalonlib.measure.cell import arc_key, default_key, omittable
 from etalonlib.records import read_json
 
 TABLE_FORMAT = "%.6g"
@@ -67,7 +67,8 @@ def default_edge(states, edge):
     transitions = np.array([state["edges"][edge]["transition"] for state in states])
     slowest = np.argmax(delays, axis=0)
     rows, columns = np.indices(slowest.shape)
-    return {"delay": delays[slowest, rows, columns], "transition": transitions[slowest, rows, columns]}
+    return {"delay": delays[slowest, rows, columns], "transition": transitions[slowest, rows, columns],
+            "state": slowest}
 
 
 def largest_state(cell, pin, states):
@@ -118,9 +119,7 @@ def timing_group(cell, arc, group_spec, scale):
 def cell_group(cell, meas, header, omit=()):
     scale = header["scale"]
     kit_cell = header["cells"][cell]
-    known = {arc_key(arc) for arc in meas["arcs"]}
-    known |= {arc_key(arc) + "/default" for arc in meas["arcs"] if len(arc["states"]) > 1}
-    unknown = set(omit) - known
+    unknown = set(omit) - omittable(meas["arcs"])
     if unknown:
         raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs or default "
                        "groups of the cell")
@@ -146,7 +145,7 @@ def cell_group(cell, meas, header, omit=()):
             if arc_key(arc) in omit:
                 continue
             for group_spec in groups_for(arc_objects[(arc["related_pin"], arc["pin"])]):
-                if group_spec["kind"] == "default" and arc_key(arc) + "/default" in omit:
+                if group_spec["kind"] == "default" and default_key(arc) in omit:
                     continue
                 pin_group.add(timing_group(cell, arc, group_spec, scale))
         group.add(pin_group)

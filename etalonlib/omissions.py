@@ -2,7 +2,7 @@ import math
 import re
 from pathlib import Path
 
-from etalonlib.measure.cell import arc_key
+from etalonlib.measure.cell import DEFAULT, arc_key, default_key
 from etalonlib.records import read_json, read_text
 
 PREFIX = "omitted:arc:"
@@ -12,9 +12,6 @@ AXES = ("slew", "load")
 # ROW TEXT
 def error_text(relative):
     return f"{100 * relative:+.1f} %"
-
-
-DEFAULT = "/default"  # suffix of a default group left out while its arc's state groups stay
 
 
 def pending_row(cell, arc, relative):
@@ -93,7 +90,7 @@ def open_arcs(cell, meas):
                 raise ValueError(f"measurements of {cell} hold no default-group check of {key}; "
                                  "its grid predates the check, so run make grids again")
             if not check["passed"]:
-                entries.append(omission(cell, key + DEFAULT, check.get("worst")))
+                entries.append(omission(cell, default_key(arc), check.get("worst")))
     return entries
 
 
