@@ -61,6 +61,31 @@ def template_group(name, slews, loads, scale):
     return template
 
 
+def default_state(arc):
+    """Index of the state that an arc's default group copies whole: the one whose delay, summed
+    over the grid and both output edges, is largest. A tie keeps the first state of the arc."""
+    where = f"{arc.get('related_pin')}->{arc.get('pin')}"
+    states = arc.get("states")
+    if not isinstance(states, list) or not states:
+        raise KitError(f"{where}: no states to choose a default group from")
+    shape = (len(arc.get("slews") or []), len(arc.get("loads") or []))
+    chosen, largest = None, None
+    for index, state in enumerate(states):
+        total = 0.0
+        for edge in ("rise", "fall"):
+            try:
+                delay = np.asarray(state["edges"][edge]["delay"], dtype=float)
+            except (KeyError, TypeError, ValueError) as error:
+                raise KitError(f"{where}: state {index} has no readable {edge} delay table") from error
+            if delay.shape != shape or not np.all(np.isfinite(delay)):
+                raise KitError(f"{where}: {edge} delay of state {index} is not a finite "
+                               f"{shape[0]} by {shape[1]} table")
+            total += float(delay.sum())
+        if largest is None or total > largest:
+            chosen, largest = index, total
+    return chosen
+
+
 def default_edge(states, edge):
     """Delay and transition of the slowest state at each point, both from that one run."""
     delays = np.array([state["edges"][edge]["delay"] for state in states])

@@ -5,7 +5,7 @@ from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
 from etalonlib.liberty.ops import merge
 from etalonlib.liberty.timing import library_lookup
 from etalonlib.kit import KitError
-from etalonlib.model import cell_library, default_edge
+from etalonlib.model import cell_library, default_edge, default_state
 
 HEADER = {
     "delay_model": "table_lookup",
@@ -187,3 +187,36 @@ def test_missing_or_garbled_pin_capacitance_fails(states, message):
     meas["pins"]["A"] = states
     with pytest.raises(KitError, match=message):
         cell_library("cell_x", meas, HEADER)
+
+
+# DEFAULT STATE
+def chooser_arc(sums):
+    states = []
+    for rise, fall in sums:
+        states.append({"edges": {"rise": {"delay": [[rise / 2, rise / 2]]},
+                                 "fall": {"delay": [[fall, 0.0]]}}})
+    return {"pin": "Y", "related_pin": "A", "slews": [1e-11], "loads": [1e-15, 2e-15], "states": states}
+
+
+@pytest.mark.parametrize("sums, chosen", [
+    ([(3.0, 1.0), (1.0, 2.0)], 0),
+    ([(1.0, 2.0), (3.0, 1.0)], 1),
+    ([(1.0, 3.0), (3.0, 1.0)], 0),
+    ([(2.0, 2.0), (1.0, 2.0), (1.0, 3.5)], 2),
+])
+def test_default_state_has_the_largest_delay_over_grid_and_both_edges(sums, chosen):
+    assert default_state(chooser_arc(sums)) == chosen
+
+
+@pytest.mark.parametrize("garble", [
+    lambda arc: arc["states"][1]["edges"].pop("fall"),
+    lambda arc: arc["states"][0]["edges"]["rise"].update(delay=[[1.0]]),
+    lambda arc: arc["states"][1]["edges"]["rise"].update(delay=[[float("nan"), 1.0]]),
+    lambda arc: arc["states"][0]["edges"]["rise"].update(delay="slow"),
+    lambda arc: arc.update(states=[]),
+])
+def test_default_state_fails_on_a_missing_or_garbled_table(garble):
+    arc = chooser_arc([(1.0, 1.0), (2.0, 2.0)])
+    garble(arc)
+    with pytest.raises(KitError):
+        default_state(arc)
