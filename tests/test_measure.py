@@ -313,8 +313,8 @@ def test_dip_on_a_shoulder_is_swept_finer(monkeypatch):
     assert np.all(np.diff(resolved_bias) > 0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a dip narrower than the 10 mV steps with no "
-                   "shoulder leaves no trace in the coarse sweep, so only make capcheck would show it")
+@pytest.mark.xfail(strict=True, reason="miss:pincap:hidden-dip: a dip narrower than the 10 mV steps "
+                   "with no shoulder leaves no trace in the coarse sweep, so only make capcheck would show it")
 def test_hidden_dip_is_swept_finer(monkeypatch):
     _, (resolved_bias, resolved, rounds) = resolve(hidden_dip, monkeypatch)
     assert np.trapezoid(resolved, resolved_bias) == pytest.approx(5e-15 * 1.2 - 0.5e-15, rel=0.002)
