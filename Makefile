@@ -87,7 +87,7 @@ mapcheck: $(LIB)
 	  --design synth/alu4.v --work $(BUILD)/mapcheck --report $(BUILD)/reports/mapcheck_$(CORNER).md
 
 # FINDINGS
-# How far each default group's written transition lies below the largest over its states
+# How far the slowest state's delay and the largest transition lie above each default group's copied values
 defaults: $(LIB)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) defaults $(CELLS) \
 	  --report $(BUILD)/reports/default_groups_$(CORNER).md

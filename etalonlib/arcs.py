@@ -301,8 +301,8 @@ def sdf_cond_text(side, inputs):
 # TIMING GROUPS
 
 def groups_for(arc):
-    """Timing groups for one arc. A per-state group lists its own state
-    index, and a default group lists every state it draws from."""
+    """Timing groups for one arc. A per-state group lists its own state index, and a default group
+    lists every state it may copy."""
     # Side keys are already in the cell's input order
     if len(arc.states) == 1:
         return [{"kind": "single", "when": None, "sdf_cond": None,

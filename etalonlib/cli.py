@@ -95,7 +95,6 @@ def cmd_arcs(args):
 
 def cmd_grids(args):
     from etalonlib.arcs import load_arcs
-    from etalonlib.defaults import default_check
     from etalonlib.measure.cell import ArcRunner, arc_key
     from etalonlib.measure.grid import BOUND, refine, seed_loads
     from etalonlib.measure.nldm import Thresholds
@@ -119,11 +118,6 @@ def cmd_grids(args):
                            label=f"etalonlib grids {args.cell} {key}")
         result = refine(index["slews"], seed_loads(index["loads"]), runner.tables)
         grid["arcs"][key] = result.record()
-        if len(arc["states"]) > 1:
-            grid["arcs"][key]["default"] = default_check(arc, runner, result.slews, result.loads)
-            worst = grid["arcs"][key]["default"]["worst"]
-            print(f"{args.cell} {key} default group: {'within' if worst['ratio'] <= 1 else 'misses'} "
-                  f"the bound between points, worst {100 * worst['relative']:+.1f} % in {worst['table']}")
         decks += runner.decks
         repeats += runner.repeats
         state = "converged" if result.converged else f"still misses: {result.open_miss}"
@@ -145,7 +139,6 @@ def cmd_measure(args):
     meas.update({key: record[key] for key in ("inputs", "outputs", "functions")})
     meas["grid_converged"] = {key: entry["converged"] for key, entry in grid["arcs"].items()}
     meas["grid_open_miss"] = {key: entry["open_miss"] for key, entry in grid["arcs"].items()}
-    meas["grid_default"] = {key: entry["default"] for key, entry in grid["arcs"].items() if "default" in entry}
     write_json(Path(args.build) / "meas" / f"{args.cell}.json", meas)
     count_decks(args.build, "measure", args.cell, meas["decks"]["delay"], meas["decks"]["repeats"])
     count_decks(args.build, "pincap", args.cell, meas["decks"]["pincap"], timed=False)
@@ -193,48 +186,64 @@ def cmd_merge(args):
 
 def cmd_unseen(args):
     from etalonlib.arcs import load_arcs
-    from etalonlib.measure.cell import arc_key, default_key, load_grid, omittable
-    from etalonlib.liberty.timing import library_lookup
-    from etalonlib.omissions import cell_omissions, left_out_lines
-    from etalonlib.unseen import compare, default_group_points, heldout_points, report_markdown
+    from etalonlib.measure.cell import arc_key, load_grid
+    from etalonlib.liberty.timing import group_key, library_lookup
+    from etalonlib.model import default_state, load_measurements
+    from etalonlib.omissions import cell_omissions, left_out_lines, omittable
+    from etalonlib.unseen import (compare, default_group_points, heldout_points, report_markdown,
+                                  unchecked_groups)
 
-    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
-    lookup, cells = library_lookup(args.lib)
+    lookup, cells, groups = library_lookup(args.lib)
     if not cells:
         raise LibertyError(f"{args.lib} holds no cell")
+    header = kitmod.load_header(Path(args.build) / "kit" / "header.json")
     omissions = cell_omissions(Path(args.build) / "cells" / args.corner, cells, args.corner)
-    points, decks, repeats = [], 0, 0
+    points, decks, repeats, copied_lines = [], 0, 0, []
     for cell in cells:
         record = load_arcs(Path(args.build) / "arcs" / f"{cell}.json")
         grid = load_grid(Path(args.grids) / f"{cell}.json", cell)
+        meas = load_measurements(Path(args.build) / "meas" / f"{cell}.json")
         omit = {entry["arc"] for entry in omissions.get(cell, {"arcs": []})["arcs"]}
         unknown = omit - omittable(record["arcs"])
         if unknown:
             raise kitmod.KitError(f"{cell}: the omission record leaves out {', '.join(sorted(unknown))}, "
-                                  "not arcs or default groups of the cell")
+                                  "not arcs of the cell")
 
-        # An arc or default group left out of the library has no table to compare
+        # An arc left out of the library has no table to compare
         kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
         measured, count, repeated = heldout_points(cell, kept, grid, header,
                                                    Path(args.build) / "runs" / "unseen", args.corner)
-        with_default = dict(kept, arcs=[arc for arc in kept["arcs"] if default_key(arc) not in omit])
-        points += measured + default_group_points(measured, with_default, cell)
+        copied = {arc_key(arc): default_state(arc) for arc in meas["arcs"] if len(arc["states"]) > 1}
+        points += measured + default_group_points(measured, kept, cell, copied)
+        for arc in kept["arcs"]:
+            if arc_key(arc) in copied:
+                side = arc["states"][copied[arc_key(arc)]]["side"]
+                copied_lines.append(f"| {group_key(cell, arc['pin'], arc['related_pin'])} "
+                                    f"| {' '.join(f'{pin}={value}' for pin, value in side.items())} |")
         decks += count
         repeats += repeated
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})
     results = compare(points, lookup)
+    unchecked = unchecked_groups(groups, results)
     lines = [
         f"Generated by `etalonlib unseen` (make unseen) at commit {commit_label()}; do not edit.",
         f"Library {args.lib}, {len(cells)} cells, {decks} direct ngspice runs of the kit's "
         "sg13g2_stdcell.spice at eight held-out points per state-edge (fixed seed).",
-        "Bound per timing group: worst error 5 % or 2 ps, whichever is larger.",
-    ] + left_out_lines(omissions)
+        "Bound per timing group: worst error 5 % or 2 ps, whichever is larger. Each default group is "
+        "compared with the direct runs of the state whose whole group it copies:",
+        "",
+        "| Default group | Copied state |",
+        "|---|---|",
+    ] + copied_lines + left_out_lines(omissions)
+    if unchecked:
+        lines += ["", "Timing groups of the library with no held-out point, so the gate fails:", ""]
+        lines += [f"- {group}" for group in unchecked]
     report = report_markdown(results, lines)
     write_report(args.report, report)
     count_decks(args.build, "unseen", "all", decks, repeats)
     failed = [group for group, result in results.items() if not result["passed"]]
-    if failed:
-        print("unseen-point gate FAILED: " + ", ".join(failed))
+    if failed or unchecked:
+        print("unseen-point gate FAILED: " + ", ".join(failed + unchecked))
         return 1
     print("unseen-point gate passed")
     return 0
@@ -301,18 +310,20 @@ def cmd_capcheck(args):
 
 
 def cmd_defaults(args):
-    from etalonlib.defaults import report_markdown, transition_gaps
+    from etalonlib.defaults import default_gaps, report_markdown
     from etalonlib.model import load_measurements
 
     rows = []
     for cell in args.cells:
-        rows += transition_gaps(load_measurements(Path(args.build) / "meas" / f"{cell}.json"))
+        rows += default_gaps(load_measurements(Path(args.build) / "meas" / f"{cell}.json"))
     if not rows:
         raise kitmod.KitError(f"no default group among {', '.join(args.cells)}")
     header = [f"Generated by `etalonlib defaults` (make defaults) at commit {commit_label()}; do not edit.",
-              "Each default group takes, at each grid point, the delay and the transition of the state "
-              "with the slowest delay. The gap is the largest transition over the arc's states less the "
-              "written one, at the grid point where it is largest; it is a finding, not a gate."]
+              "Each default group copies the whole group of one state, the one whose delay summed over "
+              "the grid and both output edges is largest. For a delay table the gap is the slowest "
+              "state's delay less the written one, and for a transition table the largest transition "
+              "over the states less the written one, at the grid point where it is largest. It is a "
+              "finding, not a gate."]
     write_report(args.report, report_markdown(rows, header))
     return 0
 

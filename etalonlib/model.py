@@ -4,7 +4,8 @@ from etalonlib.arcs import groups_for, record_arcs
 from etalonlib.kit import NUMBER_ATTRIBUTES, KitError
 from etalonlib.liberty import Attribute, Group, set_table
 from etalonlib.liberty.timing import TABLES
-from etalonlib.measure.cell import arc_key, default_key, omittable
+from etalonlib.measure.cell import arc_key
+from etalonlib.omissions import omittable
 from etalonlib.records import read_json
 
 TABLE_FORMAT = "%.6g"
@@ -86,16 +87,6 @@ def default_state(arc):
     return chosen
 
 
-def default_edge(states, edge):
-    """Delay and transition of the slowest state at each point, both from that one run."""
-    delays = np.array([state["edges"][edge]["delay"] for state in states])
-    transitions = np.array([state["edges"][edge]["transition"] for state in states])
-    slowest = np.argmax(delays, axis=0)
-    rows, columns = np.indices(slowest.shape)
-    return {"delay": delays[slowest, rows, columns], "transition": transitions[slowest, rows, columns],
-            "state": slowest}
-
-
 def largest_state(cell, pin, states):
     """The side state with the largest pin capacitance (mean of rise and fall); a tie keeps the first.
     Its rise and fall capacitance are written with it, so that all three come from one state."""
@@ -125,14 +116,13 @@ def timing_group(cell, arc, group_spec, scale):
     if group_spec["when"]:
         timing.set("when", group_spec["when"], quoted=True)
 
-    states = [arc["states"][index] for index in group_spec["states"]]
+    # A default group copies one state's whole group, so its delay and transition come from one run
+    index = default_state(arc) if group_spec["kind"] == "default" else group_spec["states"][0]
+    state = arc["states"][index]
     slews = np.array(arc["slews"]) / scale["time"]
     loads = np.array(arc["loads"]) / scale["capacitance"]
     for edge in ("rise", "fall"):
-        if len(states) == 1:
-            tables = {name: np.array(states[0]["edges"][edge][name]) for name in ("delay", "transition")}
-        else:
-            tables = default_edge(states, edge)
+        tables = {name: np.array(state["edges"][edge][name]) for name in ("delay", "transition")}
         delay_name, transition_name = TABLES[edge]
         for table_name, quantity in ((delay_name, "delay"), (transition_name, "transition")):
             table = Group(table_name, [template_name(cell, arc)])
@@ -146,8 +136,7 @@ def cell_group(cell, meas, header, omit=()):
     kit_cell = header["cells"][cell]
     unknown = set(omit) - omittable(meas["arcs"])
     if unknown:
-        raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs or default "
-                       "groups of the cell")
+        raise KitError(f"{cell}: cannot leave out {', '.join(sorted(unknown))}, not arcs of the cell")
 
     group = Group("cell", [cell])
     group.set("area", format(kit_cell["area"], "g"))
@@ -170,8 +159,6 @@ def cell_group(cell, meas, header, omit=()):
             if arc_key(arc) in omit:
                 continue
             for group_spec in groups_for(arc_objects[(arc["related_pin"], arc["pin"])]):
-                if group_spec["kind"] == "default" and default_key(arc) in omit:
-                    continue
                 pin_group.add(timing_group(cell, arc, group_spec, scale))
         group.add(pin_group)
 

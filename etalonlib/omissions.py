@@ -2,7 +2,7 @@ import math
 import re
 from pathlib import Path
 
-from etalonlib.measure.cell import DEFAULT, arc_key, default_key
+from etalonlib.measure.cell import arc_key
 from etalonlib.records import read_json, read_text
 
 PREFIX = "omitted:arc:"
@@ -14,10 +14,12 @@ def error_text(relative):
     return f"{100 * relative:+.1f} %"
 
 
+def omittable(arcs):
+    """Keys that an omission may name: every arc of the cell."""
+    return {arc_key(arc) for arc in arcs}
+
+
 def pending_row(cell, arc, relative):
-    if arc.endswith(DEFAULT):
-        return (f"{PREFIX}{cell}/{arc}    default group misses by {error_text(relative)} between "
-                "grid points, where the slowest state changes")
     return f"{PREFIX}{cell}/{arc}    grid misses by {error_text(relative)} at its cap"
 
 
@@ -70,8 +72,7 @@ def omission(cell, arc, miss):
 def open_arcs(cell, meas):
     converged = meas.get("grid_converged")
     misses = meas.get("grid_open_miss")
-    defaults = meas.get("grid_default", {})
-    if not isinstance(converged, dict) or not isinstance(misses, dict) or not isinstance(defaults, dict):
+    if not isinstance(converged, dict) or not isinstance(misses, dict):
         raise ValueError(f"measurements of {cell} lack grid_converged or grid_open_miss")
 
     entries = []
@@ -83,14 +84,6 @@ def open_arcs(cell, meas):
             raise ValueError(f"measurements of {cell}: grid_converged of {key} is {converged[key]!r}")
         if converged[key] is False:
             entries.append(omission(cell, key, misses.get(key)))
-            continue
-        if len(arc["states"]) > 1:
-            check = defaults.get(key)
-            if not isinstance(check, dict) or not isinstance(check.get("passed"), bool):
-                raise ValueError(f"measurements of {cell} hold no default-group check of {key}; "
-                                 "its grid predates the check, so run make grids again")
-            if not check["passed"]:
-                entries.append(omission(cell, default_key(arc), check.get("worst")))
     return entries
 
 
@@ -104,8 +97,8 @@ def _check_entry(path, cell, number, entry):
     if not isinstance(entry, dict):
         raise ValueError(f"{where} is not an object")
     arc = entry.get("arc")
-    if not isinstance(arc, str) or not re.fullmatch(r"[^\s/>-]+->[^\s/>-]+(/default)?", arc):
-        raise ValueError(f"{where}: arc {arc!r} is not of the form PIN->PIN or PIN->PIN/default")
+    if not isinstance(arc, str) or not re.fullmatch(r"[^\s/>-]+->[^\s/>-]+", arc):
+        raise ValueError(f"{where}: arc {arc!r} is not of the form PIN->PIN")
     if not isinstance(entry.get("table"), str) or not entry["table"]:
         raise ValueError(f"{where} ({arc}) names no table")
     if entry.get("axis") not in AXES:
@@ -212,7 +205,7 @@ def left_out_lines(records):
     """Report lines that list every arc left out, or none when no arc is."""
     if not records:
         return []
-    lines = ["", "Arcs and default groups left out of the library, so not compared:", "",
+    lines = ["", "Arcs left out of the library, so not compared:", "",
              "| Arc | Pending row |", "|---|---|"]
     for cell, record in records.items():
         for entry in record["arcs"]:

@@ -110,39 +110,38 @@ def heldout_points(cell, record, grid, header, base, corner="typ", jobs=None):
     return measured, decks_run, decks_run - len(requests)
 
 
-def default_group_points(measured, record, cell):
-    """Points of each default group: at each point, the delay of the slowest state and that state's
-    own transition. A tie keeps the first state of the arc."""
+def default_group_points(measured, record, cell, copied):
+    """Points of each default group: the direct runs of the state whose whole group it copies, by
+    arc key in copied, under the key of the group without when."""
     extra = []
     for arc in record["arcs"]:
         if len(arc["states"]) < 2:
             continue
         key = group_key(cell, arc["pin"], arc["related_pin"])
-        sides = [str(state["side"]) for state in arc["states"]]
+        index = copied.get(arc_key(arc))
+        if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < len(arc["states"]):
+            raise ValueError(f"{key}: copied state {index!r} is not a state of the arc")
+        side = arc["states"][index]["side"]
         for edge in ("rise", "fall"):
-            delay_table, transition_table = TABLES[edge]
-            at = {}
-            for point in measured:
-                if point["arc"] != arc_key(arc) or point["edge"] != edge:
-                    continue
-                at.setdefault((point["slew"], point["load"], point["kind"]), {}).setdefault(
-                    str(point["side"]), {})[point["table"]] = point["spice"]
-            if not at:
-                raise ValueError(f"{key}: no {edge} points measured for its default group")
-
-            for (slew, load, kind), by_state in at.items():
-                for side in sides:
-                    missing = [table for table in (delay_table, transition_table)
-                               if table not in by_state.get(side, {})]
-                    if missing:
-                        raise ValueError(f"{key} {edge} at slew {slew:.6g} s, load {load:.6g} F: "
-                                         f"state {side} has no {' or '.join(missing)}")
-                slowest = max(sides, key=lambda side: by_state[side][delay_table])
-                for table in (delay_table, transition_table):
-                    extra.append({"group": key, "table": table, "slew": slew, "load": load,
-                                  "kind": kind, "spice": by_state[slowest][table], "arc": arc_key(arc),
-                                  "side": None, "edge": edge})
+            own = [point for point in measured
+                   if point["arc"] == arc_key(arc) and point["edge"] == edge and point["side"] == side]
+            if not own:
+                raise ValueError(f"{key}: no {edge} points measured for its copied state {side}")
+            tables = {}
+            for point in own:
+                tables.setdefault((point["slew"], point["load"], point["kind"]), set()).add(point["table"])
+            for (slew, load, _), found in tables.items():
+                missing = [table for table in TABLES[edge] if table not in found]
+                if missing:
+                    raise ValueError(f"{key} {edge} at slew {slew:.6g} s, load {load:.6g} F: copied "
+                                     f"state {side} has no {' or '.join(missing)}")
+            extra += [dict(point, group=key) for point in own]
     return extra
+
+
+def unchecked_groups(groups, results):
+    """Timing groups of a library that got no point, sorted."""
+    return sorted(set(groups) - set(results))
 
 
 # UNSEEN-POINT COMPARISON

@@ -56,7 +56,7 @@ def main():
     build = Path(args.build)
     header = load_header(build / "kit" / "header.json")
     thresholds = Thresholds.from_header(header, CORNERS["typ"]["vdd"])
-    new, _ = library_tables(args.new)
+    new, _, _ = library_tables(args.new)
     moved = moved_entries(library_tables(args.old)[0], new)
 
     # ONE FIXED-STEP DECK PER GROUP, EDGE AND SLEW

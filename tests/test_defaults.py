@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from etalonlib.defaults import default_check, default_tables, report_markdown, transition_gaps
+from etalonlib.defaults import default_gaps, report_markdown
 from etalonlib.kit import KitError
 
 PS = 1e-12
@@ -28,33 +28,62 @@ def meas(states):
                       "loads": LOADS, "states": [SLOW]}]}
 
 
-@pytest.mark.parametrize("states", [[SLOW, FAST], [FAST, SLOW]])
-def test_gap_by_hand_in_both_state_orders(states):
-    rows = transition_gaps(meas(states))
-    assert [(row["group"], row["table"]) for row in rows] == [
-        ("sg13g2_xnor2_1/Y/A", "rise_transition"), ("sg13g2_xnor2_1/Y/A", "fall_transition")]
-    row = rows[0]
+def rows_by_table(states):
+    return {row["table"]: row for row in default_gaps(meas(states))}
 
-    # B=0 is slower only at (0, 2), where its 110 ps lies 10 ps under B=1's 120 ps. Elsewhere B=1 is
-    # written, and the gaps are 20.7, 20, 15, 10 and 5 ps.
-    assert row["gap"] == pytest.approx(20.7 * PS)
-    assert row["written"] == pytest.approx(21.5 * PS)
-    assert row["relative"] == pytest.approx(20.7 / 21.5)
-    assert (row["slew"], row["load"]) == (SLEWS[0], LOADS[0])
-    assert row["slowest"] == {"B": 1} and row["largest"] == {"B": 0}
-    assert row["points_above"] == 6 and row["points"] == 6
+
+@pytest.mark.parametrize("states", [[SLOW, FAST], [FAST, SLOW]])
+def test_gaps_in_both_state_orders(states):
+    rows = default_gaps(meas(states))
+    assert [(row["group"], row["table"]) for row in rows] == [
+        ("sg13g2_xnor2_1/Y/A", "cell_rise"), ("sg13g2_xnor2_1/Y/A", "rise_transition"),
+        ("sg13g2_xnor2_1/Y/A", "cell_fall"), ("sg13g2_xnor2_1/Y/A", "fall_transition")]
+
+    # B=1 has the larger delay sum (662.7 ps against 621.3 ps an edge), so it is copied. B=0 is
+    # slower only at (0, 2), by 160 - 150 ps.
+    delay = rows[0]
+    assert delay["copied"] == {"B": 1}
+    assert delay["gap"] == pytest.approx(10 * PS)
+    assert delay["written"] == pytest.approx(150 * PS)
+    assert delay["relative"] == pytest.approx(10 / 150)
+    assert (delay["slew"], delay["load"]) == (SLEWS[0], LOADS[2])
+    assert delay["state"] == {"B": 0}
+    assert delay["points_above"] == 1 and delay["points"] == 6
+
+    # B=0's transitions lie above at five points, by 20.7, 20, 15, 10 and 5 ps
+    transition = rows[1]
+    assert transition["gap"] == pytest.approx(20.7 * PS)
+    assert transition["written"] == pytest.approx(21.5 * PS)
+    assert transition["relative"] == pytest.approx(20.7 / 21.5)
+    assert (transition["slew"], transition["load"]) == (SLEWS[0], LOADS[0])
+    assert transition["state"] == {"B": 0}
+    assert transition["points_above"] == 5
+    assert rows[2]["gap"] == delay["gap"] and rows[3]["gap"] == transition["gap"]
 
 
 def test_single_state_arcs_have_no_default_group():
-    assert transition_gaps(meas([SLOW]) | {"arcs": [meas([SLOW])["arcs"][1]]}) == []
+    assert default_gaps(meas([SLOW]) | {"arcs": [meas([SLOW])["arcs"][1]]}) == []
 
 
-def test_tie_keeps_the_first_point():
+def test_copied_state_slowest_everywhere_has_no_delay_gap():
     even = state({"B": 0}, [[50, 50, 50], [50, 50, 50]], [[40, 40, 40], [40, 40, 40]])
     slow = state({"B": 1}, [[60, 60, 60], [60, 60, 60]], [[30, 30, 30], [30, 30, 30]])
-    row = transition_gaps(meas([slow, even]))[0]
-    assert row["gap"] == pytest.approx(10 * PS)
-    assert (row["slew"], row["load"]) == (SLEWS[0], LOADS[0])
+    rows = rows_by_table([even, slow])
+    assert rows["cell_rise"]["gap"] == 0 and rows["cell_rise"]["points_above"] == 0
+    assert rows["cell_rise"]["state"] == {"B": 1}
+
+    # Equal gaps everywhere: the first point in slew-major order
+    assert rows["rise_transition"]["gap"] == pytest.approx(10 * PS)
+    assert (rows["rise_transition"]["slew"], rows["rise_transition"]["load"]) == (SLEWS[0], LOADS[0])
+
+
+def test_state_tie_at_the_point_keeps_the_first_state():
+    # B=1 is copied (sum 390 against 330 ps), and B=0 and B=2 both lie 10 ps above it at (0, 0)
+    copied = state({"B": 1}, [[60, 70, 80], [60, 60, 60]], [[30, 30, 30], [30, 30, 30]])
+    first = state({"B": 0}, [[70, 50, 50], [50, 50, 50]], [[30, 30, 30], [30, 30, 30]])
+    second = state({"B": 2}, [[70, 50, 50], [50, 50, 50]], [[30, 30, 30], [30, 30, 30]])
+    assert rows_by_table([first, copied, second])["cell_rise"]["state"] == {"B": 0}
+    assert rows_by_table([second, copied, first])["cell_rise"]["state"] == {"B": 2}
 
 
 @pytest.mark.parametrize("garble", ["missing edge", "short table", "not finite", "text"])
@@ -68,72 +97,12 @@ def test_garbled_measurements_fail(garble):
         broken["edges"]["rise"]["transition"][0][0] = float("nan")
     else:
         broken["edges"]["rise"]["delay"] = "fast"
-    with pytest.raises(KitError, match="sg13g2_xnor2_1 A->Y"):
-        transition_gaps(meas([SLOW, broken]))
+    with pytest.raises(KitError, match="A->Y"):
+        default_gaps(meas([SLOW, broken]))
 
 
 def test_report_rows():
-    text = report_markdown(transition_gaps(meas([SLOW, FAST])), ["Generated by a test."])
+    text = report_markdown(default_gaps(meas([SLOW, FAST])), ["Generated by a test."])
     assert text.startswith("Generated by a test.\n\n| Default group |")
-    assert ("| sg13g2_xnor2_1/Y/A | rise_transition | 20.70 | 96.3 | 20.0 | 1.00 | B=1 | B=0 | 6 of 6 "
-            "| no check |") in text
-    left_out = dict(meas([SLOW, FAST]), grid_default={"A->Y": {"passed": False}})
-    assert "| 6 of 6 | no, left out |" in report_markdown(transition_gaps(left_out), [])
-
-
-# DEFAULT GROUP BETWEEN GRID POINTS
-
-class Runner:
-    """Stands in for ArcRunner: analytic state tables over any grid."""
-
-    def __init__(self, states):
-        self.states = states
-        self.grids = []
-
-    def tables(self, slews, loads):
-        self.grids.append((list(slews), list(loads)))
-        s = np.asarray(slews)[:, None] / PS
-        c = np.asarray(loads)[None, :] / 1e-15
-        tables = {}
-        for label, (delay, transition) in self.states.items():
-            for edge in ("rise", "fall"):
-                tables[f"{label}/{edge}/delay"] = delay(s, c) * PS
-                tables[f"{label}/{edge}/transition"] = transition(s, c) * PS
-        return tables
-
-
-ARC = {"pin": "Y", "related_pin": "A", "states": [{"side": {"B": 0}}, {"side": {"B": 1}}]}
-GRID_SLEWS = [20e-12, 60e-12, 100e-12]
-GRID_LOADS = [1e-15, 3e-15, 5e-15]
-
-
-@pytest.mark.parametrize("order", [("B0", "B1"), ("B1", "B0")])
-def test_default_check_passes_where_one_state_is_slowest_everywhere(order):
-    plane = lambda base: (lambda s, c: base + 0.5 * s + 4 * c)
-    states = {"B0": (plane(50), plane(20)), "B1": (plane(40), plane(30))}
-    arc = dict(ARC, states=[{"side": {"B": int(label[1])}} for label in order])
-    runner = Runner({label: states[label] for label in order})
-    result = default_check(arc, runner, GRID_SLEWS, GRID_LOADS)
-    assert result["passed"] and result["worst"]["ratio"] <= 1e-9
-    (slews, loads), = runner.grids
-    assert slews == pytest.approx([20e-12, 40e-12, 60e-12, 80e-12, 100e-12])
-    assert loads == pytest.approx([1e-15, 2e-15, 3e-15, 4e-15, 5e-15])
-
-
-def test_default_check_fails_where_the_slowest_state_changes():
-    # B0 is slower below 60 ps, B1 above it, and their transitions differ by 30 ps
-    states = {"B0": (lambda s, c: 100 - 0.1 * (s - 60) + 0 * c, lambda s, c: 50 + 0 * s * c),
-              "B1": (lambda s, c: 100 + 0.1 * (s - 60) + 0 * c, lambda s, c: 20 + 0 * s * c)}
-    result = default_check(ARC, Runner(states), GRID_SLEWS, GRID_LOADS)
-    assert not result["passed"]
-    worst = result["worst"]
-    assert worst["table"].endswith("/transition")
-    # Across 60..100 ps the table runs from B0's 50 ps (a tie keeps the first state) to B1's 20 ps,
-    # while B1 is slowest at the 80 ps midpoint: 35 ps against 20 ps
-    assert worst["seconds"] == pytest.approx(15 * PS)
-    assert worst["relative"] == pytest.approx(0.75)
-
-
-def test_default_tables_need_every_state_table():
-    with pytest.raises(KeyError):
-        default_tables(ARC, {"B0/rise/delay": np.ones((1, 1))})
+    assert "| sg13g2_xnor2_1/Y/A | cell_rise | B=1 | 10.00 | 6.7 | 20.0 | 100.00 | B=0 | 1 of 6 |" in text
+    assert "| sg13g2_xnor2_1/Y/A | rise_transition | B=1 | 20.70 | 96.3 | 20.0 | 1.00 | B=0 | 5 of 6 |" in text

@@ -8,7 +8,7 @@ from scipy.interpolate import PchipInterpolator
 from conftest import CELLS
 from etalonlib.kit import KitError
 from etalonlib.measure.cell import load_grid
-from etalonlib.measure.grid import BOUND, dense_axis, refine, seed_loads, worst_between
+from etalonlib.measure.grid import BOUND, refine, seed_loads
 
 PS = 1e-12
 FF = 1e-15
@@ -284,29 +284,3 @@ def test_committed_log_keeps_misses_and_the_worst_pass():
     assert log[1]["misses"] == [] and log[1]["worst_pass"]["ratio"] <= 1
     json.dumps(log)
 
-
-# WHOLE-GRID CHECK
-
-@pytest.mark.parametrize("edge_height, centre_height, check", [(4.0, 3.0, "edge"), (3.0, 4.0, "centre")])
-def test_worst_between_picks_the_larger_miss(edge_height, centre_height, check):
-    # A bump at the slew midpoint of the first row, and a diamond at the centre of the first cell
-    slews, loads = [100 * PS, 300 * PS], [1 * FF, 3 * FF, 5 * FF]
-    dense_slews, dense_loads = dense_axis(slews), dense_axis(loads)
-    s = (np.asarray(dense_slews)[:, None] / PS - 200) / 100
-    c = np.asarray(dense_loads)[None, :] / FF
-    edge = edge_height * np.maximum(0.0, 1 - np.abs(s) - np.abs(c - 1) / 0.5)
-    centre = centre_height * np.maximum(0.0, 1 - np.abs(s) - np.abs(c - 2))
-    table = (100 + edge + centre) * PS
-    worst = worst_between({"cell_rise": table}, slews, loads)
-    assert worst["check"] == check
-    assert worst["seconds"] == pytest.approx(-max(edge_height, centre_height) * PS)
-    assert worst["miss"]
-
-
-def test_worst_between_needs_the_dense_tables():
-    with pytest.raises(ValueError, match="not a finite table"):
-        worst_between({"cell_rise": np.ones((2, 3))}, [1e-11, 2e-11], [1e-15, 2e-15, 3e-15])
-    with pytest.raises(ValueError, match="not a finite table"):
-        worst_between({"cell_rise": np.full((3, 5), np.nan)}, [1e-11, 2e-11], [1e-15, 2e-15, 3e-15])
-    with pytest.raises(ValueError, match="no point between"):
-        worst_between({"cell_rise": np.ones((1, 1))}, [1e-11], [1e-15])

@@ -5,7 +5,7 @@ from etalonlib.liberty import LibertyError, parse_text, table_arrays, write_text
 from etalonlib.liberty.ops import merge
 from etalonlib.liberty.timing import library_lookup
 from etalonlib.kit import KitError
-from etalonlib.model import cell_library, default_edge, default_state
+from etalonlib.model import cell_library, default_state
 
 HEADER = {
     "delay_model": "table_lookup",
@@ -83,33 +83,54 @@ def test_pin_capacitance_in_library_units(library):
     assert library.find("cell(cell_x)").get_float("area") == pytest.approx(7.2576)
 
 
-def test_default_group_takes_the_slowest_state_whole():
-    slow_delay = {"delay": [[2.0, 1.0]], "transition": [[10.0, 20.0]]}
-    fast_delay = {"delay": [[1.0, 3.0]], "transition": [[30.0, 40.0]]}
-    for states in ([{"edges": {"rise": slow_delay}}, {"edges": {"rise": fast_delay}}],
-                   [{"edges": {"rise": fast_delay}}, {"edges": {"rise": slow_delay}}]):
-        tables = default_edge(states, "rise")
-        assert tables["delay"].tolist() == [[2.0, 3.0]]
-        assert tables["transition"].tolist() == [[10.0, 40.0]]
+def two_states(first_offsets, second_offsets):
+    return [{"side": {"B": 0}, "sense": "positive_unate", "when": "!B", "sdf_cond": "B == 1'b0",
+             "edges": {"rise": edge_tables(first_offsets[0]), "fall": edge_tables(first_offsets[1])}},
+            {"side": {"B": 1}, "sense": "negative_unate", "when": "B", "sdf_cond": "B == 1'b1",
+             "edges": {"rise": edge_tables(second_offsets[0]), "fall": edge_tables(second_offsets[1])}}]
 
 
-def test_several_states_write_when_and_a_default_group():
-    states = [{"side": {"B": 0}, "sense": "positive_unate", "when": "!B", "sdf_cond": "B == 1'b0",
-               "edges": {"rise": edge_tables(0.0), "fall": edge_tables(0.0)}},
-              {"side": {"B": 1}, "sense": "negative_unate", "when": "B", "sdf_cond": "B == 1'b1",
-               "edges": {"rise": edge_tables(5e-12), "fall": edge_tables(-5e-12)}}]
+def written_groups(states):
     meas = measurements(states)
     meas["inputs"], meas["functions"] = ["A", "B"], {"Y": "(A^B)"}
     meas["arcs"][0]["timing_sense"] = "non_unate"
     header = dict(HEADER, cells={"cell_x": dict(HEADER["cells"]["cell_x"])})
     library = parse_text(write_text(cell_library("cell_x", meas, header)))
-    timings = library.find("cell(cell_x)/pin(Y)").groups("timing")
+    return library.find("cell(cell_x)/pin(Y)").groups("timing")
+
+
+def group_tables(timing):
+    return {name: table_arrays(timing.group(name))[2]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+
+
+def test_several_states_write_when_and_a_non_unate_default_group():
+    timings = written_groups(two_states((0.0, 0.0), (5e-12, -3e-12)))
     assert [(t.get("when"), t.get("timing_sense")) for t in timings] == [
         ("!B", "positive_unate"), ("B", "negative_unate"), (None, "non_unate")]
-    _, _, rise = table_arrays(timings[2].group("cell_rise"))
-    _, _, fall = table_arrays(timings[2].group("cell_fall"))
-    assert rise[0, 0] == pytest.approx(0.02038)
-    assert fall[0, 0] == pytest.approx(0.01538)
+    assert timings[2].get("sdf_cond") is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_default_group_copies_the_whole_group_of_the_largest_delay_sum(order):
+    # B=1 is 5 ps slower on rise and 3 ps faster on fall, so it has the larger sum but is not the
+    # slowest at every point; the default group still equals its group at every point
+    states = two_states((0.0, 0.0), (5e-12, -3e-12))
+    states = states if order == 0 else states[::-1]
+    timings = written_groups(states)
+    copied = next(t for t in timings if t.get("when") == "B")
+    default = next(t for t in timings if t.get("when") is None)
+    for name, values in group_tables(default).items():
+        assert values.tolist() == group_tables(copied)[name].tolist(), name
+    assert group_tables(default)["cell_fall"][0, 0] == pytest.approx(0.01238)
+    assert group_tables(default)["fall_transition"][0, 0] == pytest.approx(2 * 0.01238)
+
+
+def test_default_group_tie_copies_the_first_state():
+    # The two sums add the same two numbers, so they tie exactly
+    timings = written_groups(two_states((0.0, 5e-12), (5e-12, 0.0)))
+    for name, values in group_tables(timings[2]).items():
+        assert values.tolist() == group_tables(timings[0])[name].tolist(), name
 
 
 # MERGE
@@ -145,8 +166,9 @@ def test_merge_of_nothing_fails():
 def test_library_lookup_returns_seconds_and_farads(library, tmp_path):
     path = tmp_path / "cell_x.lib"
     path.write_text(write_text(library))
-    lookup, cells = library_lookup(path)
+    lookup, cells, groups = library_lookup(path)
     assert cells == ["cell_x"]
+    assert groups == {"cell_x/Y/A"}
     index_1, index_2, values = lookup("cell_x/Y/A", "cell_rise")
     assert index_1[0] == pytest.approx(18.6e-12)
     assert index_2[-1] == pytest.approx(600e-15)

@@ -288,9 +288,7 @@ def two_input_meas(converged_b=False, function=NAND):
     return {"cell": "cell_x", "inputs": ["A", "B"], "outputs": ["Y"], "functions": {"Y": function},
             "arcs": arcs, "pins": {"A": pin, "B": pin},
             "grid_converged": {"A->Y": True, "B->Y": converged_b},
-            "grid_open_miss": {"A->Y": None, "B->Y": None if converged_b else MISS},
-            "grid_default": {arc_key(arc): {"passed": True, "worst": dict(MISS, ratio=0.5)}
-                             for arc in record["arcs"] if len(arc["states"]) > 1}}
+            "grid_open_miss": {"A->Y": None, "B->Y": None if converged_b else MISS}}
 
 
 def model(build, meas):
@@ -401,7 +399,7 @@ def test_unseen_skips_the_left_out_arc_and_lists_it(tmp_path, unseen_build, caps
     assert run_unseen(tmp_path, build) == 0
     assert requests and {request["related_pin"] for request in requests} == {"A"}
     report = (tmp_path / "unseen.md").read_text()
-    assert "Arcs and default groups left out of the library, so not compared:" in report
+    assert "Arcs left out of the library, so not compared:" in report
     assert "| cell_x/B->Y | `omitted:arc:cell_x/B->Y    grid misses by -3.1 % at its cap` |" in report
     groups = ["cell_x/Y/A"] if function == NAND else ["cell_x/Y/A when !B", "cell_x/Y/A when B", "cell_x/Y/A"]
     for group in groups:
@@ -423,7 +421,7 @@ def test_unseen_fails_on_a_record_naming_no_arc_of_the_cell(tmp_path, unseen_bui
     write_json(build / "cells" / "typ" / "cell_x.omitted",
                omission_record("cell_x", "typ", [omission("cell_x", "C->Y", MISS)]))
     assert run_unseen(tmp_path, build) == 1
-    assert "leaves out C->Y, not arcs or default groups of the cell" in capsys.readouterr().err
+    assert "leaves out C->Y, not arcs of the cell" in capsys.readouterr().err
     assert requests == []
 
 
@@ -435,82 +433,19 @@ def test_unseen_fails_on_a_garbled_record(tmp_path, unseen_build, capsys):
     assert requests == []
 
 
-# DEFAULT GROUPS LEFT OUT
-CENTRE_MISS = {"axis": "slew", "check": "centre", "interval": [1e-11, 2e-11], "midpoint": 1.5e-11,
-               "cell": [[1e-11, 2e-11], [1e-15, 3e-15]], "table": "default/rise/transition",
-               "relative": 0.148, "seconds": 3.1e-12, "ratio": 5.9, "miss": True}
-
-
-def xor_meas(passed_a=False, converged_a=True):
-    meas = two_input_meas(converged_b=True, function=XOR)
-    meas["grid_default"]["A->Y"] = {"passed": passed_a, "worst": dict(CENTRE_MISS)}
-    meas["grid_converged"]["A->Y"] = converged_a
-    if not converged_a:
-        meas["grid_open_miss"]["A->Y"] = dict(MISS)
-    return meas
-
-
-def test_default_group_that_misses_is_left_out_alone():
-    entries = open_arcs("cell_x", xor_meas())
-    assert entries == [{
-        "arc": "A->Y/default", "table": "default/rise/transition", "axis": "slew",
-        "point": {"slew": 1.5e-11, "load": 2e-15}, "relative": 0.148, "seconds": 3.1e-12,
-        "row": "omitted:arc:cell_x/A->Y/default    default group misses by +14.8 % between grid "
-               "points, where the slowest state changes"}]
-    assert open_arcs("cell_x", xor_meas(passed_a=True)) == []
-
-
-def test_arc_left_out_whole_does_not_list_its_default_group():
-    assert [entry["arc"] for entry in open_arcs("cell_x", xor_meas(converged_a=False))] == ["A->Y"]
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda meas: meas["grid_default"].pop("A->Y"), "no default-group check of A->Y"),
-    (lambda meas: meas["grid_default"]["A->Y"].update(passed="no"), "no default-group check of A->Y"),
-    (lambda meas: meas["grid_default"]["A->Y"]["worst"].pop("cell"), "not two intervals"),
-    (lambda meas: meas["grid_default"]["A->Y"].update(worst=None), "records no open miss"),
-])
-def test_default_group_check_missing_or_garbled_fails(change, message):
-    meas = xor_meas()
-    change(meas)
-    with pytest.raises(ValueError, match=message):
-        open_arcs("cell_x", meas)
-
-
-def test_model_writes_the_states_without_the_default_group(tmp_path, capsys):
-    build = tmp_path / "build"
-    assert model(build, xor_meas()) == 0
-    assert "cell_x A->Y/default left out of the library" in capsys.readouterr().out
-    timings = parse_file(build / "cells" / "typ" / "cell_x.lib").find("cell(cell_x)/pin(Y)").groups("timing")
-    assert [(timing.get("related_pin"), timing.get("when")) for timing in timings] == [
-        ("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A"), ("B", None)]
-    record = read_omissions(build / "cells" / "typ" / "cell_x.omitted", "cell_x", "typ")
-    assert [entry["arc"] for entry in record["arcs"]] == ["A->Y/default"]
-
-
-def test_default_group_of_a_single_state_arc_cannot_be_left_out():
+# DEFAULT GROUPS
+# A default group copies one state's group, so it is written whenever its arc is and is never left
+# out alone.
+def test_default_group_cannot_be_left_out_alone():
     from etalonlib.model import cell_library
-    meas = two_input_meas(converged_b=True)
+    meas = two_input_meas(converged_b=True, function=XOR)
     with pytest.raises(KitError, match="cannot leave out A->Y/default"):
-        cell_library("cell_x", meas, two_input_header(NAND), omit={"A->Y/default"})
-
-
-@pytest.mark.parametrize("unseen_build", [XOR], indirect=True)
-def test_unseen_leaves_out_the_default_group_and_lists_it(tmp_path, unseen_build):
-    build, requests, function = unseen_build
-    assert model(build, xor_meas()) == 0
-    assert run_unseen(tmp_path, build) == 0
-    report = (tmp_path / "unseen.md").read_text()
-    assert ("| cell_x/A->Y/default | `omitted:arc:cell_x/A->Y/default    default group misses by "
-            "+14.8 % between grid points, where the slowest state changes` |") in report
-    for group in ("cell_x/Y/A when !B", "cell_x/Y/A when B", "cell_x/Y/B"):
-        assert f"| {group} | 32 |" in report
-    assert "| cell_x/Y/A | 32 |" not in report
+        cell_library("cell_x", meas, two_input_header(XOR), omit={"A->Y/default"})
 
 
 def test_record_of_another_group_is_refused(tmp_path):
     path = tmp_path / "cell_x.omitted"
-    entry = omission("cell_x", "A->Y/default", CENTRE_MISS)
-    write_json(path, omission_record("cell_x", "typ", [dict(entry, arc="A->Y/when")]))
-    with pytest.raises(ValueError, match="not of the form PIN->PIN or PIN->PIN/default"):
+    entry = omission("cell_x", "A->Y", MISS)
+    write_json(path, omission_record("cell_x", "typ", [dict(entry, arc="A->Y/default")]))
+    with pytest.raises(ValueError, match="not of the form PIN->PIN"):
         read_omissions(path, "cell_x", "typ")

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from etalonlib.interp import OutOfIndex
-from etalonlib.unseen import compare, default_group_points, draw_heldout, load_points, report_markdown
+from etalonlib.unseen import (compare, default_group_points, draw_heldout, load_points, report_markdown,
+                              unchecked_groups)
 
 CASES = Path(__file__).parent / "cases" / "unseen"
 PS = 1e-12
@@ -202,55 +203,64 @@ def both_edges(side, delay, transition):
     return measured_point(side, "rise", delay, transition) + measured_point(side, "fall", delay, transition)
 
 
-def default_values(points):
+def default_values(points, copied=0):
     return {(point["edge"], point["table"]): point["spice"]
-            for point in default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")}
+            for point in default_group_points(points, TWO_STATES, "sg13g2_xnor2_1", {"A->Y": copied})}
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_default_group_takes_the_slowest_state_with_its_own_transition(order):
-    # The slower state has the smaller transition, so a mixed pick shows
-    slow = both_edges({"B": 0}, 72.7 * PS, 21.5 * PS)
-    fast = both_edges({"B": 1}, 56.3 * PS, 42.2 * PS)
-    points = slow + fast if order == 0 else fast + slow
-    values = default_values(points)
-    assert values[("rise", "cell_rise")] == 72.7 * PS
-    assert values[("rise", "rise_transition")] == 21.5 * PS
-    assert values[("fall", "cell_fall")] == 72.7 * PS
-    assert values[("fall", "fall_transition")] == 21.5 * PS
-
-    # The other state slower, in the same order of points
-    swapped = both_edges({"B": 0}, 56.3 * PS, 42.2 * PS) + both_edges({"B": 1}, 72.7 * PS, 21.5 * PS)
-    assert default_values(swapped)[("rise", "rise_transition")] == 21.5 * PS
+def test_default_group_takes_the_runs_of_its_copied_state(order):
+    # The copied state is the faster one here, so a pick of the slowest would show
+    first = both_edges({"B": 0}, 56.3 * PS, 42.2 * PS)
+    second = both_edges({"B": 1}, 72.7 * PS, 21.5 * PS)
+    points = first + second if order == 0 else second + first
+    values = default_values(points, copied=0)
+    assert values[("rise", "cell_rise")] == 56.3 * PS
+    assert values[("rise", "rise_transition")] == 42.2 * PS
+    assert values[("fall", "cell_fall")] == 56.3 * PS
+    assert values[("fall", "fall_transition")] == 42.2 * PS
+    assert default_values(points, copied=1)[("rise", "rise_transition")] == 21.5 * PS
 
 
-def test_default_group_tie_keeps_the_first_state_of_the_arc():
-    # B=0 is the arc's first state, whatever the order of the points
-    for points in (both_edges({"B": 1}, 60 * PS, 30 * PS) + both_edges({"B": 0}, 60 * PS, 20 * PS),
-                   both_edges({"B": 0}, 60 * PS, 20 * PS) + both_edges({"B": 1}, 60 * PS, 30 * PS)):
-        assert default_values(points)[("rise", "rise_transition")] == 20 * PS
-
-
-def test_default_group_groups_are_keyed_without_when():
+def test_default_group_points_are_keyed_without_when():
     points = default_group_points(both_edges({"B": 0}, 60 * PS, 30 * PS) + both_edges({"B": 1}, 50 * PS, 20 * PS),
-                                  TWO_STATES, "sg13g2_xnor2_1")
+                                  TWO_STATES, "sg13g2_xnor2_1", {"A->Y": 1})
     assert {point["group"] for point in points} == {"sg13g2_xnor2_1/Y/A"}
+    assert {point["spice"] for point in points} == {50 * PS, 20 * PS}
     assert len(points) == 4
 
 
-def test_default_group_state_missing_an_edge_fails():
+@pytest.mark.parametrize("copied", [{}, {"A->Y": 2}, {"A->Y": -1}, {"A->Y": True}, {"A->Y": "0"}])
+def test_default_group_without_a_copied_state_of_the_arc_fails(copied):
+    points = both_edges({"B": 0}, 60 * PS, 30 * PS) + both_edges({"B": 1}, 50 * PS, 20 * PS)
+    with pytest.raises(ValueError, match="is not a state of the arc"):
+        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1", copied)
+
+
+def test_default_group_copied_state_missing_an_edge_fails():
     points = both_edges({"B": 0}, 60 * PS, 30 * PS) + measured_point({"B": 1}, "rise", 50 * PS, 20 * PS)
-    with pytest.raises(ValueError, match=r"fall at slew .*state \{'B': 1\} has no cell_fall or fall_transition"):
-        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")
+    with pytest.raises(ValueError, match=r"no fall points measured for its copied state \{'B': 1\}"):
+        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1", {"A->Y": 1})
 
 
-def test_default_group_state_missing_a_table_fails():
+def test_default_group_copied_state_missing_a_table_fails():
     points = both_edges({"B": 0}, 60 * PS, 30 * PS) + both_edges({"B": 1}, 50 * PS, 20 * PS)
     points = [point for point in points if not (point["side"] == {"B": 1} and point["table"] == "rise_transition")]
-    with pytest.raises(ValueError, match=r"state \{'B': 1\} has no rise_transition"):
-        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1")
+    with pytest.raises(ValueError, match=r"copied state \{'B': 1\} has no rise_transition"):
+        default_group_points(points, TWO_STATES, "sg13g2_xnor2_1", {"A->Y": 1})
 
 
 def test_default_group_without_points_fails():
     with pytest.raises(ValueError, match="no rise points"):
-        default_group_points([], TWO_STATES, "sg13g2_xnor2_1")
+        default_group_points([], TWO_STATES, "sg13g2_xnor2_1", {"A->Y": 0})
+
+
+# GROUPS WITHOUT POINTS
+@pytest.mark.parametrize("groups, unchecked", [
+    ({"c/Y/A"}, []),
+    ({"c/Y/A", "c/Y/B"}, ["c/Y/B"]),
+    ({"c/Y/B", "c/Y/A", "c/Y/A when B"}, ["c/Y/A when B", "c/Y/B"]),
+])
+def test_unchecked_groups(groups, unchecked):
+    results = compare([point(50 * PS, group="c/Y/A")], flat_tables(50 * PS))
+    assert unchecked_groups(groups, results) == unchecked

@@ -12,20 +12,8 @@ from etalonlib.spice import DeckPool, run_batch, state_label
 QUANTITIES = ("delay", "transition", "trip_1090", "trip_3070")
 
 
-DEFAULT = "/default"  # suffix of a default group left out while its arc's state groups stay
-
-
 def arc_key(arc):
     return f"{arc['related_pin']}->{arc['pin']}"
-
-
-def default_key(arc):
-    return arc_key(arc) + DEFAULT
-
-
-def omittable(arcs):
-    """What an omission may name: every arc, and the default group of every arc with several states."""
-    return {arc_key(arc) for arc in arcs} | {default_key(arc) for arc in arcs if len(arc["states"]) > 1}
 
 
 def state_edges(arc):

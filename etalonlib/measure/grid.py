@@ -256,35 +256,3 @@ def refine(slews, loads, simulate, rel=BOUND["rel"], abs_s=BOUND["abs_s"], max_a
     return Refinement(points["slew"], points["load"], added, rounds, open_miss is None,
                       open_miss, log)
 
-
-# WHOLE-GRID CHECK
-def dense_axis(points):
-    """The index points and the midpoint of every interval between them."""
-    points = _axis(points, "index")
-    return sorted(set(points) | {(low + high) / 2 for low, high in _intervals(points)})
-
-
-def worst_between(tables, slews, loads, rel=BOUND["rel"], abs_s=BOUND["abs_s"]):
-    """Worst edge midpoint or cell centre of a finished grid. tables hold every table over
-    dense_axis(slews) by dense_axis(loads)."""
-    slews, loads = _axis(slews, "slews"), _axis(loads, "loads")
-    grid_slews, grid_loads = dense_axis(slews), dense_axis(loads)
-    tables = {name: np.asarray(values, dtype=float) for name, values in tables.items()}
-    for name, array in tables.items():
-        if array.shape != (len(grid_slews), len(grid_loads)) or not np.all(np.isfinite(array)):
-            raise ValueError(f"table {name} is not a finite table over the grid and its midpoints")
-
-    tried = []
-    for interval in _intervals(slews):
-        tried.append(dict(_check_midpoint("slew", interval, tables, grid_slews, grid_loads, loads,
-                                          rel, abs_s), check="edge"))
-    for interval in _intervals(loads):
-        tried.append(dict(_check_midpoint("load", interval, tables, grid_slews, grid_loads, slews,
-                                          rel, abs_s), check="edge"))
-    for slew_interval in _intervals(slews):
-        for load_interval in _intervals(loads):
-            tried.append(_check_centre(slew_interval, load_interval, tables, grid_slews, grid_loads,
-                                       rel, abs_s))
-    if not tried:
-        raise ValueError("a grid of one point has no point between its points")
-    return max(tried, key=lambda entry: entry["ratio"])
