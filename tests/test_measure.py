@@ -3,11 +3,13 @@ import math
 import numpy as np
 import pytest
 
+from etalonlib import spice
 from etalonlib.kit import cut_netlist, read_subckt, spice_number
 from etalonlib.measure import nldm
 from etalonlib.measure import capacitance as capacitance_module
 from etalonlib.measure.capacitance import check_pincap, measure_pins
-from etalonlib.measure.nldm import Thresholds, deck_name, ramp_time, run_delay_points, transition_value
+from etalonlib.measure.nldm import (Thresholds, deck_name, delay_deck, ramp_time, run_delay_points,
+                                   transition_value, window_name)
 from etalonlib.spice import Deck, DeckPool, SpiceError, run_batch
 
 # An ideal buffer, so that the output is the input ramp itself.
@@ -110,7 +112,58 @@ def test_output_that_needs_a_fourth_window_fails(kit, tmp_path, edge):
     request = slow_request(tmp_path, 1e-12, edge)
     with pytest.raises(SpiceError, match="not within 0.1 % of its rail after 3 windows") as error:
         run_delay_points([request], tmp_path / "runs", thresholds(0.2, 0.8, 1.0), jobs=1)
-    assert str(tmp_path / "runs" / deck_name("A", "Y", {}, edge, 50e-12, [1e-12])) in str(error.value)
+    folder = tmp_path / "runs" / window_name(deck_name("A", "Y", {}, edge, 50e-12, [1e-12]), 3)
+    assert str(error.value).endswith(f": {folder}")
+    assert (folder / "deck.sp").is_file()
+
+
+# RUN CACHE OF THE REPEATS
+def counted_runs(monkeypatch):
+    folders = []
+    run = spice.subprocess.run
+
+    def counted(command, *args, **options):
+        if command[0] == "ngspice":
+            folders.append(options["cwd"])
+        return run(command, *args, **options)
+
+    monkeypatch.setattr(spice.subprocess, "run", counted)
+    return folders
+
+
+def written(base):
+    return {path: path.stat().st_mtime_ns for path in base.glob("*/values.json")}
+
+
+# The fallback window leaves 0.2 pF unsettled once and 0.45 pF twice
+@pytest.mark.parametrize("load, windows", [(0.2e-12, 2), (0.45e-12, 3)])
+def test_every_window_is_a_cache_hit_on_the_second_build(kit, tmp_path, monkeypatch, load, windows):
+    request = slow_request(tmp_path, load)
+    base = tmp_path / "runs"
+    runs = counted_runs(monkeypatch)
+    first, decks = run_delay_points([request], base, thresholds(0.2, 0.8, 1.0), jobs=1)
+    assert decks == windows and len(runs) == windows
+    values = written(base)
+    assert len(values) == windows
+
+    second, _ = run_delay_points([request], base, thresholds(0.2, 0.8, 1.0), jobs=1)
+    assert len(runs) == windows
+    assert written(base) == values
+    assert second == first
+
+
+def test_each_window_keeps_its_own_folder_and_deck(kit, tmp_path):
+    request = slow_request(tmp_path, 0.45e-12)
+    base = tmp_path / "runs"
+    run_delay_points([request], base, thresholds(0.2, 0.8, 1.0), jobs=1)
+
+    name = deck_name("A", "Y", {}, "rise", 50e-12, [0.45e-12])
+    assert sorted(folder.name for folder in base.iterdir()) == [name, f"{name}_window2", f"{name}_window3"]
+    t_stop = delay_deck(**request, thresholds=thresholds(0.2, 0.8, 1.0)).meta["t_stop"]
+    for attempt in (1, 2, 3):
+        deck = delay_deck(**dict(request, t_stop=t_stop * 2 ** (attempt - 1)),
+                          thresholds=thresholds(0.2, 0.8, 1.0))
+        assert (base / window_name(name, attempt) / "deck.sp").read_text() == deck.text
 
 
 # ONE POOL

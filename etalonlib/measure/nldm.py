@@ -162,6 +162,11 @@ def deck_name(related_pin, pin, side, edge, slew, loads):
     return f"{related_pin}_{pin}_{state_label(side)}_{edge}_{slew * 1e12:.3f}ps_{tag}"
 
 
+def window_name(name, attempt):
+    """Run folder of one settling window of a deck; the first window keeps the deck's own name."""
+    return name if attempt == 1 else f"{name}_window{attempt}"
+
+
 def read_delay_values(deck, values, thresholds, where):
     """Delay and transitions of each load of one deck, in seconds, or None while unsettled."""
     meta = deck.meta
@@ -217,9 +222,11 @@ def run_delay_points(requests, base, thresholds, jobs=None, pool=None, label=Non
             elif attempt == SETTLE_TRIES:
                 raise SpiceError(f"output not within 0.1 % of its rail after {SETTLE_TRIES} windows: {folder}")
             else:
-                request = dict(requests[position], t_stop=2 * deck.meta["t_stop"])
+                # Each window has its own folder to keep the cache of the earlier windows valid
+                name = window_name(decks[position].name, attempt + 1)
+                request = dict(requests[position], t_stop=2 * deck.meta["t_stop"], name=name)
                 repeat = delay_deck(**request, thresholds=thresholds)
-                running[pool.submit(repeat, folder)] = (position, repeat, attempt + 1)
+                running[pool.submit(repeat, base / name)] = (position, repeat, attempt + 1)
                 repeats += 1
                 progress.add()
             progress.step(repeats)
