@@ -1,9 +1,10 @@
 """Settling time of every delay deck of a build against the method's window.
 
 Runs each delay deck of build/runs (measure and unseen) again with twice its window, at least 2 ns
-past the ramp, and measures when each output last enters the 0.1 % band around its rail. Writes,
-per cell and run kind, the largest settling time in kit transitions after the output's 50 %
-crossing and in ps after the ramp, and counts the outputs that settle after the method's window.
+past the ramp, and measures when each output last enters the 0.1 % band around its rail. A deck
+that was repeated is run from its last window. Writes, per cell and run kind, the largest settling
+time in kit transitions after the output's 50 % crossing and in ps after the ramp, and counts the
+outputs that settle after the method's window.
 Run from the project root after `make check`:
 
     .venv/bin/python studies/settling.py --build build --report doc/reports/settling.md
@@ -23,11 +24,26 @@ OUTPUT_EDGE = re.compile(r"^\.meas tran t\d+_0 when v\(o_0\)=\S+ (rise|fall)=1$"
 LOAD = re.compile(r"^cload_(\d+) \S+ 0 (\S+)$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
 AT = re.compile(r"at=\S+")
+WINDOW = re.compile(r"^(.+)_window(\d+)$")
+
+
+def last_windows(paths):
+    """The deck of each request's last settling window, which holds the longest run."""
+    last = {}
+    for path in paths:
+        folder = path.parent
+        match = WINDOW.match(folder.name)
+        first, attempt = (match.group(1), int(match.group(2))) if match else (folder.name, 1)
+        key = folder.parent / first
+        if key not in last or last[key][0] < attempt:
+            last[key] = (attempt, path)
+    return sorted(path for _, path in last.values())
 
 
 def deck_runs(build):
     runs = build / "runs"
-    folders = sorted(runs.glob("*/measure/*/deck.sp")) + sorted(runs.glob("unseen/*/*/deck.sp"))
+    folders = last_windows(runs.glob("*/measure/*/deck.sp"))
+    folders += last_windows(runs.glob("unseen/*/*/deck.sp"))
     for path in folders:
         text = path.read_text()
         if TITLE.search(text):
@@ -95,7 +111,8 @@ def main():
              "",
              f"Every delay deck under {build / 'runs'} ({len(decks)} decks) was run again with twice "
              "its window, at least 2 ns past the ramp, and each output's settling time is its last "
-             f"entry into the {SETTLE_SHARE * 100:g} % band around its rail. The method's window ends "
+             f"entry into the {SETTLE_SHARE * 100:g} % band around its rail. A deck that was repeated "
+             "was run from its last window. The method's window ends "
              f"{MARGIN:g} kit transitions after the kit's 50 % crossing and at least "
              f"{FLOOR * 1e9:g} ns after the ramp.",
              "",

@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT
 from etalonlib.liberty import LibertyError
 from etalonlib.liberty.timing import library_tables
+from etalonlib.measure.nldm import window_name
 
 
 def study(name):
@@ -53,3 +54,33 @@ def test_garbled_library_fails(tmp_path):
     path.write_text("library (x) {\n  time_unit : \"1ns\" ;\n")
     with pytest.raises(LibertyError, match="garbled.lib"):
         library_tables(path)
+
+
+# SETTLING STUDY
+settling = study("settling")
+TITLE = "* etalonlib delay sg13g2_inv_2 A to Y nostate input rise slew 5.000000e-11\n"
+
+
+def run_folders(runs, names):
+    for name in names:
+        folder = runs / name
+        folder.mkdir(parents=True)
+        (folder / "deck.sp").write_text(TITLE)
+
+
+def test_settling_study_takes_the_last_window_of_each_deck(tmp_path):
+    runs = tmp_path / "runs"
+    measure = runs / "sg13g2_inv_2" / "measure"
+    run_folders(measure, [window_name("first", attempt) for attempt in (1, 2, 3)] + ["alone"])
+    run_folders(runs / "unseen" / "sg13g2_inv_2", [window_name("first", attempt) for attempt in (1, 2)])
+    found = [(kind, folder.relative_to(runs)) for kind, folder, _ in settling.deck_runs(tmp_path)]
+    assert [(kind, str(folder)) for kind, folder in found] == [
+        ("measure", "sg13g2_inv_2/measure/alone"),
+        ("measure", "sg13g2_inv_2/measure/first_window3"),
+        ("unseen", "unseen/sg13g2_inv_2/first_window2")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_study_picks_the_greatest_window_in_either_order(tmp_path, order):
+    paths = [tmp_path / window_name("first", attempt) / "deck.sp" for attempt in (1, 3, 2)][::order]
+    assert settling.last_windows(paths) == [tmp_path / "first_window3" / "deck.sp"]
