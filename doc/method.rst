@@ -94,7 +94,9 @@ one input ramp. The definitions are the following.
   the latest settling time against that window. A deck with a point outside the kit's
   index, or of an arc the kit has no table for, gets the fallback window of 10 ns after the ramp.
 - A deck that has not settled is run again with its stop time doubled, at most twice, so it gets
-  three windows in all. A deck that has not settled in the third fails naming its run folder, and
+  three windows in all. The later windows run beside the first in folders of their own, named
+  after the deck with the suffix _window2 or _window3, so that a second build finds every window
+  in the run cache. A deck that has not settled in the third fails naming its run folder, and
   an output that settles without crossing every measured level fails as well. The measure step
   prints the number of repeats with its deck count.
 - The time step is limited by phase. A fine step of a twentieth of the edge, between 0.5 ps and
