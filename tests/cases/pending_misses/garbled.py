@@ -1,0 +1,6 @@
+import pytest
+
+
+@pytest.mark.xfail(strict=True, reason="miss:demo:named: the sum comes out one high"
+def test_sum():
+    assert 1 + 1 == 3
