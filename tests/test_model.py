@@ -111,6 +111,18 @@ def test_several_states_write_when_and_a_non_unate_default_group():
     assert timings[2].get("sdf_cond") is None
 
 
+def test_default_group_of_a_unate_arc_keeps_the_sense_of_its_states():
+    states = two_states((0.0, 0.0), (5e-12, -3e-12))
+    for state in states:
+        state["sense"] = "negative_unate"
+    meas = measurements(states)
+    meas["inputs"] = ["A", "B"]
+    library = parse_text(write_text(cell_library("cell_x", meas, HEADER)))
+    timings = library.find("cell(cell_x)/pin(Y)").groups("timing")
+    assert [(t.get("when"), t.get("timing_sense")) for t in timings] == [
+        ("!B", "negative_unate"), ("B", "negative_unate"), (None, "negative_unate")]
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_default_group_copies_the_whole_group_of_the_largest_delay_sum(order):
     # B=1 is 5 ps slower on rise and 3 ps faster on fall, so it has the larger sum but is not the
