@@ -40,21 +40,26 @@ Each arc is written by the number of its side states.
    * - several, both senses
      - the same, and the default group is ``non_unate``
 
-At each grid point the default group takes the delay and the transition of the state with the
-slowest delay for that output edge, both from that one run, so every written pair is one that a
-run produced. A larger transition of another state is not taken. ``make defaults`` reports, per
-default group and edge, how far the largest transition over the states lies above the written one
-(doc/reports/default_groups_typ.md). It is a finding and gates nothing.
+The default group is a copy of one state's whole group: every table of the state whose delay,
+summed over the arc's grid and both output edges, is largest, and the first state in the arc's order
+on a tie. Its delay and transition then come from one run at every point, and its tables are as
+smooth as that state's, so the grid refined for the state groups serves it too. The kit writes its
+default groups the same way (its xnor2_1 A and B, mux2_1 S and a21oi_1 B1 default groups equal one
+state's tables at every point). ``etalonlib.model.default_state`` makes the choice, and the writer,
+the unseen-point gate and the default-group report all call it.
 
-Where the slowest state changes between two grid points, the default group's transition jumps, and
-interpolation between the points gives a value that no state has. ``make grids`` therefore checks
-each default group at every edge midpoint and cell centre of the finished grid against the same
-half bound, with the slowest state at that point as reference, and records the worst point in the
-grid file. A default group that misses is left out of the cell, and its arc keeps every state
-group. It is listed in CELL.omitted and must stand on signoff/pending as
-``omitted:arc:CELL/PIN->OUTPUT/default`` with its measured error, as a left-out arc does. In this
-release every default group misses (doc/reports/default_groups_typ.md), so no default group is
-written.
+The copied state is not the slowest at every point, so a delay calculator that does not know the
+state reads a value below the slowest at some points. ``make defaults`` reports, per default group
+and table, how far the slowest state's delay, and the largest transition over the states, lie above
+the written value, with the point and the state (doc/reports/default_groups_typ.md). It is a
+finding and gates nothing. The kit's mux2_1 S default copies the state (!A0 * A1), where ours
+copies (A0 * !A1), so sign-off's reference check pairs different states for that group.
+doc/reports/reference_typ.md names the copied state of each default group and gives its error
+against the kit's state group for the same state as well.
+
+An earlier release took the delay and transition of the slowest state at each point. Its transition
+jumped wherever the slowest state changed between grid points (by 235 ps at xnor2_1 B rise, 2.5 ns),
+which no index can follow, and all six default groups were left out of that release.
 
 The ``when`` and ``sdf_cond`` texts follow the kit where the kit has a timing group for the same
 cell and related pin whose ``when`` is true in exactly that side state. Its ``when`` text is kept
@@ -169,9 +174,11 @@ Unseen points
 Every state-edge gets eight unseen points, drawn log-uniformly with a fixed seed: one in each of
 the four corner intervals, one off the grid in slew only, one in load only and two anywhere. Each is
 simulated on the kit's own netlist and compared with the written table, interpolated bilinearly as
-OpenSTA does. A default group is compared at the same points with the state that has the slowest
-delay there, in delay and transition from that one run. The worst error of each timing group must
-be within 5 % or 2 ps, whichever is larger. Refinement never sees these points. The gate runs in
+OpenSTA does. A default group is compared at the same points with the direct runs of the state
+whose group it copies, so a writer that copies another state fails. The worst error of each timing
+group must be within 5 % or 2 ps, whichever is larger. Every timing group of the library must get
+points, and two groups of one pin with the same related pin and ``when`` are refused, because a
+lookup could reach only one of them. Refinement does not draw on these points. The gate runs in
 ``make check`` and fails CI when it is missed.
 
 Reading and mapping

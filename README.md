@@ -2,7 +2,7 @@
 
 etalonlib characterises IHP SG13G2 standard cells with ngspice and writes NLDM Liberty that OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs of the kit's transistor netlists at the typical corner (mos_tt, 1.2 V, 25 C), and the library is checked against fresh simulations of the kit's own SPICE. The same Python package parses and writes Liberty.
 
-This release holds eight cells: sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand4_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1. State-dependent arcs are written with `when`, `sdf_cond` and a default group. The parts still to come are listed in signoff/pending.
+This release holds eight cells: sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand4_1, sg13g2_a21oi_1, sg13g2_mux2_1 and sg13g2_xnor2_1. State-dependent arcs are written with a group per side state, with `when` and `sdf_cond`, and a default group that copies the whole group of one state. The parts still to come are listed in signoff/pending.
 
 ## Commands
 
@@ -36,6 +36,6 @@ Both commands do all set-up on a fresh clone. `make grids` refines the committed
 | model | build/cells/typ/CELL.lib, and build/cells/typ/CELL.omitted when an arc is left out |
 | merge | build/lib/etalonlib_typ.lib |
 
-The measure target of each cell runs all of the cell's decks in one pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count), and prints its progress and its count of settle repeats. Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`). A default group whose transition jumps between grid points, where the slowest state changes, is left out the same way while its arc keeps every state group, under a row omitted:arc:CELL/ARC/default. In this release that holds for all six default groups, so the state-dependent arcs are written as `when` groups only.
+The measure target of each cell runs all of the cell's decks in one pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count), and prints its progress and its count of settle repeats. Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`).
 
 The method is described in doc/method.rst, and the project's review table is doc/design_review.rst.
