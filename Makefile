@@ -19,7 +19,7 @@ export OMP_NUM_THREADS := 1
 .NOTPARALLEL:
 
 .PHONY: lib check venv kit netlists arcs grids measure model merge unseen capcheck omissions mapcheck \
-  defaults histograms decks clean FORCE
+  defaults histograms decks clean
 
 lib: $(LIB)
 
@@ -31,14 +31,15 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # DATA FLOW
-# The cell list is a file that changes only when the list does, so that the kit step reruns then.
-$(BUILD)/kit/cells.txt: FORCE
-	@mkdir -p $(dir $@)
-	@echo $(CELLS) | cmp -s - $@ || echo $(CELLS) > $@
-FORCE:
+# The cell list is a file that changes only when the list does, so that the kit step reruns then. It is
+# written as the Makefile is read, not by a rule, because make -n counts a target whose recipe would
+# run as changed and would then name every step.
+CELL_LIST := $(BUILD)/kit/cells.txt
+$(shell mkdir -p $(dir $(CELL_LIST)) && (echo $(CELLS) | cmp -s - $(CELL_LIST) || echo $(CELLS) > $(CELL_LIST)))
+$(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot write $(CELL_LIST)))
 
 kit: $(BUILD)/kit/header.json
-$(BUILD)/kit/header.json: $(VENV)/installed $(BUILD)/kit/cells.txt
+$(BUILD)/kit/header.json: $(VENV)/installed $(CELL_LIST)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) kit $(CELLS)
 
 # The netlist and arcs steps rewrite a file only when its content changed, so an unchanged cell is not
