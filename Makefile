@@ -8,8 +8,15 @@ BUILD := build
 CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 sg13g2_a21oi_1 \
   sg13g2_mux2_1 sg13g2_xnor2_1
 LIB := $(BUILD)/lib/etalonlib_$(CORNER).lib
-# The writer's sources: a change to them writes every cell's Liberty again, from the cached measurements
-WRITER := etalonlib/model.py etalonlib/arcs.py etalonlib/omissions.py $(wildcard etalonlib/liberty/*.py)
+
+# STEP SOURCES
+# Each data-flow step depends on cli.py, on every etalonlib module that its command imports, followed
+# through their own imports, and on the deck templates and grammar that those modules name. The lists
+# are derived from the package as the Makefile is read, so a moved or added module is followed.
+STEPS := kit netlist arcs measure model merge
+STEP_SOURCES := $(shell $(PYTHON) -I -S etalonlib/prerequisites.py $(STEPS))
+$(if $(filter 0,$(.SHELLSTATUS)),,$(error etalonlib/prerequisites.py failed, so the sources of the steps are not known))
+sources = $(patsubst $(1):%,%,$(filter $(1):%,$(STEP_SOURCES)))
 
 # The machine default PDK names another kit.
 export PDK := ihp-sg13g2
@@ -39,17 +46,18 @@ $(shell mkdir -p $(dir $(CELL_LIST)) && (echo $(CELLS) | cmp -s - $(CELL_LIST) |
 $(if $(filter 0,$(.SHELLSTATUS)),,$(error cannot write $(CELL_LIST)))
 
 kit: $(BUILD)/kit/header.json
-$(BUILD)/kit/header.json: $(VENV)/installed $(CELL_LIST)
+$(BUILD)/kit/header.json: $(VENV)/installed $(CELL_LIST) $(call sources,kit)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) kit $(CELLS)
 
-# The netlist and arcs steps rewrite a file only when its content changed, so an unchanged cell is not
-# measured again.
+# The netlist and arcs steps rewrite a file only when its content changed, so a cell whose netlist is
+# unchanged runs no new ngspice deck. Its measure step may still rerun on a changed source, and then
+# takes every deck from the run cache.
 netlists: $(CELLS:%=$(BUILD)/netlists/%.sp)
-$(BUILD)/netlists/%.sp: $(BUILD)/kit/header.json etalonlib/kit.py
+$(BUILD)/netlists/%.sp: $(BUILD)/kit/header.json $(call sources,netlist)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) netlist $*
 
 arcs: $(CELLS:%=$(BUILD)/arcs/%.json)
-$(BUILD)/arcs/%.json: $(BUILD)/kit/header.json $(BUILD)/netlists/%.sp
+$(BUILD)/arcs/%.json: $(BUILD)/kit/header.json $(BUILD)/netlists/%.sp $(call sources,arcs)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) arcs $*
 
 # Refinement is not part of the build: the refined indices are committed in grids/.
@@ -57,16 +65,17 @@ grids: $(CELLS:%=$(BUILD)/arcs/%.json)
 	for cell in $(CELLS); do $(ETALONLIB) --build $(BUILD) --corner $(CORNER) grids $$cell --out grids/$(CORNER) || exit 1; done
 
 measure: $(CELLS:%=$(BUILD)/meas/%.json)
-$(BUILD)/meas/%.json: $(BUILD)/arcs/%.json $(BUILD)/netlists/%.sp grids/$(CORNER)/%.json
+$(BUILD)/meas/%.json: $(BUILD)/kit/header.json $(BUILD)/arcs/%.json $(BUILD)/netlists/%.sp grids/$(CORNER)/%.json \
+  $(call sources,measure)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) measure $* --grids grids/$(CORNER)
 
 model: $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.done)
-$(BUILD)/cells/$(CORNER)/%.done: $(BUILD)/meas/%.json $(WRITER)
+$(BUILD)/cells/$(CORNER)/%.done: $(BUILD)/kit/header.json $(BUILD)/meas/%.json $(call sources,model)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) model $*
 	touch $@
 
 merge: $(LIB)
-$(LIB): $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.done)
+$(LIB): $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.done) $(call sources,merge)
 	mkdir -p $(dir $@)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) merge $@ $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.lib)
 
