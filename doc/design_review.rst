@@ -108,9 +108,11 @@ First review
        named a copy that no target built.
      - high
      - ``when``, ``sdf_cond`` and senses are written by the model step from the side-state
-       vectors stored with the measurements. The model step depends on the writer's sources in
-       the Makefile, so a patched writer writes every cell again, and the netlist and arcs steps
-       rewrite a file only when it changed, so the a21oi_1 fault measures only that cell. The
+       vectors stored with the measurements. Each step depends on the sources that its command
+       imports (derived from the package as the Makefile is read), so a patched writer writes
+       every cell again. The netlist and arcs steps rewrite a file only when it changed, so under
+       the a21oi_1 fault only that cell's decks change, and the other cells' measure steps, which
+       rerun on the patched kit.py, take theirs from the run cache where the copy holds one. The
        Makefile runs the package from its own tree (PYTHONPATH), because the virtual
        environment's editable install points at the tree it was made in, not at sign-off's copy.
      - [[fault]] entries in signoff/etalonlib.toml: tests/faults/xnor2_when.patch (build: the
