@@ -15,7 +15,7 @@ LIB := $(BUILD)/lib/etalonlib_$(CORNER).lib
 # are derived from the package as the Makefile is read, so a moved or added module is followed.
 STEPS := kit netlist arcs measure model merge
 STEP_SOURCES := $(shell $(PYTHON) -I -S etalonlib/prerequisites.py $(STEPS))
-$(if $(filter 0,$(.SHELLSTATUS)),,$(error etalonlib/prerequisites.py failed, so the sources of the steps are not known))
+$(if $(filter 0,$(.SHELLSTATUS)),,$(error etalonlib/prerequisites.py failed, so no step knows its sources))
 sources = $(patsubst $(1):%,%,$(filter $(1):%,$(STEP_SOURCES)))
 
 # The machine default PDK names another kit.

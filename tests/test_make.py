@@ -31,11 +31,12 @@ REQUIRED = {
     "merge": ["etalonlib/cli.py", "etalonlib/liberty/ops.py", "etalonlib/liberty/parse.py",
               "etalonlib/liberty/liberty.lark", "etalonlib/model.py"],
 }
+ARCS_ONLY = [path for path in SOURCES["arcs"] if path not in SOURCES["measure"]]
 TOUCHED = sorted({path for step in STEPS for path in SOURCES[step] + REQUIRED[step]})
 PACKAGE_FILES = sorted(path.relative_to(ROOT).as_posix() for path in (ROOT / "etalonlib").rglob("*")
                        if path.is_file() and "__pycache__" not in path.parts)
 UNUSED = ["tests/test_make.py", "tests/conftest.py", "README.md", "doc/method.rst"] + \
-    [path for path in PACKAGE_FILES if path not in TOUCHED and not path.endswith(".pyc")]
+    [path for path in PACKAGE_FILES if path not in TOUCHED]
 
 
 def copy_tree(target, names=COPIED):
@@ -55,15 +56,17 @@ def make(tree, *goals):
 
 
 def named_steps(result):
+    """Each step that make names, with the cells or output it names the step for."""
     assert result.returncode == 0, result.stderr
-    return {match.group(1): match.group(2) for match in STEP_LINE.finditer(result.stdout)}
+    steps = {}
+    for match in STEP_LINE.finditer(result.stdout):
+        steps.setdefault(match.group(1), set()).add(match.group(2))
+    return steps
 
 
 # FINISHED BUILD
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    """A copy of the project with every target of a finished build, each newer than the last."""
-    tree = copy_tree(tmp_path_factory.mktemp("project"))
+def finish(tree):
+    """Every target of a finished build in a copy of the project, each newer than the last."""
     listed = subprocess.run(["make", "-s", "--eval", "print-cells: ; @echo $(CELLS)", "print-cells"], cwd=tree,
                             capture_output=True, text=True, check=True, timeout=120)
     cells = listed.stdout.split()
@@ -86,6 +89,11 @@ def build(tmp_path_factory):
     return tree, cells, start
 
 
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return finish(copy_tree(tmp_path_factory.mktemp("project")))
+
+
 def touch_and_make(build, name):
     tree, cells, start = build
     path = tree / name
@@ -105,7 +113,10 @@ def test_finished_build_names_no_step(build):
 def test_touched_source_names_its_steps(build, name):
     # make -n counts a rerun target as changed, so every step after the first that names the file runs
     first = min(position for position, step in enumerate(STEPS) if name in SOURCES[step] + REQUIRED[step])
-    assert set(touch_and_make(build, name)) == set(STEPS[first:])
+    steps = touch_and_make(build, name)
+    assert set(steps) == set(STEPS[first:])
+    cells = set(build[1])
+    assert all(steps[step] == cells for step in ("netlist", "arcs", "measure", "model") if step in steps)
 
 
 @pytest.mark.parametrize("name", UNUSED)
@@ -129,7 +140,53 @@ def test_changed_cell_list_names_the_kit_step(build):
 def test_touched_grid_names_only_its_cell(build):
     tree, cells, start = build
     steps = touch_and_make(build, f"grids/typ/{cells[0]}.json")
-    assert steps == {"measure": cells[0], "model": cells[0], "merge": "build/lib/etalonlib_typ.lib"}
+    assert steps == {"measure": {cells[0]}, "model": {cells[0]}, "merge": {"build/lib/etalonlib_typ.lib"}}
+
+
+# RUNS WITH A STAND-IN COMMAND
+@pytest.fixture
+def stand_in(tmp_path):
+    tree, cells, start = finish(copy_tree(tmp_path))
+    (tree / ".venv/bin").mkdir()
+    shutil.copy(ROOT / "tests/cases/make/etalonlib", tree / ".venv/bin/etalonlib")
+    return tree, cells
+
+
+def run_make(tree):
+    result = subprocess.run(["make", "lib"], cwd=tree, capture_output=True, text=True, timeout=120,
+                            env={key: value for key, value in os.environ.items()
+                                 if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")})
+    assert result.returncode == 0, result.stderr
+    log = tree / "build/calls.log"
+    calls = log.read_text().split("\n")[:-1] if log.is_file() else []
+    log.unlink(missing_ok=True)
+    return calls
+
+
+def test_changed_measure_source_reruns_each_cell_once(stand_in):
+    tree, cells = stand_in
+    os.utime(tree / "etalonlib/measure/nldm.py")
+    expected = [f"{step} {cell}" for step in ("measure", "model") for cell in cells]
+    assert sorted(run_make(tree)) == sorted(expected + ["merge build/lib/etalonlib_typ.lib"])
+    assert run_make(tree) == []
+
+
+def test_unchanged_arcs_record_spares_measure(stand_in):
+    tree, cells = stand_in
+    name = ARCS_ONLY[0]
+    os.utime(tree / name)
+    assert sorted(run_make(tree)) == sorted(f"arcs {cell}" for cell in cells)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:make:unchanged-rerun: a netlist or arcs step that leaves its file unchanged leaves "
+                   "it older than the header or source that started it, so every later make lib runs that step again")
+@pytest.mark.parametrize("name", ["etalonlib/kit.py", ARCS_ONLY[0]])
+def test_rerun_of_a_step_that_changed_nothing_settles(stand_in, name):
+    tree, cells = stand_in
+    os.utime(tree / name)
+    run_make(tree)
+    assert run_make(tree) == []
 
 
 # DERIVED LISTS
@@ -235,5 +292,5 @@ def test_make_stops_when_the_derivation_fails(tmp_path, name, text):
     result = make(tree, "lib")
     assert result.returncode != 0
     assert "prerequisites.py: error:" in result.stderr
-    assert "sources of the steps are not known" in result.stderr
+    assert "so no step knows its sources" in result.stderr
     assert not STEP_LINE.search(result.stdout)
