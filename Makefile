@@ -50,15 +50,24 @@ $(BUILD)/kit/header.json: $(VENV)/installed $(CELL_LIST) $(call sources,kit)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) kit $(CELLS)
 
 # The netlist and arcs steps rewrite a file only when its content changed, so a cell whose netlist is
-# unchanged runs no new ngspice deck. Its measure step may still rerun on a changed source, and then
-# takes every deck from the run cache.
+# unchanged runs no new ngspice deck. Each step touches a stamp of its own instead, so that a step that
+# changed nothing is not run again by every later make. A measure step that reruns on a changed source
+# takes every unchanged deck from the run cache.
+.PRECIOUS: $(BUILD)/netlists/%.stamp $(BUILD)/arcs/%.stamp
+
 netlists: $(CELLS:%=$(BUILD)/netlists/%.sp)
-$(BUILD)/netlists/%.sp: $(BUILD)/kit/header.json $(call sources,netlist)
+$(BUILD)/netlists/%.stamp: $(BUILD)/kit/header.json $(call sources,netlist)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) netlist $*
+	touch $@
+$(BUILD)/netlists/%.sp: $(BUILD)/netlists/%.stamp
+	@test -f $@ || { echo "$@ is missing after its step; remove $< and run make again" >&2; exit 1; }
 
 arcs: $(CELLS:%=$(BUILD)/arcs/%.json)
-$(BUILD)/arcs/%.json: $(BUILD)/kit/header.json $(BUILD)/netlists/%.sp $(call sources,arcs)
+$(BUILD)/arcs/%.stamp: $(BUILD)/kit/header.json $(BUILD)/netlists/%.sp $(call sources,arcs)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) arcs $*
+	touch $@
+$(BUILD)/arcs/%.json: $(BUILD)/arcs/%.stamp
+	@test -f $@ || { echo "$@ is missing after its step; remove $< and run make again" >&2; exit 1; }
 
 # Refinement is not part of the build: the refined indices are committed in grids/.
 grids: $(CELLS:%=$(BUILD)/arcs/%.json)

@@ -73,7 +73,8 @@ def finish(tree):
     assert cells
 
     targets = [".venv/installed", "build/kit/cells.txt", "build/kit/header.json"]
-    for folder, suffix in (("netlists", ".sp"), ("arcs", ".json"), ("meas", ".json"), ("cells/typ", ".done")):
+    for folder, suffix in (("netlists", ".stamp"), ("netlists", ".sp"), ("arcs", ".stamp"), ("arcs", ".json"),
+                           ("meas", ".json"), ("cells/typ", ".done")):
         targets += [f"build/{folder}/{cell}{suffix}" for cell in cells]
     targets.append("build/lib/etalonlib_typ.lib")
     for name in targets:
@@ -178,9 +179,6 @@ def test_unchanged_arcs_record_spares_measure(stand_in):
     assert sorted(run_make(tree)) == sorted(f"arcs {cell}" for cell in cells)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:make:unchanged-rerun: a netlist or arcs step that leaves its file unchanged leaves "
-                   "it older than the header or source that started it, so every later make lib runs that step again")
 @pytest.mark.parametrize("name", ["etalonlib/kit.py", ARCS_ONLY[0]])
 def test_rerun_of_a_step_that_changed_nothing_settles(stand_in, name):
     tree, cells = stand_in
