@@ -5,6 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from etalonlib.liberty import parse_file
+from etalonlib.liberty.timing import TABLES
+from etalonlib.liberty.tree import table_arrays
+from etalonlib.liberty.units import unit_value
 from etalonlib.records import read_json
 
 KIT = "ihp-sg13g2"
@@ -28,11 +32,6 @@ NUMBER_ATTRIBUTES = (
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
-UNIT_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
-              "f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15,
-              "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9, "pa": 1e-12,
-              "v": 1.0, "mv": 1e-3, "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12,
-              "ohm": 1.0, "kohm": 1e3, "mohm": 1e6}
 
 
 class KitError(RuntimeError):
@@ -78,21 +77,12 @@ def spice_env(kit=KIT):
     return env
 
 
-def unit_value(text):
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", text)
-    if not match or match.group(2).lower() not in UNIT_SCALE:
-        raise KitError(f"unreadable unit '{text}'")
-    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
-
-
 def _floats(text):
     return [float(item) for item in text.replace(",", " ").split()]
 
 
 # HEADER
 def read_header(lib_path, cells, corner="typ"):
-    from etalonlib.liberty import parse_file
-
     library = parse_file(lib_path)
     header = {"library": library.name, "corner": corner, "source": Path(lib_path).name,
               "units": {}, "numbers": {}}
@@ -178,9 +168,6 @@ def read_cell(cell, scale):
 # Only the deck windows and time steps are taken from the kit's tables. Every state group of an
 # arc is folded into the largest delay and transition at each point.
 def add_kit_tables(tables, timing, index, scale, where):
-    from etalonlib.liberty.timing import TABLES
-    from etalonlib.liberty.tree import table_arrays
-
     for edge, (delay_name, transition_name) in TABLES.items():
         delay, transition = timing.group(delay_name), timing.group(transition_name)
         if delay is None and transition is None:
@@ -203,8 +190,6 @@ def add_kit_tables(tables, timing, index, scale, where):
 
 
 def lone_transition(timing, where):
-    from etalonlib.liberty.timing import TABLES
-
     for delay_name, transition_name in TABLES.values():
         if timing.group(transition_name) is not None:
             raise KitError(f"{where}: a kit timing group has {transition_name} without {delay_name}")

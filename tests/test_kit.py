@@ -299,12 +299,6 @@ def test_header_of_unknown_cell_fails(kit):
         kitmod.read_header(kit["lib"], ["sg13g2_nosuchcell"])
 
 
-def test_unreadable_units():
-    assert kitmod.unit_value("1ns") == 1e-9
-    with pytest.raises(kitmod.KitError):
-        kitmod.unit_value("1 parsec")
-
-
 # KIT TABLES FOR RUN WINDOWS
 def test_kit_tables_of_the_shipped_inverter(kit, header):
     from etalonlib.liberty import parse_file, table_arrays

@@ -7,6 +7,7 @@ import pytest
 from etalonlib.liberty import Attribute, Define, Group, LibertyError, parse_file, parse_text, table_arrays, write_text
 from etalonlib.liberty import parse as parse_module
 from etalonlib.liberty.tree import WORD_RE
+from etalonlib.liberty.units import unit_value
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNERS = ["fast_1p32V_m40C", "fast_1p65V_m40C", "slow_1p08V_125C", "slow_1p35V_125C", "typ_1p20V_25C",
@@ -252,3 +253,10 @@ def test_missing_file():
     with pytest.raises(LibertyError, match=re.escape(str(path))) as caught:
         parse_file(path)
     assert isinstance(caught.value.__cause__, FileNotFoundError)
+
+
+# UNITS
+def test_unreadable_units():
+    assert unit_value("1ns") == 1e-9
+    with pytest.raises(LibertyError, match="unreadable unit '1 parsec'"):
+        unit_value("1 parsec")

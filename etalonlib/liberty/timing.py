@@ -1,6 +1,6 @@
-from etalonlib.kit import unit_value
 from etalonlib.liberty.parse import parse_file
 from etalonlib.liberty.tree import table_arrays
+from etalonlib.liberty.units import unit_value
 
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 TABLE_NAMES = tuple(name for pair in TABLES.values() for name in pair)
