@@ -13,11 +13,11 @@ from pathlib import Path
 import numpy as np
 
 from etalonlib.arcs import load_arcs
-from etalonlib.cli import commit_label, write_report
 from etalonlib.kit import CORNERS, kit_table, load_header
 from etalonlib.liberty.timing import TABLES, library_tables, state_group_key
 from etalonlib.measure.cell import arc_key, state_edges
 from etalonlib.measure.nldm import Thresholds, delay_deck, read_delay_values
+from etalonlib.reports import commit_label, write_report
 from etalonlib.spice import run_batch
 
 FIXED_STEP = 0.2e-12

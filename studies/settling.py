@@ -12,10 +12,10 @@ import argparse
 import re
 from pathlib import Path
 
-from etalonlib.cli import commit_label, write_report
 from etalonlib.kit import CORNERS, kit_table, load_header
 from etalonlib.measure.nldm import SETTLE_SHARE, T_START, Thresholds
 from etalonlib.measure.window import FLOOR, MARGIN, kit_points, plan_run
+from etalonlib.reports import commit_label, write_report
 from etalonlib.spice import Deck, run_batch
 
 TITLE = re.compile(r"^\* etalonlib delay (\S+) (\S+) to (\S+) (\S+) input (rise|fall) slew (\S+)$", re.M)

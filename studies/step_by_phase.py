@@ -11,12 +11,12 @@ import argparse
 from pathlib import Path
 
 from etalonlib.arcs import load_arcs
-from etalonlib.cli import commit_label, write_report
 from etalonlib.kit import CORNERS, kit_table, load_header
 from etalonlib.measure.cell import arc_key, load_grid
 from etalonlib.measure.grid import seed_loads
 from etalonlib.measure.nldm import Thresholds, delay_deck, read_delay_values
 from etalonlib.measure.window import fine_step
+from etalonlib.reports import commit_label, write_report
 from etalonlib.spice import run_batch
 
 CELL = "sg13g2_inv_2"
