@@ -60,6 +60,16 @@ def side_mapping(side):
     return {pin: ("vdd" if value else "vss") for pin, value in side.items()}
 
 
+def port_mapping(nodes, side, outputs, suffix):
+    """Node of every port: supplies on the rails, the pins the deck drives or probes on the nodes
+    given, side pins tied to a rail, and every other output on a node of its own."""
+    mapping = {"VDD": "vdd", "VSS": "vss", **nodes}
+    mapping.update(side_mapping(side))
+    for other in outputs:
+        mapping.setdefault(other, f"{other.lower()}_{suffix}")
+    return mapping
+
+
 def side_comments(side):
     return "\n".join(f"* {pin} tied to {node}" for pin, node in side_mapping(side).items())
 

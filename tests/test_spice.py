@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from etalonlib import spice
-from etalonlib.spice import Deck, SpiceError, read_values, run_deck, run_key
+from etalonlib.spice import Deck, SpiceError, instance_line, port_mapping, read_values, run_deck, run_key
 
 DIVIDER = """* resistor divider for the run cache tests
 .subckt divider top mid bot
@@ -47,6 +47,27 @@ def counted_ngspice(tmp_path, monkeypatch):
     wrapper.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     return lambda: len(count.read_text().split())
+
+
+# PORT MAPPING
+MUX_PORTS = ["X", "A0", "A1", "S", "VDD", "VSS"]
+
+
+def test_ports_of_a_delay_deck():
+    mapping = port_mapping({"A0": "in_3", "X": "o_3"}, {"A1": 0, "S": 0}, ["X"], 3)
+    assert instance_line(MUX_PORTS, "sg13g2_mux2_1", mapping, 3) == "x3 o_3 in_3 vss vss vdd vss sg13g2_mux2_1"
+
+
+def test_other_outputs_keep_nodes_of_their_own():
+    mapping = port_mapping({"A": "in"}, {"B": 1}, ["Y", "Z"], "out")
+    assert mapping == {"VDD": "vdd", "VSS": "vss", "A": "in", "B": "vdd", "Y": "y_out", "Z": "z_out"}
+    assert port_mapping({"A": "in_0", "Z": "o_0"}, {}, ["Y", "Z"], 0)["Z"] == "o_0"
+
+
+def test_port_without_a_node_fails():
+    mapping = port_mapping({"A0": "in_0"}, {"S": 1}, ["X"], 0)
+    with pytest.raises(SpiceError, match="sg13g2_mux2_1: port A1 has no connection"):
+        instance_line(MUX_PORTS, "sg13g2_mux2_1", mapping, 0)
 
 
 # LOG READING

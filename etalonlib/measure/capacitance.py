@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 
 from etalonlib.kit import CORNERS, cell_ports
-from etalonlib.spice import (Deck, DeckPool, SpiceError, fill, instance_line, run_batch,
-                             side_comments, side_mapping, state_label)
+from etalonlib.spice import (Deck, DeckPool, SpiceError, fill, instance_line, port_mapping, run_batch,
+                             side_comments, state_label)
 
 PINCAP_SLEW = 96.6e-12        # 20-80 index slew of the swing; charge does not depend on it
 SETTLE = 4e-9                 # after each edge, for the output and the input charge to settle
@@ -22,10 +22,7 @@ def pincap_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, corne
     t_fall_start = t_rise_end + SETTLE
     t_fall_end = t_fall_start + ramp
     t_stop = t_fall_end + SETTLE
-    mapping = {"VDD": "vdd", "VSS": "vss", pin: "in"}
-    mapping.update(side_mapping(side))
-    for other in outputs:
-        mapping[other] = f"{other.lower()}_out"
+    mapping = port_mapping({pin: "in"}, side, outputs, "out")
     spec = CORNERS[corner]
     text = fill("pincap.sp", cell=cell, pin=pin, state=state_label(side), section=spec["section"],
                 netlist=netlist_path, temp=spec["temp"], vdd=vdd,
@@ -45,10 +42,7 @@ def pincap_qs_deck(cell, netlist_text, netlist_path, pin, outputs, side, vdd, co
     biases = np.linspace(0.0, vdd, QS_POINTS) if biases is None else np.asarray(biases, dtype=float)
     instances, prints, expect = [], [], []
     for index, bias in enumerate(biases):
-        mapping = {"VDD": "vdd", "VSS": "vss", pin: f"in_{index}"}
-        mapping.update(side_mapping(side))
-        for other in outputs:
-            mapping[other] = f"{other.lower()}_{index}"
+        mapping = port_mapping({pin: f"in_{index}"}, side, outputs, index)
         instances.append(f"vin_{index} in_{index} 0 dc {bias:.9f} ac 1")
         instances.append(instance_line(ports, cell, mapping, index))
         prints.append(f"let c_{index} = -imag(i(vin_{index})) / (2 * pi * {QS_FREQUENCY:g})")

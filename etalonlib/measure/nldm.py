@@ -5,8 +5,8 @@ from pathlib import Path
 
 from etalonlib.kit import CORNERS, cell_ports
 from etalonlib.measure.window import Plan, plan_run
-from etalonlib.spice import (Deck, DeckPool, Progress, SpiceError, fill, instance_line,
-                             side_comments, side_mapping, state_label)
+from etalonlib.spice import (Deck, DeckPool, Progress, SpiceError, fill, instance_line, port_mapping,
+                             side_comments, state_label)
 
 SETTLE_SHARE = 0.001          # output within 0.1 % of its final rail
 SETTLE_TRIES = 3              # each try doubles the settling window
@@ -112,10 +112,7 @@ def delay_deck(cell, netlist_text, netlist_path, related_pin, pin, outputs, side
     measures.append(f".meas tran tin when v(in)={thresholds.input(input_edge) * vdd:.6g} {input_edge}=1")
     expect.append("tin")
     for index, load in enumerate(loads):
-        mapping = {"VDD": "vdd", "VSS": "vss", related_pin: f"in_{index}", pin: f"o_{index}"}
-        mapping.update(side_mapping(side))
-        for other in outputs:
-            mapping.setdefault(other, f"{other.lower()}_{index}")
+        mapping = port_mapping({related_pin: f"in_{index}", pin: f"o_{index}"}, side, outputs, index)
         instances.append(f"vpin_{index} in in_{index} 0")
         instances.append(instance_line(ports, cell, mapping, index))
         instances.append(f"vprobe_{index} o_{index} l_{index} 0")

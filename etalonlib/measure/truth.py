@@ -3,7 +3,7 @@ import math
 
 from etalonlib.arcs import parse_function
 from etalonlib.kit import CORNERS, KitError, cell_ports
-from etalonlib.spice import Deck, fill, instance_line, run_batch
+from etalonlib.spice import Deck, fill, instance_line, port_mapping, run_batch
 
 LEVEL_SHARE = 0.1             # a settled output lies within 10 % of a rail
 
@@ -29,10 +29,7 @@ def truth_deck(cell, netlist_text, netlist_path, inputs, outputs, vdd, corner="t
     ports = cell_ports(netlist_text, cell)
     instances, prints, expect = [], [], []
     for index, vector in enumerate(input_vectors(inputs)):
-        mapping = {"VDD": "vdd", "VSS": "vss"}
-        mapping.update({pin: ("vdd" if value else "vss") for pin, value in vector.items()})
-        mapping.update({pin: f"{pin.lower()}_{index}" for pin in outputs})
-        instances.append(instance_line(ports, cell, mapping, index))
+        instances.append(instance_line(ports, cell, port_mapping({}, vector, outputs, index), index))
         for pin in outputs:
             name = level_name(pin, index)
             prints.append(f"let {name} = v({pin.lower()}_{index})")
