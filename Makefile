@@ -44,7 +44,7 @@ $(BUILD)/kit/header.json: $(VENV)/installed $(BUILD)/kit/cells.txt
 # The netlist and arcs steps rewrite a file only when its content changed, so an unchanged cell is not
 # measured again.
 netlists: $(CELLS:%=$(BUILD)/netlists/%.sp)
-$(BUILD)/netlists/%.sp: $(BUILD)/kit/header.json etalonlib/kit.py
+$(BUILD)/netlists/%.sp: $(BUILD)/kit/header.json etalonlib/netlist.py
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) netlist $*
 
 arcs: $(CELLS:%=$(BUILD)/arcs/%.json)

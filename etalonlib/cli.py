@@ -4,6 +4,7 @@ import time
 from pathlib import Path
 
 from etalonlib import kit as kitmod
+from etalonlib import netlist as netlistmod
 from etalonlib.liberty import LibertyError
 from etalonlib.records import read_json, write_json, write_json_if_changed
 from etalonlib.reports import commit_label, pincap_markdown, write_report
@@ -32,7 +33,7 @@ def cmd_kit(args):
     header = kitmod.read_header(paths["lib"], args.cells, args.corner)
     spice_text = paths["spice"].read_text()
     for cell in args.cells:
-        kitmod.subckt_text(spice_text, cell)
+        netlistmod.subckt_text(spice_text, cell)
 
     # Make takes the header as the target of the whole kit step, so it is written last
     write_json(header_path, header)
@@ -44,7 +45,7 @@ def cmd_netlist(args):
     if args.cell not in header["cells"]:
         raise kitmod.KitError(f"{args.cell} is not in the kit header of this build")
     path = Path(args.build) / "netlists" / f"{args.cell}.sp"
-    changed = kitmod.write_netlist(kitmod.kit_paths(args.kit, args.corner)["spice"], args.cell, path)
+    changed = netlistmod.write_netlist(kitmod.kit_paths(args.kit, args.corner)["spice"], args.cell, path)
     print(f"etalonlib netlist {args.cell}: {'written' if changed else 'unchanged'}, equal to the kit's")
 
 
@@ -58,7 +59,7 @@ def cmd_arcs(args):
     pins = header["cells"][args.cell]["pins"]
     netlist = Path(args.build) / "netlists" / f"{args.cell}.sp"
     netlist_text = netlist.read_text()
-    ports = kitmod.cell_ports(netlist_text, args.cell)
+    ports = netlistmod.cell_ports(netlist_text, args.cell)
     inputs = [pin for pin in ports if pins.get(pin, {}).get("direction") == "input"]
     outputs = [pin for pin in ports if pins.get(pin, {}).get("direction") == "output"]
     missing = set(pins) - set(inputs) - set(outputs)

@@ -34,7 +34,7 @@ def kit():
 
 @pytest.fixture(scope="session")
 def cut_inv_2(kit, tmp_path_factory):
-    from etalonlib.kit import cut_netlist
+    from etalonlib.netlist import cut_netlist
 
     path = tmp_path_factory.mktemp("netlists") / "sg13g2_inv_2.sp"
     path.write_text(cut_netlist(kit["spice"], "sg13g2_inv_2"))

@@ -3,11 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from etalonlib.kit import cut_netlist, read_subckt, spice_number
 from etalonlib.measure import nldm
 from etalonlib.measure import capacitance as capacitance_module
 from etalonlib.measure.capacitance import check_pincap, measure_pins
 from etalonlib.measure.nldm import Thresholds, deck_name, ramp_time, run_delay_points, transition_value
+from etalonlib.netlist import cut_netlist, read_subckt, spice_number
 from etalonlib.spice import Deck, DeckPool, SpiceError, run_batch
 
 # An ideal buffer, so that the output is the input ramp itself.

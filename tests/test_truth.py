@@ -3,8 +3,9 @@ import re
 
 import pytest
 
-from etalonlib.kit import KitError, cut_netlist, read_header
+from etalonlib.kit import KitError, read_header
 from etalonlib.measure.truth import check_truth, judge_levels
+from etalonlib.netlist import cut_netlist
 from etalonlib.spice import SpiceError, read_values
 
 VDD = 1.2

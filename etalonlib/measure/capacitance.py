@@ -2,7 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
-from etalonlib.kit import CORNERS, cell_ports
+from etalonlib.kit import CORNERS
+from etalonlib.netlist import cell_ports
 from etalonlib.spice import (Deck, DeckPool, SpiceError, fill, instance_line, port_mapping, run_batch,
                              side_comments, state_label)
 

@@ -3,8 +3,9 @@ from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from etalonlib.kit import CORNERS, cell_ports
+from etalonlib.kit import CORNERS
 from etalonlib.measure.window import Plan, plan_run
+from etalonlib.netlist import cell_ports
 from etalonlib.spice import (Deck, DeckPool, Progress, SpiceError, fill, instance_line, port_mapping,
                              side_comments, state_label)
 

@@ -2,7 +2,8 @@ import itertools
 import math
 
 from etalonlib.arcs import parse_function
-from etalonlib.kit import CORNERS, KitError, cell_ports
+from etalonlib.kit import CORNERS, KitError
+from etalonlib.netlist import cell_ports
 from etalonlib.spice import Deck, fill, instance_line, port_mapping, run_batch
 
 LEVEL_SHARE = 0.1             # a settled output lies within 10 % of a rail
