@@ -66,7 +66,7 @@ First review
        compared with the kit subcircuit device by device, so a doubled length in the cutter
        itself stops the build. The planted fault therefore doubles the length after that
        comparison, as the netlist is written, and must be caught downstream.
-     - The netlist step runs etalonlib.kit.compare_cut on every cut netlist; tests/test_kit.py:
+     - The netlist step runs etalonlib.netlist.compare_cut on every cut netlist; tests/test_netlist.py:
        test_cut_netlist_matches_kit_device_by_device (all eight cells), test_doubled_length_fails,
        test_netlist_step_stops_on_a_cutter_fault and the other mutation tests; ``make unseen``;
        the [[fault]] tests/faults/a21oi_long_a1.patch in signoff/etalonlib.toml, which sign-off's
@@ -295,9 +295,9 @@ text was weak and the product was right, the new tests pass on that commit, and 
      - compare_cut reads both sides with its own line reader and compares ports, devices, nodes,
        models and every parameter as an exact decimal. The kit step runs it on every cut
        netlist and writes nothing on a difference. An unknown suffix is an error.
-     - tests/test_kit.py: test_doubled_length_fails, test_changed_width_fails,
+     - tests/test_netlist.py: test_doubled_length_fails, test_changed_width_fails,
        test_dropped_device_fails, test_added_device_fails, test_renamed_net_fails,
-       test_kit_step_stops_on_a_cutter_fault, test_unknown_spice_suffixes_fail.
+       test_netlist_step_stops_on_a_cutter_fault, test_unknown_spice_suffixes_fail.
    * - R9
      - The run cache was keyed on the deck text alone, so a changed netlist, model file or
        .spiceinit reused stale values.
