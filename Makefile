@@ -94,8 +94,9 @@ defaults: $(LIB)
 
 # Error histograms against the kit, from the reference check of the last sign-off run
 histograms:
-	$(ETALONLIB) --build $(BUILD) histograms $(BUILD)/signoff/etalonlib/models/reference.$(CORNER).csv \
-	  --report doc/reports/reference_$(CORNER).md
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) histograms \
+	  $(BUILD)/signoff/etalonlib/models/reference.$(CORNER).csv --lib $(LIB) --meas $(BUILD)/meas \
+	  --arcs $(BUILD)/arcs --report doc/reports/reference_$(CORNER).md
 
 decks:
 	$(ETALONLIB) --build $(BUILD) decks

@@ -320,8 +320,9 @@ def cmd_defaults(args):
 def cmd_histograms(args):
     from etalonlib.histograms import write_histograms
 
-    text = write_histograms(args.csv, args.report, commit_label())
-    print(f"etalonlib histograms: {args.report} from {args.csv}, {text.count(chr(10))} lines")
+    kit_lib = kitmod.kit_paths(args.kit, args.corner)["lib"]
+    text = write_histograms(args.csv, args.report, commit_label(), args.lib, args.meas, args.arcs, kit_lib)
+    print(f"etalonlib histograms: {args.report} from {args.csv} and {args.lib}, {text.count(chr(10))} lines")
     return 0
 
 
@@ -416,6 +417,10 @@ def parser():
 
     command = commands.add_parser("histograms", help="error histograms against the kit from sign-off's CSV")
     command.add_argument("csv")
+    command.add_argument("--lib", required=True, help="our library, whose default groups are named")
+    command.add_argument("--meas", required=True, help="folder of the cells' measurements")
+    command.add_argument("--arcs", required=True, help="folder of the cells' arcs records")
+    command.add_argument("--kit", default=kitmod.KIT)
     command.add_argument("--report", required=True)
     command.set_defaults(run=cmd_histograms)
 
