@@ -192,6 +192,28 @@ histograms`` reads that file after a sign-off run and writes doc/reports/referen
 type (cell_rise, cell_fall, rise_transition, fall_transition), a histogram of (ours - kit) / kit in
 bins of 2.5 %, the median and the worst entry with its cell, arc and index.
 
+The kit also writes each default group as a copy of one state group, but it does not always copy
+the state we copy. For sg13g2_mux2_1 S the kit's default group equals its ``(!A0 * A1)`` group,
+and our rule picks ``(A0 * !A1)``. The report therefore ends with a section on default groups, one
+row per group and table type, which gives:
+
+- our copied state, from the same function that the writer uses, and the kit's, found as the kit
+  state group whose four tables equal the kit's default group at every entry (none where no state
+  group does)
+- the median and worst error of the default group's entries in sign-off's CSV, whose arc column
+  names a default group by its pins alone (``S-X``) and a state group with its ``when``
+  (``S-X@(!A0&A1)``)
+- the median and worst error of our default group against the kit's state group of our own state,
+  at the kit's index points
+
+Refinement keeps every kit index value in our indices, so the last comparison reads our table at
+those values and does not interpolate. A default group that is not a copy of the state chosen from
+the measurements, a kit index value missing from our index, a default group without entries in the
+CSV, a kit table on another index than the kit's default group, and a missing or garbled library,
+measurement or arcs record fail the step. Where the kit has no state
+group for our state (the data inputs of sg13g2_mux2_1, which the kit writes as one group), the row
+says so.
+
 CI
 --
 

@@ -202,6 +202,10 @@ def _tables(timing, where):
     return tables
 
 
+def _equal(tables, others):
+    return all(np.array_equal(tables[name][axis], others[name][axis]) for name in TABLES for axis in range(3))
+
+
 def kit_copied_states(pair, where):
     """The when of each kit state group whose four tables equal the kit's default group at every entry."""
     default = _tables(pair["default"], f"{where} without when")
@@ -213,7 +217,7 @@ def kit_copied_states(pair, where):
             if not all(np.array_equal(default[name][axis], tables[name][axis]) for axis in (0, 1)):
                 raise ValueError(f"{label}: {name} is a table of another shape or index than the kit's "
                                  "default group")
-        if all(np.array_equal(default[name][2], tables[name][2]) for name in TABLES):
+        if _equal(default, tables):
             found.append(timing.get("when"))
     return found
 
@@ -316,6 +320,10 @@ def default_rows(entries, library_path, meas_dir, arcs_dir, kit_path):
             where = f"{library_path} {group}"
             side, state = _our_state(meas, record, pin, related, f"{meas_path} {group}")
             ours_tables = _tables(pair["default"], f"{where} without when")
+            copied = next((timing for timing in pair["states"] if timing.get("when") == state["when"]), None)
+            if copied is None or not _equal(ours_tables, _tables(copied, f"{where} when {state['when']}")):
+                raise ValueError(f"{where}: the default group is not a copy of the state group "
+                                 f"{state['when']!r} that {meas_path} chooses")
 
             # The kit's own default group and the kit's group of our state
             kit_pair = kit_pairs.get((pin, related))

@@ -490,12 +490,8 @@ def test_unequal_states_in_either_order_name_the_slower(tmp_path, order):
     assert {row.our_state for row in rows_of(folder)} == {"B"}
 
 
-@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
-def test_a_slower_state_not_b_is_compared_with_its_own_kit_group(tmp_path, order):
-    # State !B at 1.2 times its delays is 1.08 times B. Against the kit's group of !B (0.015, 0.025,
-    # 0.035 and 0.045 ns) our cell_rise gives -30, -24, -5.71 and -11.11 %, whose median is the mean of
-    # -24 and -11.11.
-    folder = case_set(tmp_path)
+def slower_not_b(folder, order):
+    """State !B measured at 1.2 times its delays, 1.08 times those of B."""
 
     def change(meas):
         states = meas["arcs"][0]["states"]
@@ -503,9 +499,33 @@ def test_a_slower_state_not_b_is_compared_with_its_own_kit_group(tmp_path, order
         meas["arcs"][0]["states"] = [states[k] for k in order]
 
     edit_meas(folder, change)
+
+
+def copy_not_b(library):
+    default, state = (next(timing for timing in timing_groups(library) if timing.get("when") == when)
+                      for when in (None, "!B"))
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        set_table(default.group(name), *table_arrays(state.group(name)))
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_a_slower_state_not_b_is_compared_with_its_own_kit_group(tmp_path, order):
+    # Our default group copies !B, 0.9 times B: cell_rise of 0.00945, 0.0171, 0.0297 and 0.036 ns at the
+    # kit's points, against 0.015, 0.025, 0.035 and 0.045 ns in the kit's group of !B. The errors are -37,
+    # -31.6, -15.14 and -20 %, whose median is the mean of -31.6 and -20.
+    folder = case_set(tmp_path)
+    slower_not_b(folder, order)
+    edit_liberty(folder / "ours.lib", copy_not_b)
     rows = by_table(rows_of(folder))
     assert rows["cell_rise"].our_state == "!B"
-    assert rows["cell_rise"].against_kit == pytest.approx((4, (-24 - 100 / 9) / 2, -30.0))
+    assert rows["cell_rise"].against_kit == pytest.approx((4, -25.8, -37.0))
+
+
+def test_a_default_group_that_is_not_a_copy_of_the_chosen_state_fails(tmp_path):
+    folder = case_set(tmp_path)
+    slower_not_b(folder, [0, 1])
+    with pytest.raises(ValueError, match=r"A: the default group is not a copy of the state group '!B' that "):
+        rows_of(folder)
 
 
 def test_largest_in_either_order_and_the_first_on_a_tie():
