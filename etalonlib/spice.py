@@ -162,10 +162,12 @@ def kit_files(kit):
 
 
 def run_key(deck, folder, kit=KIT):
-    digest = hashlib.sha256(deck.text.encode())
-    for written, path in included_files(deck.text, Path(folder)):
-        content = hashlib.sha256(path.read_bytes()).hexdigest()
-        digest.update(f"\0include {written}\0{content}".encode())
+    # An included file is keyed by its content, not by its path, so that a copy of the build in
+    # another folder (sign-off's fault runs) finds its decks in the run cache.
+    contents = {written: hashlib.sha256(path.read_bytes()).hexdigest()
+                for written, path in included_files(deck.text, Path(folder))}
+    text = INCLUDE_LINE.sub(lambda match: f".include sha256:{contents[match.group(1)]}", deck.text)
+    digest = hashlib.sha256(text.encode())
     for name, path in kit_files(kit):
         digest.update(f"\0{name}\0{file_digest(path)}".encode())
     binary = shutil.which("ngspice")

@@ -157,6 +157,23 @@ def test_key_follows_the_kit_files(small_kit, tmp_path, changed):
     assert run_key(deck, tmp_path / "run", "nokit") != before
 
 
+def included_deck(netlist, body="vvdd vdd 0 1.2"):
+    return Deck(name="run", text=f"* title\n.include {netlist}\n{body}\n.end\n", expect=[])
+
+
+def test_key_takes_an_include_by_content_not_by_path(small_kit, tmp_path):
+    first, second = tmp_path / "a" / "cell.sp", tmp_path / "copy" / "build" / "cell.sp"
+    for path in (first, second):
+        path.parent.mkdir(parents=True)
+        path.write_text(".subckt cell a y\n.ends\n")
+    before = run_key(included_deck(first), tmp_path / "run", "nokit")
+    assert run_key(included_deck(second), tmp_path / "run", "nokit") == before
+
+    second.write_text(".subckt cell a y b\n.ends\n")
+    assert run_key(included_deck(second), tmp_path / "run", "nokit") != before
+    assert run_key(included_deck(first, "vvdd vdd 0 1.08"), tmp_path / "run", "nokit") != before
+
+
 def test_key_follows_an_added_model_file(small_kit, tmp_path):
     deck = Deck(name="run", text="* no include\n.end\n", expect=[])
     before = run_key(deck, tmp_path / "run", "nokit")
