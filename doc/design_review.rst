@@ -84,17 +84,17 @@ First review
      - On xnor2_1 a default group made of the slowest delay and the largest transition matches
        no run, and its current vector fails the CCS waveform gate.
      - high
-     - The writer takes delay and transition of a default group from the slowest state at each
-       point, both from that run, and ``make defaults`` reports the transition gap per default
-       group (doc/reports/default_groups_typ.md). The unseen-point gate compares each default
-       group with the slowest state at its held-out points. The CCS waveform gate comes with CCS.
-     - tests/test_model.py: test_default_group_takes_the_slowest_state_whole (both orders),
-       test_several_states_write_when_and_a_default_group; tests/test_defaults.py:
-       test_gap_by_hand_in_both_state_orders; tests/test_unseen.py:
-       test_default_group_takes_the_slowest_state_with_its_own_transition (both orders);
-       ``make unseen`` and ``make defaults`` in CI on xnor2_1, mux2_1 and a21oi_1 B1; sign-off's
-       arcs check, which judges a group without ``when`` against its slowest state; pending row
-       plan:char:ccs for the current vectors.
+     - A default group copies the whole group of one state (row E1 of the review of the
+       eight-cell build), so its delay, transition and, later, current vector come from one run.
+       ``make defaults`` reports how far the slowest state's delay and the largest transition lie
+       above the written values (doc/reports/default_groups_typ.md). The unseen-point gate
+       compares each default group with the direct runs of its copied state. The CCS waveform
+       gate comes with CCS.
+     - tests/test_model.py: test_default_group_copies_the_whole_group_of_the_largest_delay_sum
+       (both orders); tests/test_defaults.py: test_gaps_in_both_state_orders;
+       tests/test_unseen.py: test_default_group_takes_the_runs_of_its_copied_state (both
+       orders); ``make unseen`` and ``make defaults`` in CI on the six default groups; sign-off's
+       arcs check; pending row plan:char:ccs for the current vectors.
    * - 7
      - ngspice runs two threads whatever OMP_NUM_THREADS says; refinement was counted for one
        axis and one round; one make job per cell leaves cores idle.
@@ -282,20 +282,20 @@ text was weak and the product was right, the new tests pass on that commit, and 
      - medium
      - The gate-area hand calculation reads W and L from the kit's netlist and checks rise and
        fall. The copied figure is gone, and the second simulation (the quasi-static charge)
-       stands. default_group_points checks that every state of the arc has both tables at every
-       point and keeps the arc's first state on a tie.
+       stands. default_group_points checks that the copied state has both tables at every point
+       of both edges (since the review of the eight-cell build it takes the runs of the state the
+       default group copies, row E1).
      - tests/test_measure.py: test_inv_2_pin_capacitance_against_gate_area; tests/test_unseen.py:
-       test_default_group_takes_the_slowest_state_with_its_own_transition (both orders),
-       test_default_group_tie_keeps_the_first_state_of_the_arc,
-       test_default_group_state_missing_an_edge_fails,
-       test_default_group_state_missing_a_table_fails. The gate-area and both-orders tests pass
-       on the landed code; the tie and missing-state tests fail on it.
+       test_default_group_takes_the_runs_of_its_copied_state (both orders),
+       test_default_group_copied_state_missing_an_edge_fails,
+       test_default_group_copied_state_missing_a_table_fails,
+       test_default_group_without_a_copied_state_of_the_arc_fails.
    * - R8
      - The netlist comparison was tested only positively and ran only in pytest, and
        spice_number read unknown suffixes (1mil, 1.5a) as plain numbers on both sides.
      - high
      - compare_cut reads both sides with its own line reader and compares ports, devices, nodes,
-       models and every parameter as an exact decimal. The kit step runs it on every cut
+       models and every parameter as an exact decimal. The netlist step runs it on every cut
        netlist and writes nothing on a difference. An unknown suffix is an error.
      - tests/test_netlist.py: test_doubled_length_fails, test_changed_width_fails,
        test_dropped_device_fails, test_added_device_fails, test_renamed_net_fails,
@@ -431,11 +431,9 @@ these cells.
        group that misses is left out of the cell and stands on signoff/pending as
        omitted:arc:CELL/ARC/default with its error. Its arc keeps every state group, which covers
        every side state. The transition gap of each default group is still reported.
-     - tests/test_defaults.py: test_default_check_fails_where_the_slowest_state_changes,
-       test_default_check_passes_where_one_state_is_slowest_everywhere (both orders);
-       tests/test_omissions.py: test_default_group_that_misses_is_left_out_alone,
-       test_model_writes_the_states_without_the_default_group,
-       test_unseen_leaves_out_the_default_group_and_lists_it; ``make omissions`` and ``make unseen``.
+     - Superseded by row E1 of the review of the eight-cell build: a default group now copies one
+       state's whole group, the grid check of default groups is gone, and the six default groups
+       are written again. The tests named here then went with the rule they tested.
    * - D2
      - xnor2_1 B with A high does not invert, so near the trip point the Miller term turns the
        small-signal input capacitance negative in a span under 1 mV wide. The pin-capacitance step
@@ -486,3 +484,154 @@ these cells.
      - low
      - None yet; the bound is the specification's and the design stays as it is.
      - ``make mapcheck`` prints the cells used on every run.
+
+Review of the eight-cell build
+------------------------------
+
+A reading of the eight-cell library and a rebuild on a clean clone found the faults below. Each row
+names the tests or the run that show the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The rule "slowest state at each grid point" cannot meet the between-point bound (D1), so
+       all six default groups were left out. The slowest state was chosen in three places (the
+       writer, the unseen-point gate and the report).
+     - high
+     - A default group copies the whole group of one state, the one whose delay summed over the
+       arc's grid and both output edges is largest, the first in the arc's order on a tie, as the
+       kit's own default groups do. ``etalonlib.model.default_state`` makes the choice for the
+       writer, the unseen-point gate and the default-group report. The default group is
+       ``non_unate`` where the arc is, and takes its states' sense otherwise. The unseen-point
+       gate compares each default group with the direct runs of its copied state. The grid check
+       of default groups is gone, because a copy has no between-point error of its own, and the
+       six omitted:arc:CELL/ARC/default rows have left signoff/pending. Sign-off passed every
+       default group without a ``differs`` setting.
+     - tests/test_model.py: test_default_state_has_the_largest_delay_over_grid_and_both_edges
+       (unequal sums in both orders and a tie), test_default_state_fails_on_a_missing_or_garbled_table,
+       test_default_group_copies_the_whole_group_of_the_largest_delay_sum (both orders),
+       test_default_group_tie_copies_the_first_state,
+       test_several_states_write_when_and_a_non_unate_default_group,
+       test_default_group_of_a_unate_arc_keeps_the_sense_of_its_states;
+       tests/test_default_groups.py: test_default_group_of_the_copied_state_passes,
+       test_writer_that_copies_the_second_state_fails (applies the deliberate test bug
+       tests/cases/default_second_state.patch to a copy of the package); tests/test_defaults.py;
+       ``make unseen`` and ``signoff run`` in CI.
+   * - E2
+     - ``make lib`` after a change to a measuring source (nldm.py, window.py, cell.py,
+       capacitance.py, spice.py, delay.sp, pincap.sp) did nothing, and the model step missed
+       measure/cell.py, kit.py and cli.py.
+     - high
+     - etalonlib/prerequisites.py derives each step's sources from the package's imports (cli.py,
+       the modules its command imports, followed through their own imports, and the deck
+       templates and grammar they name) as the Makefile is read, and make stops if it fails. The
+       measure and model steps also depend on build/kit/header.json. The cell list is written as
+       the Makefile is read, and the netlist and arcs steps touch a stamp of their own, so that a
+       step that changed nothing is not run again by every later make.
+     - tests/test_make.py: test_touched_source_names_its_steps (every source of every step),
+       test_touched_file_of_no_step_names_nothing (test files, README, doc),
+       test_finished_build_names_no_step, test_changed_measure_source_reruns_each_cell_once,
+       test_rerun_of_a_step_that_changed_nothing_settles, and the failure cases of the derivation.
+   * - E3
+     - ``library_tables`` kept the last of two timing groups with the same related pin and
+       ``when``, so a library with inv_2 A->Y written twice, the first copy with every table
+       doubled, passed the unseen-point gate with 0.0 %. A group that no arcs record names got
+       no point and no verdict.
+     - high
+     - The reader refuses a second group of one pin with the same related pin and ``when``,
+       naming the cell, pin and ``when``. The unseen-point gate fails on every timing group of
+       the library that got no held-out point, and lists them in its report.
+     - tests/test_default_groups.py: test_library_with_a_group_written_twice_is_refused,
+       test_unseen_gate_fails_on_a_group_written_twice,
+       test_group_that_the_arcs_record_does_not_name_fails; tests/test_unseen.py:
+       test_unchecked_groups.
+   * - E4
+     - The repeat of an unsettled delay deck ran in the first run's folder, so the first run's
+       cache key never matched again and both ran on every build.
+     - medium
+     - Each later window runs in a folder of its own (suffix _window2, _window3). The settling
+       study keeps the last window of each deck.
+     - tests/test_measure.py: test_every_window_is_a_cache_hit_on_the_second_build,
+       test_each_window_keeps_its_own_folder_and_deck,
+       test_output_that_needs_a_fourth_window_fails; tests/test_studies.py.
+   * - E5
+     - doc/reports/step_by_phase.md and settling.md were made at 24537ca, before inv_2 had 13
+       slews and before five of the eight cells existed.
+     - medium
+     - Both studies run again on the landed build: the step study at every slew and load of
+       inv_2's current grid, the settling study on every delay deck of all eight cells (measure
+       and unseen). Each report names its commit.
+     - doc/reports/step_by_phase.md, doc/reports/settling.md.
+   * - E6
+     - The README said that state-dependent arcs have a default group while the release left all
+       six out, and row 6 named runs that compared no default group.
+     - low
+     - After E1 both hold again. Every sentence of README.md, doc/method.rst and this file that
+       names a group, a count or a run was read against the build of this review.
+     - This file, README.md and doc/method.rst at the landed commit.
+   * - E7
+     - test_hidden_dip_is_swept_finer was a strict expected failure that no row of
+       signoff/pending named.
+     - low
+     - The miss:* row is narrowed to miss:pincap:hidden-dip with what the case shows (+9.1 % on
+       the charge). Every strict expected failure must name a miss: row that stands on the list.
+     - tests/test_pending_misses.py.
+   * - E8
+     - kit.py and liberty/timing.py imported each other; studies took report writing from cli.py;
+       the port-mapping loop was written four times; kit.py did six jobs.
+     - low
+     - Unit reading is in liberty/units.py, report writing and the capcheck table in
+       reports.py, the port mapping in spice.port_mapping, netlist cutting, SPICE numbers and the
+       cut comparison in netlist.py. No behaviour changed: the eight per-cell libraries, the
+       merged library and header.json were byte-identical (cmp) to the build before the moves,
+       and 1883 deck texts built by both versions were identical.
+     - tests/test_spice.py (port_mapping), tests/test_netlist.py; the cmp run above.
+   * - E9
+     - Found while repairing E2: the run cache keyed each deck by its text, which holds the
+       absolute path of the cut netlist, so sign-off's copy of the build found no cached run and
+       each planted fault characterised every cell again.
+     - medium
+     - An included file is keyed by its content, not by its path.
+     - tests/test_spice.py: test_key_takes_an_include_by_content_not_by_path; CI time of the
+       faults check.
+
+The second round of the plan review (rows 12 to 18 of the plan's review) is covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - Row
+     - Finding
+     - Covered by
+   * - 12
+     - The default group taking the slowest state per point jumps where the slowest state changes.
+     - Row E1 above: the unseen-point gate against the copied state, and the writer patched to
+       copy the other state, which fails it.
+   * - 13
+     - A current-source stage of mux2_1 S can need four axes.
+     - Not built yet; pending rows plan:csm:tables and omitted:csm:*.
+   * - 14
+     - A shunt to ground moves a stack node's rest voltage.
+     - Not built yet; pending row plan:csm:playback.
+   * - 15
+     - A table input outside its grid is silent in ngspice.
+     - Not built yet; pending row plan:csm:playback.
+   * - 16
+     - The mean of receiver C1 and C2 equals the whole-edge charge, so a swap passes.
+     - Not built yet; pending row plan:char:receiver.
+   * - 17
+     - Budget at the plan's counts; a second corner would pass 60 minutes on 2 cores.
+     - CI time per stage in each closing note; pending row plan:next:second-corner.
+   * - 18
+     - The kit's mux2_1 S default copies (!A0 * A1) and ours (A0 * !A1), so the reference
+       comparison pairs different states.
+     - doc/reports/reference_typ.md, section "Default groups": each default group's copied
+       state, the kit's, and its error against the kit's group of the same state.
