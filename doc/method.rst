@@ -125,7 +125,9 @@ for the end of a batch.
 A failed run or a failed measure is an error that names the run folder. Nothing is defaulted or
 retried with looser options. The run cache in each folder is keyed on the deck text and on the
 contents of the netlist it includes, the kit's .spiceinit, the kit's model and OSDI files and the
-ngspice binary, so a changed kit, cut netlist or simulator is run again.
+ngspice binary, so a changed kit, cut netlist or simulator is run again. An included netlist is
+keyed by its contents and not by its path, so sign-off's copy of the build in another folder finds
+its decks in the cache.
 
 Pin capacitance
 ---------------
