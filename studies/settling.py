@@ -1,13 +1,3 @@
-"""Settling time of every delay deck of a build against the method's window.
-
-Runs each delay deck of build/runs (measure and unseen) again with twice its window, at least 2 ns
-past the ramp, and measures when each output last enters the 0.1 % band around its rail. Writes,
-per cell and run kind, the largest settling time in kit transitions after the output's 50 %
-crossing and in ps after the ramp, and counts the outputs that settle after the method's window.
-Run from the project root after `make check`:
-
-    .venv/bin/python studies/settling.py --build build --report doc/reports/settling.md
-"""
 import argparse
 import re
 from pathlib import Path
@@ -16,42 +6,146 @@ from etalonlib.cli import commit_label, write_report
 from etalonlib.kit import CORNERS, kit_table, load_header
 from etalonlib.measure.nldm import SETTLE_SHARE, T_START, Thresholds
 from etalonlib.measure.window import FLOOR, MARGIN, kit_points, plan_run
-from etalonlib.spice import Deck, run_batch
+from etalonlib.spice import Deck, SpiceError, run_batch
 
 TITLE = re.compile(r"^\* etalonlib delay (\S+) (\S+) to (\S+) (\S+) input (rise|fall) slew (\S+)$", re.M)
 OUTPUT_EDGE = re.compile(r"^\.meas tran t\d+_0 when v\(o_0\)=\S+ (rise|fall)=1$", re.M)
 LOAD = re.compile(r"^cload_(\d+) \S+ 0 (\S+)$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
 AT = re.compile(r"at=\S+")
+WINDOW = re.compile(r"^(.+)_window(\d+)$")    # a later settling window of a deck
+PIN_DECKS = "pincap"
 
 
-def deck_runs(build):
+# DECKS OF THE BUILD
+def build_cells(build):
+    path = build / "kit" / "cells.txt"
+    if not path.is_file():
+        raise SpiceError(f"{path}: no cell list, run make lib first")
+    cells = path.read_text().split()
+    if not cells:
+        raise SpiceError(f"{path}: the cell list is empty")
+    return cells
+
+
+def last_windows(folders):
+    """A deck that was repeated counts once, from the folder of its last window, which has the
+    longest run."""
+    last = {}
+    for folder in folders:
+        match = WINDOW.match(folder.name)
+        first, attempt = (match.group(1), int(match.group(2))) if match else (folder.name, 1)
+        key = folder.parent / first
+        if key not in last or attempt > last[key][0]:
+            last[key] = (attempt, folder)
+    return sorted(folder for _, folder in last.values())
+
+
+def deck_folders(build, cells):
     runs = build / "runs"
-    folders = sorted(runs.glob("*/measure/*/deck.sp")) + sorted(runs.glob("unseen/*/*/deck.sp"))
-    for path in folders:
-        text = path.read_text()
-        if TITLE.search(text):
-            yield ("unseen" if path.parts[-4] == "unseen" else "measure"), path.parent, text
+    found = []
+    for cell in cells:
+        for kind, base in (("measure", runs / cell / "measure"), ("unseen", runs / "unseen" / cell)):
+            folders = []
+            if base.is_dir():
+                folders = [folder for folder in base.iterdir()
+                           if folder.is_dir() and not (kind == "measure" and folder.name == PIN_DECKS)]
+            if not folders:
+                raise SpiceError(f"{base}: no delay deck of {cell}")
+            found += [(cell, kind, folder) for folder in last_windows(folders)]
+    return found
 
 
-def settle_deck(name, text, thresholds):
-    title = TITLE.search(text)
-    edge = OUTPUT_EDGE.search(text).group(1)
-    loads = [float(value) for _, value in LOAD.findall(text)]
-    slew, input_edge = float(title.group(6)), title.group(5)
-    ramp = thresholds.ramp(slew, input_edge)
-    window = float(TRAN.search(text).group(2))
-    longer = max(2 * window, T_START + ramp + 2e-9)
-    band = (1 - SETTLE_SHARE) * thresholds.vdd if edge == "rise" else SETTLE_SHARE * thresholds.vdd
-    text = TRAN.sub(lambda match: f".tran {match.group(1)} {longer:.6e} 0 {match.group(3)}", text)
+# ONE DECK WITH A LONGER WINDOW
+def number(text, folder, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise SpiceError(f"{folder}: {what} '{text}' is not a number") from None
+
+
+def read_deck(folder, cell):
+    path = folder / "deck.sp"
+    if not path.is_file():
+        raise SpiceError(f"{folder}: no deck.sp in this run folder")
+    text = path.read_text(errors="replace")
+    title, edge, tran = TITLE.search(text), OUTPUT_EDGE.search(text), TRAN.search(text)
+    loads = LOAD.findall(text)
+    missing = [what for what, present in (("title line", title), ("output edge", edge),
+                                          (".tran line", tran), ("load", loads),
+                                          (".end line", "\n.end\n" in text)) if not present]
+    if missing:
+        raise SpiceError(f"{folder}: not a delay deck the study can read, no {', '.join(missing)}")
+    if title.group(1) != cell:
+        raise SpiceError(f"{folder}: the deck is of {title.group(1)}, the folder of {cell}")
+    if [int(index) for index, _ in loads] != list(range(len(loads))):
+        raise SpiceError(f"{folder}: the loads are not numbered 0 to {len(loads) - 1}")
+    return {"text": text, "cell": cell, "arc": f"{title.group(2)}->{title.group(3)}",
+            "edge": edge.group(1), "input_edge": title.group(5),
+            "slew": number(title.group(6), folder, "slew"),
+            "loads": [number(value, folder, "load") for _, value in loads],
+            "window": number(tran.group(2), folder, "stop time")}
+
+
+def settle_deck(name, deck, thresholds):
+    ramp = thresholds.ramp(deck["slew"], deck["input_edge"])
+    longer = max(2 * deck["window"], T_START + ramp + 2e-9)
+    rail = thresholds.vdd if deck["edge"] == "rise" else 0.0
+    band = (1 - SETTLE_SHARE) * thresholds.vdd if deck["edge"] == "rise" else SETTLE_SHARE * thresholds.vdd
+    text = TRAN.sub(lambda match: f".tran {match.group(1)} {longer:.6e} 0 {match.group(3)}", deck["text"])
     text = AT.sub(f"at={longer - 1e-12:.6e}", text)
     measures = "\n".join(f".meas tran settle_{index} when v(o_{index})={band:.6g} cross=last"
-                         for index in range(len(loads)))
+                         for index in range(len(deck["loads"])))
     text = text.replace("\n.end\n", f"\n{measures}\n.end\n")
-    expect = ["tin"] + [f"settle_{index}" for index in range(len(loads))]
-    meta = {"cell": title.group(1), "arc": f"{title.group(2)}->{title.group(3)}", "edge": edge,
-            "input_edge": input_edge, "slew": slew, "loads": loads, "ramp": ramp}
+    expect = ["tin"] + [f"{quantity}_{index}" for index in range(len(deck["loads"]))
+                        for quantity in ("settle", "vend")]
+    meta = {key: deck[key] for key in ("cell", "arc", "edge", "input_edge", "slew", "loads")}
+    meta.update(ramp=ramp, rail=rail)
     return Deck(name=name, text=text, expect=expect, meta=meta)
+
+
+# SETTLING AGAINST THE KIT'S TRANSITION AND THE WINDOW
+def output_figures(meta, values, thresholds, table, where):
+    t_input = thresholds.input_time(meta["ramp"], meta["input_edge"])
+    t_end = T_START + meta["ramp"]
+    plan = plan_run(T_START, meta["ramp"], t_input, meta["slew"], meta["loads"], table)
+    points = kit_points(table, meta["slew"], meta["loads"]) if table is not None else None
+    figures = []
+    for index, load in enumerate(meta["loads"]):
+        # The last crossing of the band is a settling time only if the output stays inside it
+        if abs(values[f"vend_{index}"] - meta["rail"]) > SETTLE_SHARE * thresholds.vdd:
+            raise SpiceError(f"{where}: output {index} is not within {SETTLE_SHARE * 100:g} % of its "
+                             "rail at the end of the study's window")
+        settle = values[f"settle_{index}"]
+        need = None
+        if points is not None:
+            delay, transition = points[index]
+            need = (settle - t_input - delay) / transition
+        figures.append({"load": load, "need": need, "after": settle - t_end,
+                        "window": plan.t_stop - t_end, "late": settle > plan.t_stop,
+                        "fallback": plan.source == "fallback"})
+    return figures
+
+
+def summary(decks):
+    """Per cell and run kind, the greatest settling figures (the first on a tie) and every output
+    that settles after the method's window."""
+    rows, late = {}, []
+    for cell, kind, folder, figures in decks:
+        row = rows.setdefault((cell, kind), {"decks": 0, "outputs": 0, "fallback": 0, "late": 0,
+                                             "need": None, "after": None})
+        row["decks"] += 1
+        row["fallback"] += any(figure["fallback"] for figure in figures)
+        for figure in figures:
+            where = f"{folder} load {figure['load'] * 1e15:.3g} fF"
+            row["outputs"] += 1
+            for name in ("need", "after"):
+                if figure[name] is not None and (row[name] is None or figure[name] > row[name][0]):
+                    row[name] = (figure[name], where)
+            if figure["late"]:
+                row["late"] += 1
+                late.append((kind, cell, folder, figure))
+    return rows, late
 
 
 def main():
@@ -63,52 +157,51 @@ def main():
     build = Path(args.build)
     header = load_header(build / "kit" / "header.json")
     thresholds = Thresholds.from_header(header, CORNERS["typ"]["vdd"])
-    found = list(deck_runs(build))
-    if not found:
-        raise RuntimeError(f"no delay deck under {build / 'runs'}")
-    decks = [settle_deck(f"{kind}_{folder.parent.name}_{folder.name}", text, thresholds)
-             for kind, folder, text in found]
+    cells = build_cells(build)
+    found = deck_folders(build, cells)
+    decks = [settle_deck(f"{kind}_{cell}_{folder.name}", read_deck(folder, cell), thresholds)
+             for cell, kind, folder in found]
     values = run_batch(decks, build / "runs" / "study_settling")
 
-    # SETTLING AGAINST THE KIT'S TRANSITION AND THE WINDOW
-    rows = {}
-    for (kind, folder, _), deck, deck_values in zip(found, decks, values):
+    figures = []
+    for (cell, kind, folder), deck, deck_values in zip(found, decks, values):
         meta = deck.meta
-        table = kit_table(header, meta["cell"], meta["arc"], meta["edge"])
-        points = kit_points(table, meta["slew"], meta["loads"])
-        t_input = thresholds.input_time(meta["ramp"], meta["input_edge"])
-        plan = plan_run(T_START, meta["ramp"], t_input, meta["slew"], meta["loads"], table)
-        row = rows.setdefault((meta["cell"], kind), {"decks": 0, "outputs": 0, "late": 0,
-                                                     "need": (-1e9, ""), "after": (-1e9, "")})
-        row["decks"] += 1
-        for index, (delay, transition) in enumerate(points):
-            settle = deck_values[f"settle_{index}"]
-            where = f"{folder.name} load {meta['loads'][index] * 1e15:.3g} fF"
-            need = (settle - t_input - delay) / transition
-            after = settle - (T_START + meta["ramp"])
-            row["need"] = max(row["need"], (need, where))
-            row["after"] = max(row["after"], (after, where))
-            row["outputs"] += 1
-            row["late"] += settle > plan.t_stop
+        table = kit_table(header, cell, meta["arc"], meta["edge"])
+        where = f"{folder} (study run {deck.name})"
+        figures.append((cell, kind, folder.name, output_figures(meta, deck_values, thresholds, table, where)))
+    rows, late = summary(figures)
 
+    # REPORT
+    fallback = sum(row["fallback"] for row in rows.values())
     lines = [f"Generated by studies/settling.py at commit {commit_label()}; do not edit.",
              "",
-             f"Every delay deck under {build / 'runs'} ({len(decks)} decks) was run again with twice "
-             "its window, at least 2 ns past the ramp, and each output's settling time is its last "
-             f"entry into the {SETTLE_SHARE * 100:g} % band around its rail. The method's window ends "
+             f"Every delay deck of the build's {len(cells)} cells under runs/CELL/measure and "
+             f"runs/unseen/CELL ({len(decks)} decks, a repeated deck from its last window) was run "
+             "again with twice its window, at least 2 ns past the ramp. Each output's settling time "
+             f"is its last entry into the {SETTLE_SHARE * 100:g} % band around its rail, and the "
+             "output must still be inside the band at the end. The method's window ends "
              f"{MARGIN:g} kit transitions after the kit's 50 % crossing and at least "
              f"{FLOOR * 1e9:g} ns after the ramp.",
              "",
              "| Cell | Runs | Decks | Outputs | Largest settling after 50 % (kit transitions) "
              "| Largest settling after the ramp (ps) | Settled after the window |",
              "|---|---|---|---|---|---|---|"]
-    late = 0
     for (cell, kind), row in sorted(rows.items()):
-        late += row["late"]
-        lines.append(f"| {cell} | {kind} | {row['decks']} | {row['outputs']} "
-                     f"| {row['need'][0]:.2f} ({row['need'][1]}) "
+        need = f"{row['need'][0]:.2f} ({row['need'][1]})" if row["need"] else "no kit table"
+        lines.append(f"| {cell} | {kind} | {row['decks']} | {row['outputs']} | {need} "
                      f"| {row['after'][0] * 1e12:.0f} ({row['after'][1]}) | {row['late']} |")
-    lines += ["", f"Outputs that settle after the method's window: {late}."]
+    if fallback:
+        lines += ["", f"{fallback} decks had the fallback window. Their outputs count in the ramp "
+                  "and window columns and not in kit transitions."]
+    lines += ["", f"Outputs that settle after the method's window: {len(late)}."]
+    if late:
+        lines += ["",
+                  "| Runs | Cell | Run folder | Load (fF) | Settling after the ramp (ps) "
+                  "| Window after the ramp (ps) |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {kind} | {cell} | {folder} | {figure['load'] * 1e15:.3g} "
+                  f"| {figure['after'] * 1e12:.0f} | {figure['window'] * 1e12:.0f} |"
+                  for kind, cell, folder, figure in late]
     write_report(args.report, "\n".join(lines) + "\n")
     return 1 if late else 0
 
