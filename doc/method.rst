@@ -192,6 +192,30 @@ histograms`` reads that file after a sign-off run and writes doc/reports/referen
 type (cell_rise, cell_fall, rise_transition, fall_transition), a histogram of (ours - kit) / kit in
 bins of 2.5 %, the median and the worst entry with its cell, arc and index.
 
+Studies
+-------
+
+Three studies back the choices above. They are run from the project root once ``make check`` has
+run, and each writes a report under doc/reports/ that names the commit it was made at. Their decks
+run in build/runs/study_NAME, so a second run reads them from the run cache.
+
+- The step study runs inv_2 A to Y at every slew and load of its committed grid, both edges, with
+  the steps by phase, with the earlier rule and with a fixed 0.2 ps step. It fails when the steps
+  by phase move a delay by more than 0.05 ps or a transition by more than 0.2 ps against the fixed
+  step.
+- The settling study runs every delay deck of the build's cells again with twice its window (the
+  measure and unseen-point runs, a repeated deck from its last window). It lists every output that
+  settles after the method's window with its run folder, and fails on such an output, on a run
+  folder that holds no readable delay deck and on a cell without decks.
+- The table change study compares two written libraries entry by entry and runs every entry that
+  moved by more than 0.2 % again with a fixed 0.2 ps step.
+
+The commands are the following::
+
+   PYTHONPATH=$PWD .venv/bin/python studies/step_by_phase.py --report doc/reports/step_by_phase.md
+   PYTHONPATH=$PWD .venv/bin/python studies/settling.py --report doc/reports/settling.md
+   PYTHONPATH=$PWD .venv/bin/python studies/library_change.py --old OLD.lib --old-label "the build at COMMIT" --new build/lib/etalonlib_typ.lib --report doc/reports/library_change.md
+
 CI
 --
 

@@ -1,12 +1,3 @@
-"""Table entries that moved between two builds, against a fixed 0.2 ps step.
-
-Compares every delay and transition table of two written libraries entry by entry. Each entry that
-moved by more than 0.2 % is simulated again with the method's window and a fixed 0.2 ps step, and
-both builds are compared with that run. Run from the project root after `make lib`:
-
-    .venv/bin/python studies/library_change.py --old OLD.lib --old-label "the build of COMMIT" \\
-        --new build/lib/etalonlib_typ.lib --report doc/reports/library_change.md
-"""
 import argparse
 from pathlib import Path
 
