@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 from pathlib import Path
 
 from etalonlib.arcs import load_arcs
@@ -13,6 +14,19 @@ CELL = "sg13g2_inv_2"
 FIXED_STEP = 0.2e-12
 BOUND = {"delay": 0.05e-12, "transition": 0.2e-12}    # steps by phase against the fixed step
 FORMS = ("phase", "ramp", "fixed")
+OPTION_LINE = ".option num_threads=1\n"
+MIN_BREAK = 5e-5 * FIXED_STEP    # ngspice's breakpoint spacing without XSPICE
+
+
+def fixed_step_deck(deck):
+    """ngspice with XSPICE takes a least breakpoint spacing of 1e-10 of the maximum step, and with the
+    0.2 ps step the run of inv_2 rise at 485.1 ps failed as a time step too small on the end of the
+    ramp. The fixed form sets the spacing that ngspice takes without XSPICE, which changed no value
+    of the nine fixed decks that had run without it."""
+    if deck.text.count(OPTION_LINE) != 1:
+        raise SpiceError(f"{deck.name}: no single '{OPTION_LINE.strip()}' line to add minbreak to")
+    text = deck.text.replace(OPTION_LINE, f"{OPTION_LINE.strip()} minbreak={MIN_BREAK:.6g}\n")
+    return dataclasses.replace(deck, text=text)
 
 
 def largest_changes(read):
@@ -67,7 +81,8 @@ def main():
             ramp = thresholds.ramp(slew, edge["input_edge"])
             forms = {"phase": phase,
                      "ramp": delay_deck(**request, fixed_step=fine_step(ramp), name=phase.name + "_ramp"),
-                     "fixed": delay_deck(**request, fixed_step=FIXED_STEP, name=phase.name + "_fixed")}
+                     "fixed": fixed_step_deck(delay_deck(**request, fixed_step=FIXED_STEP,
+                                                         name=phase.name + "_fixed"))}
             cases.append((edge["output_edge"], slew, forms))
             decks += forms.values()
     values = iter(run_batch(decks, build / "runs" / "study_step_by_phase"))
@@ -91,8 +106,10 @@ def main():
              f"{len(loads)} loads from {loads[0] * 1e15:.3g} to {loads[-1] * 1e15:.3g} fF), both edges, "
              f"{len(decks)} ngspice runs. Every deck runs in three forms with the method's window: "
              "steps by phase (the method), one maximum step of a twentieth of the ramp over the whole "
-             f"window (the earlier rule), and a fixed {FIXED_STEP * 1e12:g} ps step. Each row gives the "
-             "largest change over the loads against the fixed step, in ps.",
+             f"window (the earlier rule), and a fixed {FIXED_STEP * 1e12:g} ps step. The fixed form sets "
+             f"ngspice's minbreak to {MIN_BREAK:g} s, because ngspice otherwise failed on a time step too "
+             "small at the end of one ramp. Each row gives the largest change over the loads against the "
+             "fixed step, in ps.",
              "",
              "| Output edge | Slew (ps) | Delay, by phase | Transition, by phase "
              "| Delay, ramp rule | Transition, ramp rule |",

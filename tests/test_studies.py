@@ -8,7 +8,7 @@ from etalonlib.liberty import LibertyError
 from etalonlib.liberty.timing import library_tables
 from etalonlib.measure.nldm import T_START, Thresholds
 from etalonlib.measure.window import plan_run
-from etalonlib.spice import SpiceError
+from etalonlib.spice import Deck, SpiceError
 
 
 def study(name):
@@ -21,6 +21,7 @@ def study(name):
 library_change = study("library_change")
 SLEWS, LOADS = np.array([1e-11, 1e-10]), np.array([1e-15, 1e-14])
 OLD = np.array([[10e-12, 20e-12], [30e-12, 40e-12]])
+DECK = (ROOT / "tests" / "cases" / "settling" / "delay_deck.sp").read_text()
 
 
 def tables(values, slews=SLEWS):
@@ -99,9 +100,20 @@ def test_step_bound_holds_at_the_bound_and_not_just_past_it(delay, transition, w
     assert step_by_phase.within_bound(worst) is within
 
 
+def test_fixed_step_deck_sets_the_breakpoint_spacing_once():
+    deck = step_by_phase.fixed_step_deck(Deck(name="fixed", text=DECK, expect=[]))
+    assert ".option num_threads=1 minbreak=1e-17\n" in deck.text
+    assert deck.text.replace(" minbreak=1e-17", "") == DECK
+
+
+def test_fixed_step_deck_without_its_option_line_fails():
+    with pytest.raises(SpiceError, match="fixed: no single '.option num_threads=1' line"):
+        step_by_phase.fixed_step_deck(Deck(name="fixed", text=DECK.replace(".option num_threads=1\n", ""),
+                                           expect=[]))
+
+
 # SETTLING STUDY
 settling = study("settling")
-DECK = (ROOT / "tests" / "cases" / "settling" / "delay_deck.sp").read_text()
 CELL = "sg13g2_inv_2"
 
 
@@ -155,7 +167,8 @@ def test_settling_study_fails_without_a_cell_list(tmp_path):
     ("* etalonlib delay", "title line"),
     ("when v(o_0)=", "output edge"),
     (".tran ", ".tran line"),
-    ("cload_", "load")])
+    ("cload_", "load"),
+    (".option", "single .option line")])
 def test_settling_study_fails_on_a_garbled_deck_naming_its_folder(tmp_path, line, missing):
     garbled = "\n".join(text for text in DECK.splitlines() if line not in text) + "\n"
     run_folders(tmp_path, ["garbled"], garbled)
@@ -187,7 +200,9 @@ def test_settling_deck_doubles_the_window_and_measures_the_last_band_crossing(tm
     assert (deck["edge"], deck["input_edge"], deck["slew"]) == ("rise", "fall", 50e-12)
     assert deck["loads"] == [1e-15, 1e-13]
     study_deck = settling.settle_deck("study", deck, study_thresholds())
-    assert ".tran 1e-12 2.020666e-08 0 4.166667e-12" in study_deck.text
+    assert ".option num_threads=1 minbreak=2.08333e-16\n" in study_deck.text
+    assert ("vend_break end_break 0 pwl(0 0 2.019624e-08 0)\n"
+            ".tran 1e-12 2.020666e-08 0 4.166667e-12") in study_deck.text
     assert ".meas tran vend_1 find v(o_1) at=2.020566e-08" in study_deck.text
     assert ".meas tran settle_1 when v(o_1)=1.1988 cross=last\n.end\n" in study_deck.text
     assert study_deck.meta["rail"] == 1.2
@@ -218,13 +233,16 @@ def test_settling_study_fails_on_an_output_just_outside_the_band_at_its_end():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_settling_summary_takes_the_greatest_in_either_order(order):
-    decks = [(CELL, "measure", "slow_need", [{"load": 1e-15, "need": 9.0, "after": 1e-9, "late": False,
-                                              "fallback": False}]),
-             (CELL, "measure", "slow_after", [{"load": 2e-15, "need": 3.0, "after": 3e-9, "late": True,
-                                               "fallback": False, "window": 2e-9}])][::order]
+def test_settling_summary_takes_the_greatest_and_least_in_either_order(order):
+    decks = [(CELL, "measure", "slow_need", [{"load": 1e-15, "need": 9.0, "after": 1e-9, "window": 1.5e-9,
+                                              "late": False, "fallback": False}]),
+             (CELL, "measure", "slow_after", [{"load": 2e-15, "need": 3.0, "after": 3e-9, "window": 2e-9,
+                                               "late": True, "fallback": False}]),
+             (CELL, "measure", "late", [{"load": 3e-15, "need": 2.0, "after": 2e-9, "window": 1.8e-9,
+                                          "late": True, "fallback": False}])][::order]
     rows, late = settling.summary(decks)
     row = rows[(CELL, "measure")]
     assert row["need"] == (9.0, "slow_need load 1 fF") and row["after"] == (3e-9, "slow_after load 2 fF")
-    assert (row["decks"], row["outputs"], row["late"]) == (2, 2, 1)
-    assert [entry[2] for entry in late] == ["slow_after"]
+    assert row["closest"][0] == pytest.approx(1e-9) and row["closest"][1] == "slow_after load 2 fF"
+    assert (row["decks"], row["outputs"], row["late"]) == (3, 3, 2)
+    assert sorted(entry[2] for entry in late) == ["late", "slow_after"]
