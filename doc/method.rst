@@ -103,12 +103,12 @@ one input ramp. The definitions are the following.
   per run, so the finer phases are set by breakpoints of a dummy source, one every 2.5 fine steps,
   after each of which ngspice restarts with a tenth of the interval. A fallback deck keeps one
   maximum step of a twentieth of the ramp over its whole window.
-- Against a fixed 0.2 ps step, on inv_2 A to Y at every slew of its grid and the nine seeded loads,
-  both edges, the steps by phase move delays by at most 0.028 ps and transitions by at most
-  0.090 ps (doc/reports/step_by_phase.md, made by studies/step_by_phase.py). The earlier rule of
-  one maximum step of a twentieth of the ramp over the whole window moved transitions by up to
-  0.604 ps at 57.6 ps, a slew that its own study had not run, so tables of the light loads moved
-  when the rule changed (doc/reports/library_change.md, made by studies/library_change.py).
+- Against a fixed 0.2 ps step, on inv_2 A to Y at every slew and load of its grid, both edges, the
+  steps by phase move delays by at most 0.030 ps and transitions by at most 0.090 ps
+  (doc/reports/step_by_phase.md, made by studies/step_by_phase.py). The earlier rule of one maximum
+  step of a twentieth of the ramp over the whole window moves transitions by up to 0.604 ps at
+  57.6 ps, a slew that its own study had not run, so tables of the light loads moved when the rule
+  changed (doc/reports/library_change.md, made by studies/library_change.py).
 
 All of a cell's decks run in one pool of ngspice workers, longest first, with the pin capacitance
 decks queued ahead of them. A repeat is queued as soon as its first run is read, so no worker waits
@@ -209,6 +209,12 @@ run in build/runs/study_NAME, so a second run reads them from the run cache.
   folder that holds no readable delay deck and on a cell without decks.
 - The table change study compares two written libraries entry by entry and runs every entry that
   moved by more than 0.2 % again with a fixed 0.2 ps step.
+
+A run of many equal steps can reach a point a hair short of a breakpoint or of its stop time
+(8e-22 s short in one settling run), and ngspice then fails on a time step too small. The
+fixed-step runs of the step study therefore set ngspice's minbreak to 5e-5 of the step. Every run
+of the settling study does the same with its maximum step and also has a breakpoint 2.5 maximum
+steps before its stop time.
 
 The commands are the following::
 

@@ -12,9 +12,12 @@ TITLE = re.compile(r"^\* etalonlib delay (\S+) (\S+) to (\S+) (\S+) input (rise|
 OUTPUT_EDGE = re.compile(r"^\.meas tran t\d+_0 when v\(o_0\)=\S+ (rise|fall)=1$", re.M)
 LOAD = re.compile(r"^cload_(\d+) \S+ 0 (\S+)$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
+OPTION = re.compile(r"^\.option (.+)$", re.M)
 AT = re.compile(r"at=\S+")
 WINDOW = re.compile(r"^(.+)_window(\d+)$")    # a later settling window of a deck
 PIN_DECKS = "pincap"
+END_BREAK = 2.5      # maximum steps before the stop time
+MIN_BREAK = 5e-5     # of the maximum step, ngspice's breakpoint spacing without XSPICE
 
 
 # DECKS OF THE BUILD
@@ -73,6 +76,7 @@ def read_deck(folder, cell):
     loads = LOAD.findall(text)
     missing = [what for what, present in (("title line", title), ("output edge", edge),
                                           (".tran line", tran), ("load", loads),
+                                          ("single .option line", len(OPTION.findall(text)) == 1),
                                           (".end line", "\n.end\n" in text)) if not present]
     if missing:
         raise SpiceError(f"{folder}: not a delay deck the study can read, no {', '.join(missing)}")
@@ -84,7 +88,8 @@ def read_deck(folder, cell):
             "edge": edge.group(1), "input_edge": title.group(5),
             "slew": number(title.group(6), folder, "slew"),
             "loads": [number(value, folder, "load") for _, value in loads],
-            "window": number(tran.group(2), folder, "stop time")}
+            "window": number(tran.group(2), folder, "stop time"),
+            "max_step": number(tran.group(3), folder, "maximum step")}
 
 
 def settle_deck(name, deck, thresholds):
@@ -92,8 +97,17 @@ def settle_deck(name, deck, thresholds):
     longer = max(2 * deck["window"], T_START + ramp + 2e-9)
     rail = thresholds.vdd if deck["edge"] == "rise" else 0.0
     band = (1 - SETTLE_SHARE) * thresholds.vdd if deck["edge"] == "rise" else SETTLE_SHARE * thresholds.vdd
-    text = TRAN.sub(lambda match: f".tran {match.group(1)} {longer:.6e} 0 {match.group(3)}", deck["text"])
-    text = AT.sub(f"at={longer - 1e-12:.6e}", text)
+    text = AT.sub(f"at={longer - 1e-12:.6e}", deck["text"])
+
+    # Thousands of maximum steps can end a few hundred ULPs short of the stop time, and ngspice then
+    # fails on a time step too small (a21oi_1 A2 fall at 2507.4 ps). A breakpoint shortly before the
+    # stop makes the last steps ones cut to fit, and minbreak lets ngspice drop that breakpoint when
+    # a step lands just short of it.
+    end_break = longer - END_BREAK * deck["max_step"]
+    text = OPTION.sub(lambda match: f".option {match.group(1)} minbreak={MIN_BREAK * deck['max_step']:.6g}",
+                      text)
+    text = TRAN.sub(lambda match: f"vend_break end_break 0 pwl(0 0 {end_break:.6e} 0)\n"
+                                  f".tran {match.group(1)} {longer:.6e} 0 {match.group(3)}", text)
     measures = "\n".join(f".meas tran settle_{index} when v(o_{index})={band:.6g} cross=last"
                          for index in range(len(deck["loads"])))
     text = text.replace("\n.end\n", f"\n{measures}\n.end\n")
@@ -128,20 +142,21 @@ def output_figures(meta, values, thresholds, table, where):
 
 
 def summary(decks):
-    """Per cell and run kind, the greatest settling figures (the first on a tie) and every output
-    that settles after the method's window."""
+    """Per cell and run kind, the greatest settling figures and the least time from settling to the
+    window's end (the first on a tie), and every output that settles after the method's window."""
     rows, late = {}, []
     for cell, kind, folder, figures in decks:
         row = rows.setdefault((cell, kind), {"decks": 0, "outputs": 0, "fallback": 0, "late": 0,
-                                             "need": None, "after": None})
+                                             "need": None, "after": None, "closest": None})
         row["decks"] += 1
         row["fallback"] += any(figure["fallback"] for figure in figures)
         for figure in figures:
             where = f"{folder} load {figure['load'] * 1e15:.3g} fF"
             row["outputs"] += 1
-            for name in ("need", "after"):
-                if figure[name] is not None and (row[name] is None or figure[name] > row[name][0]):
-                    row[name] = (figure[name], where)
+            for name, value in (("need", figure["need"]), ("after", figure["after"]),
+                                ("closest", figure["after"] - figure["window"])):
+                if value is not None and (row[name] is None or value > row[name][0]):
+                    row[name] = (value, where)
             if figure["late"]:
                 row["late"] += 1
                 late.append((kind, cell, folder, figure))
@@ -181,15 +196,19 @@ def main():
              f"is its last entry into the {SETTLE_SHARE * 100:g} % band around its rail, and the "
              "output must still be inside the band at the end. The method's window ends "
              f"{MARGIN:g} kit transitions after the kit's 50 % crossing and at least "
-             f"{FLOOR * 1e9:g} ns after the ramp.",
+             f"{FLOOR * 1e9:g} ns after the ramp. Each run also has a breakpoint {END_BREAK:g} maximum "
+             f"steps before its stop time and ngspice's minbreak at {MIN_BREAK:g} of its maximum step, "
+             "because ngspice otherwise failed on a time step too small at the stop time of one run.",
              "",
              "| Cell | Runs | Decks | Outputs | Largest settling after 50 % (kit transitions) "
-             "| Largest settling after the ramp (ps) | Settled after the window |",
-             "|---|---|---|---|---|---|---|"]
+             "| Largest settling after the ramp (ps) | Least time from settling to the window's end (ps) "
+             "| Settled after the window |",
+             "|---|---|---|---|---|---|---|---|"]
     for (cell, kind), row in sorted(rows.items()):
         need = f"{row['need'][0]:.2f} ({row['need'][1]})" if row["need"] else "no kit table"
         lines.append(f"| {cell} | {kind} | {row['decks']} | {row['outputs']} | {need} "
-                     f"| {row['after'][0] * 1e12:.0f} ({row['after'][1]}) | {row['late']} |")
+                     f"| {row['after'][0] * 1e12:.0f} ({row['after'][1]}) "
+                     f"| {-row['closest'][0] * 1e12:.0f} ({row['closest'][1]}) | {row['late']} |")
     if fallback:
         lines += ["", f"{fallback} decks had the fallback window. Their outputs count in the ramp "
                   "and window columns and not in kit transitions."]
