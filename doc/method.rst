@@ -1,5 +1,5 @@
 Characterisation method
-=======================
+================
 
 We characterise at the typical corner: process tt from cornerMOSlv.lib (section mos_tt), 1.2 V and
 25 C, the conditions of the shipped header sg13g2_stdcell_typ_1p20V_25C. Units, thresholds, slew
@@ -111,12 +111,12 @@ one input ramp. The definitions are the following.
   per run, so the finer phases are set by breakpoints of a dummy source, one every 2.5 fine steps,
   after each of which ngspice restarts with a tenth of the interval. A fallback deck keeps one
   maximum step of a twentieth of the ramp over its whole window.
-- Against a fixed 0.2 ps step, on inv_2 A to Y at every slew of its grid and the nine seeded loads,
-  both edges, the steps by phase move delays by at most 0.028 ps and transitions by at most
-  0.090 ps (doc/reports/step_by_phase.md, made by studies/step_by_phase.py). The earlier rule of
-  one maximum step of a twentieth of the ramp over the whole window moved transitions by up to
-  0.604 ps at 57.6 ps, a slew that its own study had not run, so tables of the light loads moved
-  when the rule changed (doc/reports/library_change.md, made by studies/library_change.py).
+- Against a fixed 0.2 ps step, on inv_2 A to Y at every slew and load of its grid, both edges, the
+  steps by phase move delays by at most 0.030 ps and transitions by at most 0.090 ps
+  (doc/reports/step_by_phase.md, made by studies/step_by_phase.py). The earlier rule of one maximum
+  step of a twentieth of the ramp over the whole window moves transitions by up to 0.604 ps at
+  57.6 ps, a slew that its own study had not run, so tables of the light loads moved when the rule
+  changed (doc/reports/library_change.md, made by studies/library_change.py).
 
 All of a cell's decks run in one pool of ngspice workers, longest first, with the pin capacitance
 decks queued ahead of them. A repeat is queued as soon as its first run is read, so no worker waits
@@ -225,6 +225,36 @@ CSV, a kit table on another index than the kit's default group, and a missing or
 measurement or arcs record fail the step. Where the kit has no state
 group for our state (the data inputs of sg13g2_mux2_1, which the kit writes as one group), the row
 says so.
+
+Studies
+-------
+
+Three studies back the choices above. They are run from the project root once ``make check`` has
+run, and each writes a report under doc/reports/ that names the commit it was made at. Their decks
+run in build/runs/study_NAME, so a second run reads them from the run cache.
+
+- The step study runs inv_2 A to Y at every slew and load of its committed grid, both edges, with
+  the steps by phase, with the earlier rule and with a fixed 0.2 ps step. It fails when the steps
+  by phase move a delay by more than 0.05 ps or a transition by more than 0.2 ps against the fixed
+  step.
+- The settling study runs every delay deck of the build's cells again with twice its window (the
+  measure and unseen-point runs, a repeated deck from its last window). It lists every output that
+  settles after the method's window with its run folder, and fails on such an output, on a run
+  folder that holds no readable delay deck and on a cell without decks.
+- The table change study compares two written libraries entry by entry and runs every entry that
+  moved by more than 0.2 % again with a fixed 0.2 ps step.
+
+A run of many equal steps can reach a point a hair short of a breakpoint or of its stop time
+(8e-22 s short in one settling run), and ngspice then fails on a time step too small. The
+fixed-step runs of the step study therefore set ngspice's minbreak to 5e-5 of the step. Every run
+of the settling study does the same with its maximum step and also has a breakpoint 2.5 maximum
+steps before its stop time.
+
+The commands are the following::
+
+   PYTHONPATH=$PWD .venv/bin/python studies/step_by_phase.py --report doc/reports/step_by_phase.md
+   PYTHONPATH=$PWD .venv/bin/python studies/settling.py --report doc/reports/settling.md
+   PYTHONPATH=$PWD .venv/bin/python studies/library_change.py --old OLD.lib --old-label "the build at COMMIT" --new build/lib/etalonlib_typ.lib --report doc/reports/library_change.md
 
 CI
 --

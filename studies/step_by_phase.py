@@ -1,29 +1,53 @@
-"""Time step by phase against a fixed 0.2 ps step.
-
-Runs sg13g2_inv_2 A to Y at every slew of its committed grid and the nine seeded loads, both edges,
-in three forms with the same window: the method's steps by phase, the earlier rule of one maximum
-step of a twentieth of the ramp over the whole window, and a fixed 0.2 ps step. Writes the largest
-changes against the fixed step. Run from the project root after `make lib`:
-
-    .venv/bin/python studies/step_by_phase.py --build build --report doc/reports/step_by_phase.md
-"""
 import argparse
+import dataclasses
 from pathlib import Path
 
 from etalonlib.arcs import load_arcs
 from etalonlib.kit import CORNERS, kit_table, load_header
 from etalonlib.measure.cell import arc_key, load_grid
-from etalonlib.measure.grid import seed_loads
 from etalonlib.measure.nldm import Thresholds, delay_deck, read_delay_values
 from etalonlib.measure.window import fine_step
 from etalonlib.reports import commit_label, write_report
-from etalonlib.spice import run_batch
+from etalonlib.spice import SpiceError, run_batch
 
 CELL = "sg13g2_inv_2"
 FIXED_STEP = 0.2e-12
-ISSUE_SLEWS = (18.6e-12, 329.4e-12, 2507.4e-12)
-BOUND = {"delay": 0.05e-12, "transition": 0.2e-12}
+BOUND = {"delay": 0.05e-12, "transition": 0.2e-12}    # steps by phase against the fixed step
 FORMS = ("phase", "ramp", "fixed")
+OPTION_LINE = ".option num_threads=1\n"
+MIN_BREAK = 5e-5 * FIXED_STEP    # ngspice's breakpoint spacing without XSPICE
+
+
+def fixed_step_deck(deck):
+    """ngspice with XSPICE takes a least breakpoint spacing of 1e-10 of the maximum step, and with the
+    0.2 ps step the run of inv_2 rise at 485.1 ps failed as a time step too small on the end of the
+    ramp. The fixed form sets the spacing that ngspice takes without XSPICE, which changed no value
+    of the nine fixed decks that had run without it."""
+    if deck.text.count(OPTION_LINE) != 1:
+        raise SpiceError(f"{deck.name}: no single '{OPTION_LINE.strip()}' line to add minbreak to")
+    text = deck.text.replace(OPTION_LINE, f"{OPTION_LINE.strip()} minbreak={MIN_BREAK:.6g}\n")
+    return dataclasses.replace(deck, text=text)
+
+
+def largest_changes(read):
+    """Largest change over the loads of the steps by phase and of the ramp rule against the fixed step."""
+    return {(form, quantity): max(abs(value[quantity] - fixed[quantity])
+                                  for value, fixed in zip(read[form], read["fixed"], strict=True))
+            for form in ("phase", "ramp") for quantity in BOUND}
+
+
+def worst_rows(rows):
+    """The row of the greatest change by phase of each quantity, the first on a tie."""
+    worst = {}
+    for quantity in BOUND:
+        for row in rows:
+            if quantity not in worst or row[("phase", quantity)] > worst[quantity][("phase", quantity)]:
+                worst[quantity] = row
+    return worst
+
+
+def within_bound(worst):
+    return all(worst[quantity][("phase", quantity)] <= BOUND[quantity] for quantity in BOUND)
 
 
 def main():
@@ -39,9 +63,10 @@ def main():
     record = load_arcs(build / "arcs" / f"{CELL}.json")
     arc = record["arcs"][0]
     key = arc_key(arc)
-    slews = load_grid(Path(args.grids) / f"{CELL}.json", CELL)["arcs"][key]["slews"]
+    grid = load_grid(Path(args.grids) / f"{CELL}.json", CELL)["arcs"][key]
+    slews = [float(slew) for slew in grid["slews"]]
+    loads = [float(load) for load in grid["loads"]]
     netlist = (build / "netlists" / f"{CELL}.sp").resolve()
-    loads = seed_loads(header["cells"][CELL]["indices"][key]["loads"])
 
     # THREE FORMS OF EACH DECK
     cases, decks = [], []
@@ -56,7 +81,8 @@ def main():
             ramp = thresholds.ramp(slew, edge["input_edge"])
             forms = {"phase": phase,
                      "ramp": delay_deck(**request, fixed_step=fine_step(ramp), name=phase.name + "_ramp"),
-                     "fixed": delay_deck(**request, fixed_step=FIXED_STEP, name=phase.name + "_fixed")}
+                     "fixed": fixed_step_deck(delay_deck(**request, fixed_step=FIXED_STEP,
+                                                         name=phase.name + "_fixed"))}
             cases.append((edge["output_edge"], slew, forms))
             decks += forms.values()
     values = iter(run_batch(decks, build / "runs" / "study_step_by_phase"))
@@ -68,24 +94,22 @@ def main():
         for form in FORMS:
             read[form] = read_delay_values(forms[form], next(values), thresholds, forms[form].name)
             if read[form] is None:
-                raise RuntimeError(f"{forms[form].name}: output not settled in the method's window")
-        row = {"edge": edge, "slew": slew}
-        for form in ("phase", "ramp"):
-            for quantity in ("delay", "transition"):
-                row[(form, quantity)] = max(abs(a[quantity] - b[quantity])
-                                            for a, b in zip(read[form], read["fixed"]))
-        rows.append(row)
+                raise SpiceError(f"{forms[form].name}: output not settled in the method's window")
+        rows.append({"edge": edge, "slew": slew, **largest_changes(read)})
+    worst = worst_rows(rows)
+    verdict = within_bound(worst)
 
-    worst = {quantity: max(row[("phase", quantity)] for row in rows
-                           if any(abs(row["slew"] - slew) < 1e-15 for slew in ISSUE_SLEWS))
-             for quantity in BOUND}
+    # REPORT
     lines = [f"Generated by studies/step_by_phase.py at commit {commit_label()}; do not edit.",
              "",
-             f"{CELL} {key}, {len(loads)} seeded loads per deck ({loads[0] * 1e15:.3g} to "
-             f"{loads[-1] * 1e15:.3g} fF), {len(decks)} ngspice runs. Every deck runs in three forms "
-             "with the method's window: steps by phase (the method), one maximum step of a twentieth "
-             f"of the ramp over the whole window (the earlier rule), and a fixed {FIXED_STEP * 1e12:g} ps "
-             "step. Each row gives the largest change over the loads against the fixed step, in ps.",
+             f"{CELL} {key} at every slew and load of its committed grid ({len(slews)} slews, "
+             f"{len(loads)} loads from {loads[0] * 1e15:.3g} to {loads[-1] * 1e15:.3g} fF), both edges, "
+             f"{len(decks)} ngspice runs. Every deck runs in three forms with the method's window: "
+             "steps by phase (the method), one maximum step of a twentieth of the ramp over the whole "
+             f"window (the earlier rule), and a fixed {FIXED_STEP * 1e12:g} ps step. The fixed form sets "
+             f"ngspice's minbreak to {MIN_BREAK:g} s, because ngspice otherwise failed on a time step too "
+             "small at the end of one ramp. Each row gives the largest change over the loads against the "
+             "fixed step, in ps.",
              "",
              "| Output edge | Slew (ps) | Delay, by phase | Transition, by phase "
              "| Delay, ramp rule | Transition, ramp rule |",
@@ -95,14 +119,13 @@ def main():
                      + "".join(f"| {row[(form, quantity)] * 1e12:.3f} "
                                for form in ("phase", "ramp") for quantity in ("delay", "transition"))
                      + "|")
-    verdict = all(worst[quantity] <= BOUND[quantity] for quantity in BOUND)
+    found = [f"{quantity}s by at most {worst[quantity][('phase', quantity)] * 1e12:.3f} ps "
+             f"({worst[quantity]['edge']} at {worst[quantity]['slew'] * 1e12:.1f} ps, "
+             f"bound {BOUND[quantity] * 1e12:g} ps)" for quantity in BOUND]
     lines += ["",
-              f"At {', '.join(f'{slew * 1e12:g}' for slew in ISSUE_SLEWS)} ps the steps by phase move "
-              f"delays by at most {worst['delay'] * 1e12:.3f} ps (bound {BOUND['delay'] * 1e12:g} ps) and "
-              f"transitions by at most {worst['transition'] * 1e12:.3f} ps "
-              f"(bound {BOUND['transition'] * 1e12:g} ps): {'within' if verdict else 'NOT within'} both bounds."]
-    text = "\n".join(lines) + "\n"
-    write_report(args.report, text)
+              f"Over every slew and both edges the steps by phase move {found[0]} and {found[1]}, "
+              f"{'within' if verdict else 'NOT within'} both bounds."]
+    write_report(args.report, "\n".join(lines) + "\n")
     return 0 if verdict else 1
 
 
