@@ -602,6 +602,22 @@ names the tests or the run that show the repair.
      - tests/test_spice.py: test_key_takes_an_include_by_content_not_by_path; CI time of the
        faults check.
 
+Open after this review:
+
+- Sign-off's reference check takes, for a group without ``when``, the slowest of the kit's state
+  groups at each entry, not the kit's own default group. In the sign-off run of this review the
+  entry (0, 0) of xnor2_1 A cell_fall has a kit value of 71.19 ps, the kit's ``B`` group, while the
+  kit's default group, a copy of its ``!B`` group, has 48.44 ps. Our default group copies ``!B``
+  as well (47.31 ps), so that entry reads -33.5 % in the reference check and -2.3 % against the
+  kit's group of the same state. This follows the rule in sign-off's help (a delay is that of the
+  slowest state its ``when`` allows). The reference check passes, and the histogram report gives
+  both errors.
+- The studies' own decks twice stopped on an ngspice time step too small, at a breakpoint or a
+  stop time reached a hair short (1 of 884 settling runs, 1 of 78 fixed-step runs), and set
+  minbreak to avoid it. No delay deck of the method has stopped so, and one that did would fail the
+  build naming its folder. The decks keep their text for now, because a change to delay.sp runs
+  every deck again.
+
 The second round of the plan review (rows 12 to 18 of the plan's review) is covered as follows.
 
 .. list-table::
