@@ -565,10 +565,14 @@ names the tests or the run that show the repair.
      - doc/reports/step_by_phase.md and settling.md were made at 24537ca, before inv_2 had 13
        slews and before five of the eight cells existed.
      - medium
-     - Both studies run again on the landed build: the step study at every slew and load of
-       inv_2's current grid, the settling study on every delay deck of all eight cells (measure
-       and unseen). Each report names its commit.
-     - doc/reports/step_by_phase.md, doc/reports/settling.md.
+     - Both studies ran again at 99ab864: the step study at every slew and load of inv_2's
+       current grid (13 by 13, 78 runs), the settling study on every delay deck of all eight
+       cells (484 measure and 400 unseen decks). No output settles after its window; the least
+       margin is 234 ps (nor2_1 B rise at 22.5 ps and 23.4 fF, unseen). The steps by phase move
+       delays by at most 0.030 ps and transitions by at most 0.090 ps. Each report names its
+       commit, and no later commit changes a deck, a grid or the writer.
+     - doc/reports/step_by_phase.md, doc/reports/settling.md; tests/test_studies.py for the
+       deck reader of the settling study.
    * - E6
      - The README said that state-dependent arcs have a default group while the release left all
        six out, and row 6 named runs that compared no default group.
