@@ -196,13 +196,22 @@ def cmd_unseen(args):
         kept = dict(record, arcs=[arc for arc in record["arcs"] if arc_key(arc) not in omit])
         measured, count, repeated = heldout_points(cell, kept, grid, header,
                                                    Path(args.build) / "runs" / "unseen", args.corner)
-        copied = {arc_key(arc): default_state(arc) for arc in meas["arcs"] if len(arc["states"]) > 1}
-        points += measured + default_group_points(measured, kept, cell, copied)
+        # The copied state is found by its side state, so that the two files need not list states alike
+        chosen = {arc_key(arc): arc["states"][default_state(arc)]["side"]
+                  for arc in meas["arcs"] if len(arc["states"]) > 1}
+        copied = {}
         for arc in kept["arcs"]:
-            if arc_key(arc) in copied:
-                side = arc["states"][copied[arc_key(arc)]]["side"]
-                copied_lines.append(f"| {group_key(cell, arc['pin'], arc['related_pin'])} "
-                                    f"| {' '.join(f'{pin}={value}' for pin, value in side.items())} |")
+            if arc_key(arc) not in chosen:
+                continue
+            sides = [state["side"] for state in arc["states"]]
+            side = chosen[arc_key(arc)]
+            if side not in sides:
+                raise kitmod.KitError(f"{cell} {arc_key(arc)}: the measurements copy state {side}, "
+                                      "which the arcs record does not hold")
+            copied[arc_key(arc)] = sides.index(side)
+            copied_lines.append(f"| {group_key(cell, arc['pin'], arc['related_pin'])} "
+                                f"| {' '.join(f'{pin}={value}' for pin, value in side.items())} |")
+        points += measured + default_group_points(measured, kept, cell, copied)
         decks += count
         repeats += repeated
     write_json(Path(args.build) / "unseen" / f"{args.corner}.json", {"points": points})

@@ -76,6 +76,20 @@ def test_default_group_of_the_copied_state_passes(tmp_path, state_build, capsys)
     assert "unseen-point gate passed" in capsys.readouterr().out
 
 
+def test_copied_state_is_found_by_its_side_state(tmp_path, state_build, capsys):
+    # The measurements list the states of A->Y in the other order than the arcs record
+    meas = state_meas()
+    meas["arcs"][0]["states"].reverse()
+    assert model(state_build, meas) == 0
+    assert run_unseen(tmp_path, state_build) == 0
+    assert "| cell_x/Y/A | B=0 |" in (tmp_path / "unseen.md").read_text()
+
+    meas["arcs"][0]["states"][1]["side"] = {"B": 2}
+    assert model(state_build, meas) == 0
+    assert run_unseen(tmp_path, state_build) == 1
+    assert "copy state {'B': 2}, which the arcs record does not hold" in capsys.readouterr().err
+
+
 def test_writer_that_copies_the_second_state_fails(tmp_path, state_build, capsys):
     assert model(state_build, state_meas()) == 0
 
