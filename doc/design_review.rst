@@ -521,6 +521,7 @@ names the tests or the run that show the repair.
        test_several_states_write_when_and_a_non_unate_default_group,
        test_default_group_of_a_unate_arc_keeps_the_sense_of_its_states;
        tests/test_default_groups.py: test_default_group_of_the_copied_state_passes,
+       test_copied_state_is_found_by_its_side_state,
        test_writer_that_copies_the_second_state_fails (applies the deliberate test bug
        tests/cases/default_second_state.patch to a copy of the package); tests/test_defaults.py;
        ``make unseen`` and ``signoff run`` in CI.
