@@ -137,11 +137,7 @@ def arc_name(pin, related_pin):
 
 def largest(errors):
     """The error of largest magnitude, with its sign; a tie keeps the first."""
-    found = errors[0]
-    for error in errors[1:]:
-        if abs(error) > abs(found):
-            found = error
-    return found
+    return max(errors, key=abs)
 
 
 def _summary(errors):
@@ -384,11 +380,7 @@ def defaults_section(rows):
 # REPORT
 def worst(entries):
     """Entry of the largest |error|; a tie keeps the first."""
-    found = entries[0]
-    for entry in entries[1:]:
-        if abs(entry.error_pct) > abs(found.error_pct):
-            found = entry
-    return found
+    return max(entries, key=lambda entry: abs(entry.error_pct))
 
 
 def _section(table, entries):

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from etalonlib.kit import CORNERS, kit_table, load_header
-from etalonlib.measure.nldm import SETTLE_SHARE, T_START, Thresholds
+from etalonlib.measure.nldm import SETTLE_SHARE, T_START, Thresholds, window_of
 from etalonlib.measure.window import FLOOR, MARGIN, kit_points, plan_run
 from etalonlib.reports import commit_label, write_report
 from etalonlib.spice import Deck, SpiceError, run_batch
@@ -14,7 +14,6 @@ LOAD = re.compile(r"^cload_(\d+) \S+ 0 (\S+)$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+) 0 (\S+)$", re.M)
 OPTION = re.compile(r"^\.option (.+)$", re.M)
 AT = re.compile(r"at=\S+")
-WINDOW = re.compile(r"^(.+)_window(\d+)$")    # a later settling window of a deck
 PIN_DECKS = "pincap"
 END_BREAK = 2.5      # maximum steps before the stop time
 MIN_BREAK = 5e-5     # of the maximum step, ngspice's breakpoint spacing without XSPICE
@@ -36,8 +35,7 @@ def last_windows(folders):
     longest run."""
     last = {}
     for folder in folders:
-        match = WINDOW.match(folder.name)
-        first, attempt = (match.group(1), int(match.group(2))) if match else (folder.name, 1)
+        first, attempt = window_of(folder.name)
         key = folder.parent / first
         if key not in last or attempt > last[key][0]:
             last[key] = (attempt, folder)

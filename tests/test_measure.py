@@ -418,3 +418,9 @@ def test_capcheck_report_rows(tmp_path, capsys):
     assert "| sg13g2_xnor2_1 | B | A=1 | 4.6177 | 591 | 4.7151 | 4.8008 | +3.97 (fall) | yes |" in text
     assert "| sg13g2_xnor2_1 | B | A=0 | 5.5000 | 121 | 5.9000 | 5.5000 | +7.27 (rise) | no |" in text
     assert "pin capacitance check FAILED" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("attempt", [1, 2, 3])
+def test_window_of_reads_back_window_name(attempt):
+    name = deck_name("A", "Y", {"B": 1}, "rise", 50e-12, [1e-15])
+    assert nldm.window_of(window_name(name, attempt)) == (name, attempt)

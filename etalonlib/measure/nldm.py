@@ -1,4 +1,5 @@
 import hashlib
+import re
 from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -160,9 +161,18 @@ def deck_name(related_pin, pin, side, edge, slew, loads):
     return f"{related_pin}_{pin}_{state_label(side)}_{edge}_{slew * 1e12:.3f}ps_{tag}"
 
 
+WINDOW_SUFFIX = re.compile(r"^(.+)_window(\d+)$")
+
+
 def window_name(name, attempt):
     """Run folder of one settling window of a deck; the first window keeps the deck's own name."""
     return name if attempt == 1 else f"{name}_window{attempt}"
+
+
+def window_of(folder_name):
+    """The deck's own name and the window number of a run folder, the inverse of window_name."""
+    match = WINDOW_SUFFIX.match(folder_name)
+    return (match.group(1), int(match.group(2))) if match else (folder_name, 1)
 
 
 def read_delay_values(deck, values, thresholds, where):
