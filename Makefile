@@ -9,12 +9,14 @@ CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 s
   sg13g2_mux2_1 sg13g2_xnor2_1
 LIB := $(BUILD)/lib/etalonlib_$(CORNER).lib
 SCALED := $(BUILD)/lib/etalonlib_$(CORNER)_ps_ff_ma.lib
+# Cells with a current-source model: the single-stage cells
+CSM_CELLS := sg13g2_inv_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 sg13g2_a21oi_1
 
 # STEP SOURCES
 # Each data-flow step depends on cli.py, on every etalonlib module that its command imports, followed
 # through their own imports, and on the deck templates and grammar that those modules name. The lists
 # are derived from the package as the Makefile is read, so a moved or added module is followed.
-STEPS := kit netlist arcs measure model merge scale
+STEPS := kit netlist arcs measure model merge scale csm_build
 STEP_SOURCES := $(shell $(PYTHON) -I -S etalonlib/prerequisites.py $(STEPS))
 $(if $(filter 0,$(.SHELLSTATUS)),,$(error etalonlib/prerequisites.py failed, so no step knows its sources))
 sources = $(patsubst $(1):%,%,$(filter $(1):%,$(STEP_SOURCES)))
@@ -27,7 +29,8 @@ export OMP_NUM_THREADS := 1
 .NOTPARALLEL:
 
 .PHONY: lib check venv kit netlists arcs grids measure model merge scale unseen capcheck omissions mapcheck \
-  roundtrip dcalc peer receivercheck ccscheck ccsceff ccsreport defaults histograms decks clean
+  roundtrip dcalc peer receivercheck ccscheck ccsceff ccsreport defaults histograms decks clean \
+  csm csmcheck csmreport
 
 lib: $(LIB) $(SCALED)
 
@@ -93,6 +96,13 @@ $(LIB): $(CELLS:%=$(BUILD)/cells/$(CORNER)/%.done) $(call sources,merge)
 scale: $(SCALED)
 $(SCALED): $(LIB) $(call sources,scale)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) scale $(LIB) -o $@ --time 1ps --capacitance 1fF --current 1mA
+
+# Current-source model: DC current tables and small-signal capacitances of every state and edge
+csm: $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
+$(BUILD)/csm/%/models.json: $(BUILD)/kit/header.json $(BUILD)/arcs/%.json $(BUILD)/netlists/%.sp \
+  $(call sources,csm_build)
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) csm build $* --arcs $(BUILD)/arcs/$*.json \
+	  --netlist $(BUILD)/netlists/$*.sp -o $(BUILD)/csm/$*
 
 # GATES
 unseen: $(LIB)
@@ -167,6 +177,18 @@ ccsreport:
 	  done; } > doc/reports/ccs_$(CORNER).md.tmp
 	mv doc/reports/ccs_$(CORNER).md.tmp doc/reports/ccs_$(CORNER).md
 
+# Every case of tests/cases/csm played back on the model and on the kit's netlist, within 5 % or 2 ps
+csmcheck: $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) csm check --cases $(CSM_CELLS:%=tests/cases/csm/%.json) \
+	  --models $(BUILD)/csm --meas $(BUILD)/meas --runs $(BUILD)/csm/play --pending signoff/pending \
+	  --library $(BUILD)/csm/etalonlib_csm_$(CORNER).sp --report $(BUILD)/reports/csm_$(CORNER).md
+
+csmreport:
+	test -f $(BUILD)/reports/csm_$(CORNER).md || { echo "run make csmcheck first" >&2; exit 1; }
+	{ echo "# Current-source model playback, typical corner"; echo; cat $(BUILD)/reports/csm_$(CORNER).md; } \
+	  > doc/reports/csm_$(CORNER).md.tmp
+	mv doc/reports/csm_$(CORNER).md.tmp doc/reports/csm_$(CORNER).md
+
 # FINDINGS
 # How far the slowest state's delay and the largest transition lie above each default group's copied values
 defaults: $(LIB)
@@ -184,7 +206,7 @@ decks:
 
 check: $(VENV)/installed $(LIB)
 	$(BIN)/pytest -q
-	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff unseen defaults
+	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck unseen defaults
 
 clean:
 	rm -rf $(BUILD)

@@ -6,6 +6,7 @@ import shutil
 import string
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from importlib import resources
@@ -216,6 +217,7 @@ def run_deck(deck, folder, kit=KIT):
 
 
 def simulate(deck, folder, kit):
+    started = time.monotonic()
     try:
         completed = subprocess.run(
             ["ngspice", "-b", "-o", "deck.log", "deck.sp"], cwd=folder, env=spice_env(kit),
@@ -224,6 +226,7 @@ def simulate(deck, folder, kit):
         raise SpiceError("ngspice not found on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{folder}: ngspice did not end within {RUN_LIMIT_S} s") from error
+    elapsed = time.monotonic() - started
     if completed.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
     log_path = folder / "deck.log"
@@ -241,6 +244,9 @@ def simulate(deck, folder, kit):
         if not raw_path.is_file():
             raise SpiceError(f"{folder}: ngspice ended without writing {RAWFILE}")
         values[READ_KEY] = deck.reader(raw_path, deck, values, folder)
+    # wall time of the ngspice process, for decks whose cost is reported
+    if deck.meta.get("timed"):
+        values["wall_s"] = round(elapsed, 4)
     return values
 
 
