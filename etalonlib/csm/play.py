@@ -27,7 +27,7 @@ def line_of(case):
         return None
     if isinstance(line, dict):
         return line["r_ohm"], line["c_f"], int(line["sections"])
-    return line.r_ohm, line.c_f, int(line.sections)
+    return line.r, line.c, int(line.sections)
 
 
 # DRIVE
