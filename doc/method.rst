@@ -586,3 +586,144 @@ CI
 CI characterises every cell of the library on the committed grids and runs the gates and a whole
 sign-off on it. We keep all listed cells and corners in CI up to its 60-minute limit. If sampling is
 ever needed, every gate and a whole sign-off run on the full library before a release.
+
+Current-source model cases
+--------------------------
+
+The current-source model of a timing group is played back in ngspice against the kit's transistor
+netlist of the cell, with input edges that are not straight ramps and with pi loads. The cases of a
+cell are one JSON file, tests/cases/csm/CELL.json, written by tests/cases/csm/generate.py from the
+build and the committed grids. ``etalonlib csm play --cases FILE`` runs any file in this format.
+Every quantity is in SI units (seconds, volts, ohms, farads).
+
+The file holds a header and a list of cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Field
+     - Holds
+   * - ``format``
+     - ``etalonlib csm cases 1``
+   * - ``generator``
+     - the generator and its seed
+   * - ``cell``
+     - the cell of every case in the file
+   * - ``vdd``
+     - supply voltage (V)
+   * - ``read``
+     - optional, what the generator read: the checkout (``git describe --always --dirty``) and the
+       paths of the library, arcs record, measurements and grid
+   * - ``cases``
+     - the cases
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Case field
+     - Unit
+     - Holds
+   * - ``name``
+     -
+     - unique in the file, such as ``B1_Y_A11_A20_rise_rc_line_03``
+   * - ``cell``, ``related_pin``, ``pin``
+     -
+     - the arc
+   * - ``side``
+     -
+     - side inputs at the rails, pin to 0 or 1 (``{}`` for none)
+   * - ``timing_group``
+     -
+     - the group's ``when`` text, ``""`` for the one group of a single-state arc, or ``default``
+   * - ``input_edge``
+     -
+     - ``rise`` or ``fall``
+   * - ``drive.kind``
+     -
+     - ``rc_line`` or ``two_slope``
+   * - ``drive.source``
+     - s, V
+     - PWL points of the ideal source, times strictly increasing from 0
+   * - ``drive.line``
+     - ohm, F
+     - ``r_ohm`` and ``c_f`` of the whole line and its ``sections``, for ``rc_line`` only
+   * - ``drive.slew_s``
+     - s
+     - optional, 20-80 slew of the source
+   * - ``drive.break_share``, ``drive.slope_ratio``, ``drive.fast``
+     -
+     - optional, for ``two_slope``: the break as a share of the swing, the ratio of the two slopes
+       and whether the fast part is ``first`` or ``last``
+   * - ``load.c1_f``, ``load.r_ohm``, ``load.c2_f``
+     - F, ohm, F
+     - the pi load
+   * - ``full_swing_s``
+     - s
+     - optional, the driver's own full-swing time T at C1 + C2
+   * - ``shielding``
+     -
+     - optional, S = R C2 / T
+
+A ``rc_line`` case drives the pin from an ideal source through an RC line of n sections. Each
+section is a series resistor R/n followed by a capacitor C/n to ground at its far end, and the far
+end of the last section is the cell's input pin, so the pin's own capacitance loads the line. The
+source is a straight ramp, rail to rail in its 20-80 slew over 0.6. A ``two_slope`` case puts its
+PWL source at the pin. It runs rail to rail in two straight parts that meet at the break. Both kinds
+hold the start rail of the input edge for 50 ps before the edge, so the DC operating point is found
+first. The pi load has C1 at the cell's output, R from the output to a far node and C2 at the far
+node.
+
+etalonlib.csm.cases reads a file. ``read_cases`` returns the header and a list of ``Case``, and
+refuses a file that cannot be read or is not JSON, another format, a missing or unknown key, a value
+of the wrong type, an R or C that is not finite and positive, a section count that is not a whole
+number from 1 up, a PWL of fewer than two points or whose times do not start at 0 and increase, a
+side value other than 0 or 1, an unknown edge or kind, a line given for ``two_slope`` or missing for
+``rc_line``, a duplicate name and a case of another cell. The error (``CaseError``) names the file,
+the case and the field. Voltages are not limited to the rails. ``pwl_slew`` gives the 20-80 slew of
+a PWL edge between its first and last level, and ``pwl_crossing`` the time of its first 50 %
+crossing or of any other share of the swing.
+
+The generator reads build/arcs/CELL.json, build/meas/CELL.json, build/lib/etalonlib_typ.lib and
+grids/typ/CELL.json, and writes 6 ``rc_line`` and 6 ``two_slope`` cases for every timing group of
+every arc and for both input edges. The groups are those that the library holds: one per side state
+and the default group of an arc with several states, and the one group of a single-state arc. The
+rules are the following.
+
+- ``rc_line``: the source's 20-80 slew is log-uniform in 10 to 300 ps, R log-uniform in 200 ohm to
+  5 kohm and C log-uniform in 10 to 100 fF, with 10 sections.
+- ``two_slope``: the break is uniform in 30 to 70 % of the swing and the slope ratio uniform in 3 to
+  10. The fast part comes first in three cases and last in the other three. The edge is scaled to a
+  20-80 slew that is log-uniform in 10 to 300 ps.
+- A slew below the first slew of the arc's index is drawn again, so that T is read inside the table.
+  The first slew is 18.6 ps for every arc of the library, so the slews lie in 18.6 to 300 ps.
+- C1 + C2 is log-uniform in 2 fF to half the output pin's ``max_capacitance`` in the library, and
+  C2 / (C1 + C2) uniform in 0.3 to 0.9.
+- T is the library's transition table of the timing group and output edge (the group without
+  ``when`` for a default group) at the case's slew and C1 + C2, read with
+  ``etalonlib.interp.lookup``, times ``slew_derate_from_library`` and divided by the output edge's
+  upper minus lower slew threshold. The slew enters the index divided by the derate, as a
+  measured slew does. S is spread over six log-spaced bins from 0.01 to 1, one case of each kind
+  per bin in a shuffled order, and R is S T / C2.
+- A case is off the NLDM grid: its slew (of the source for ``rc_line``, of the PWL for
+  ``two_slope``) differs by more than 2 % from every slew of the arc's grid in grids/typ, and
+  C1 + C2 by more than 2 % from every load. A value on the grid is drawn again, and the generator
+  fails after 100 draws.
+- The cases of a default group use the side state that the group copies, which
+  ``etalonlib.model.default_state`` finds in the measurements. The generator fails unless the
+  library's default group holds that state's delay and transition tables as written, and unless
+  the library's index is the committed grid.
+
+Each group and input edge draws from a random stream seeded with the fixed seed, the cell, the arc,
+the group and the edge, so a cell or group added later leaves the other cases as they are. The
+draws do not depend on the library's tables. Only T and R do, and the checkout named in the header
+does not enter the cases. Values keep six significant digits and PWL times nine. After writing a
+file the generator reads it back and fails unless it reads to the cases drawn.
+
+tests/test_csm_cases.py requires of the committed files at least 6 cases of each kind for every
+group and input edge that build/arcs gives, the side state of each group, at least one case with S
+below 0.05 and one above 0.5 per group and edge, the slews and loads off the grid and every drawn
+value inside its range. It runs the generator again on inv_2 and a21oi_1 and requires the committed
+draws. The bins alone do not ensure an S above 0.5, so a new cell can fail that test with the fixed
+seed. The files of inv_2, nand2_1, nor2_1, nand4_1 and a21oi_1 hold 360 cases.
