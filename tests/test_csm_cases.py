@@ -2,6 +2,7 @@ import copy
 import importlib.util
 import json
 import math
+import random
 from collections import defaultdict
 from pathlib import Path
 
@@ -303,15 +304,11 @@ def dense_grid(step):
 
 
 def test_redraws_run_out_on_a_dense_grid():
-    import random
-
     with pytest.raises(generate.GenerateError, match="no draw in 100"):
         generate.draw_cases(random.Random(1), dense_grid(1.03), 3e-13, 1.2, "rise")
 
 
 def test_slews_below_the_index_are_drawn_again():
-    import random
-
     grid = {"slews": [250 * PS, 2.5e-9], "loads": [1e-15, 3e-13]}
     drawn = generate.draw_cases(random.Random(1), grid, 3e-13, 1.2, "fall")
     assert all(case["slew"] >= 250 * PS for case in drawn)
@@ -321,8 +318,6 @@ def test_slews_below_the_index_are_drawn_again():
 
 
 def test_draws_fill_every_bin_once_per_kind():
-    import random
-
     drawn = generate.draw_cases(random.Random(3), dense_grid(1.3), 3e-13, 1.2, "rise")
     edges = [0.01 * 100 ** (step / 6) for step in range(7)]
     for kind in ("rc_line", "two_slope"):
@@ -348,6 +343,22 @@ def test_missing_build_file_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         generate.generate(["sg13g2_inv_2"], build=tmp_path, grids=ROOT / "grids" / "typ", out=tmp_path,
                           library_path=built(LIBRARY))
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read Liberty file"):
+        generate.generate(["sg13g2_inv_2"], build=BUILD, grids=ROOT / "grids" / "typ", out=tmp_path,
+                          library_path=tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"arcs": {}}'], ids=["missing", "garbled", "no arc"])
+def test_missing_or_garbled_grid_fails(tmp_path, text):
+    grids = tmp_path / "grids"
+    grids.mkdir()
+    if text is not None:
+        (grids / "sg13g2_inv_2.json").write_text(text)
+    with pytest.raises(generate.GenerateError, match="grid"):
+        generate.generate(["sg13g2_inv_2"], build=BUILD, grids=grids, out=tmp_path, library_path=built(LIBRARY))
 
 
 # COMMITTED FILES
