@@ -13,6 +13,7 @@ from etalonlib.arcs import groups_for, load_arcs, record_arcs
 from etalonlib.csm.cases import (FORMAT, Case, CaseError, Line, case_record, pwl_crossing, pwl_slew, read_cases,
                                  write_cases)
 from etalonlib.liberty import parse_file, write_file
+from etalonlib.liberty.timing import group_key, library_lookup
 from etalonlib.liberty.tree import read_table, write_table
 from etalonlib.model import default_state, load_measurements
 
@@ -374,6 +375,11 @@ def written_library():
     return generate.Library(built(LIBRARY))
 
 
+@pytest.fixture(scope="module")
+def written_tables():
+    return library_lookup(built(LIBRARY))[0]
+
+
 def groups_of(cell):
     """(related pin, pin, timing group text, side) of every timing group that build/arcs gives."""
     record = load_arcs(built(BUILD / "arcs" / f"{cell}.json"))
@@ -453,6 +459,33 @@ def test_committed_drives_and_loads_keep_their_ranges(written_library):
             half = written_library.pin(cell, case.pin).get_float("max_capacitance") * written_library.capacitance / 2
             assert 2e-15 <= total <= half * (1 + 1e-6), case.name
             assert 0.3 - 1e-5 <= case.c2 / total <= 0.9 + 1e-5, case.name
+
+
+def bilinear(slews, loads, values, slew, load):
+    i = int(np.searchsorted(slews, slew)) - 1
+    j = int(np.searchsorted(loads, load)) - 1
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * values[i, j] + x * (1 - y) * values[i + 1, j]
+            + (1 - x) * y * values[i, j + 1] + x * y * values[i + 1, j + 1])
+
+
+@pytest.mark.parametrize("cell, name, output_edge", [
+    ("sg13g2_inv_2", "A_Y_nostate_rise_rc_line_01", "fall"),
+    ("sg13g2_nor2_1", "B_Y_A0_fall_two_slope_04", "rise"),
+    ("sg13g2_a21oi_1", "B1_Y_default_rise_two_slope_02", "fall"),
+    ("sg13g2_a21oi_1", "B1_Y_A10_A21_fall_rc_line_05", "rise")])
+def test_committed_full_swing_reads_the_output_edge(written_tables, cell, name, output_edge):
+    # Thresholds 20-80 and derate 1, so T is the transition over 0.6
+    lookup = written_tables
+    case = {case.name: case for case in read_cases(CASES / f"{cell}.json")[1]}[name]
+    when = None if case.timing_group in ("", "default") else case.timing_group
+    key = group_key(cell, case.pin, case.related_pin, when)
+    full_swing = {edge: bilinear(*lookup(key, f"{edge}_transition"), case.slew, case.c1 + case.c2) / 0.6
+                  for edge in ("rise", "fall")}
+    other = "rise" if output_edge == "fall" else "fall"
+    assert case.full_swing == pytest.approx(full_swing[output_edge], rel=1e-5)
+    assert abs(full_swing[other] / full_swing[output_edge] - 1) > 0.05
 
 
 def test_generated_case_round_trips(tmp_path):
