@@ -204,7 +204,8 @@ histograms:
 decks:
 	$(ETALONLIB) --build $(BUILD) decks
 
-check: $(VENV)/installed $(LIB)
+# The tests read the current-source models, so they are built first
+check: $(VENV)/installed $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
 	$(BIN)/pytest -q
 	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck unseen defaults
 

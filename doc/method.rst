@@ -580,6 +580,106 @@ The commands are the following::
    PYTHONPATH=$PWD .venv/bin/python studies/settling.py --report doc/reports/settling.md
    PYTHONPATH=$PWD .venv/bin/python studies/library_change.py --old OLD.lib --old-label "the build at COMMIT" --new build/lib/etalonlib_typ.lib --report doc/reports/library_change.md
 
+Current-source model
+--------------------
+
+The current-source model (CSM) of a single-stage cell gives, for each timing group and input edge,
+the current that the cell drives into its output as a function of its node voltages, and the
+capacitances of those nodes. ``make csm`` builds it from DC and small-signal runs of the cut netlist
+into build/csm/CELL/, one folder per side state and input edge, and no playback case is seen while
+it is built. The single-stage cells are sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand4_1
+and sg13g2_a21oi_1. A default group copies the model of the state that its Liberty group copies.
+
+The axes of a table come from a fixed rule on the netlist (``etalonlib.csm.stage.stage_axes``). The
+network that conducts after the edge is the nMOS one for a rising input and the pMOS one for a
+falling input. If a device of that network whose gate is the switching pin touches the output, the
+table is I(Vin, Vout). Otherwise the terminal of that device on the output's side is a third axis,
+the stack node, and the tables are I_out and I_node over (Vin, Vout, Vnode). The other internal
+nodes of the conducting path from the stack node to the output are lumped on the stack node. The
+rule gives a stack node to these state-edges, and every other one of the five cells is 2-D:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and input edge
+     - Stack node
+     - Lumped on it
+   * - nand2_1 B rise
+     - net1
+     -
+   * - nor2_1 A fall
+     - net1
+     -
+   * - nand4_1 B, C, D rise
+     - net2, net3, net5
+     - none; net2; net3 and net2
+   * - a21oi_1 A1 fall, A2 rise, A2 fall
+     - net2, net1, net2
+     -
+
+The parts of a model are taken as follows.
+
+- The currents come from a nested ``.dc`` (dc_iv.sp) with the input and the output held by voltage
+  sources, the side inputs at the group's state, both axes from -0.2 V to VDD + 0.2 V in 0.05 V
+  steps (33 by 33). A stack node is held by a third source at each of the 33 values in turn, one
+  deck each. The current through each source is the cell's current into that node.
+- The capacitances come from ``.ac`` at 100 MHz (csm_cap.sp) over a 0.1 V bias grid of every held
+  node (17 by 17, or 17 by 17 by 17 in 17 decks), each node driven in turn. C(k, j) is minus the
+  imaginary part of the current of source k over omega with node j driven at 1 V, and the matrix is
+  averaged over the grid. Cm, between input and output, is the mean of the two transcapacitances,
+  and Ci and Co are the input and output diagonals less Cm. With a stack node, the coupling Cmn
+  between input and stack node is taken the same way and the input diagonal loses it too, and Cn is
+  the stack node's diagonal less Cmn. For Cn the lumped nodes are joined to the stack node in a copy
+  of the subcircuit, so Cn carries the whole stack's capacitance.
+- The operating point before the edge comes from ``.op`` of the cut netlist with the input at its
+  start rail (csm_op.sp), for the output and the stack node.
+
+The playback subcircuit (model.sp) has an XSPICE ``table2d`` or ``table3d`` source for each
+current, Cm and Cmn as elements between their nodes, and Ci, Co and Cn to ground. Each table file
+has the input voltage as x, the output as y and the stack node as z. A table source with a positive
+value pulls current out of its node, so every source has ``gain=-1``. The value is bilinear
+(trilinear) in the table and only the derivatives come from the ENO interpolation of ``order=2``.
+Every table node has a 1 Gohm shunt to a source at its operating-point voltage. A table holds its
+edge value with zero slope beyond its range, and Newton steps there left the matrix singular, so
+the shunt keeps it regular. A shunt to ground would move a stack node at rest (nand4_1 net5 from
+0.990 V to 0.861 V in the prototype that the plan records), and a shunt to the operating point
+carries no current at rest.
+
+The lumping and the coupling Cmn were added after three trial cases of nand4_1 D rise (not in
+the case files) missed their far-end delay by up to -10 % with Cn taken as the stack node's own
+diagonal alone, and by -6.2 % with the lumping alone. With both, those trial cases came within
+-4.7 %. No part of the model changed after the committed cases were first run.
+
+Playback
+--------
+
+playback.sp runs a case twice to the same stop time: once on the kit's whole sg13g2_stdcell.spice
+(never the cut netlist) and once on the model. The maximum step is 1 ps or a fiftieth of the
+shortest segment of the drive's PWL, whichever is smaller. The runs stop 2 ns plus ten times the
+line's and the load's RC after the drive ends, and both are run again with that time doubled, at
+most three times, until the source, the pin, the output and the far end end within 0.1 % of VDD of
+their rails. The internal nodes of the netlist are not held to this, because a stack node left
+floating by the edge settles through leakage.
+
+The figures of a run are the pin's 50 % time from the source's 50 % time, the pin's 20-80 slew,
+the far end's 50 % time from the pin's 50 % time and the far end's 20-80 slew, each from the last
+crossing of its level in the edge's direction. For a ``two_slope`` case the source is the pin, so
+its pin delay is zero in both runs. A model run is void, and its case a miss, when its log holds an
+ngspice warning, when the input, output or stack node leaves -0.2 V to VDD + 0.2 V at any accepted
+time point (the tables are silent there), or when its operating point at time zero differs from
+the netlist run's by more than 10 mV on any of those nodes.
+
+``make csmcheck`` (part of ``make check``) plays every committed case file and fails unless every
+case of a timing group and input edge lies within 5 % or 2 ps, whichever is larger, on all four
+figures, or the group stands on signoff/pending as ``omitted:csm:CELL/PIN->OUT@WHEN`` (the ``when``
+without spaces, or ``@default``, or nothing for a single-state arc) with the measured error of its
+worst figure. It also fails on fewer than 12 cases in a group and edge, on a default group's case at
+another side state than the one copied, and on a named row whose group passes. The models of the
+passing groups are written to build/csm/etalonlib_csm_typ.sp, and a missed group is left out of it
+whole. The report, build/reports/csm_typ.md, gives per group and edge the cases, the misses, the
+worst error of each figure and the playback's wall time over the netlist run's. ``make csmreport``
+keeps a copy in doc/reports/.
+
 CI
 --
 
