@@ -22,7 +22,7 @@ def inv_2_models(kit, tmp_path_factory):
 
 
 def output_current(folder, lines):
-    text = "\n".join(["* current into the held output"] + lines
+    text = "\n".join(["* output current of the inverter at one bias point"] + lines
                      + [f"vin in 0 {IN_VOLTS}", f"vout out 0 {OUT_VOLTS}",
                         ".control", "set numdgt=12", "op", "let i_out = i(vout)", "print i_out",
                         "quit", ".endc", ".end"]) + "\n"

@@ -1,0 +1,72 @@
+from types import SimpleNamespace
+
+import pytest
+
+from etalonlib.csm.play import drive_lines, playback_deck, time_settings
+
+RAMP = [(0.0, 0.0), (100e-12, 0.0), (300e-12, 1.2)]
+
+
+def case(kind="rc_line", source=RAMP, line=None, **changes):
+    values = dict(name="nand2_b_rise_01", cell="sg13g2_nand2_1", related_pin="B", pin="Y", side={"A": 1},
+                  timing_group="A", input_edge="rise", kind=kind, source=source, line=line,
+                  c1=2e-15, r=500.0, c2=10e-15)
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+LINE = {"r_ohm": 1000.0, "c_f": 20e-15, "sections": 10}
+
+
+# DRIVE
+def test_rc_line_of_ten_sections():
+    lines = drive_lines(case(line=LINE))
+    assert lines[0] == "vsrc src 0 pwl(0.000000e+00 0.000000 1.000000e-10 0.000000 3.000000e-10 1.200000)"
+    resistors = [line.split() for line in lines if line.startswith("rline")]
+    capacitors = [line.split() for line in lines if line.startswith("cline")]
+    assert len(resistors) == len(capacitors) == 10
+    nodes = ["src"] + [f"line{index}" for index in range(1, 10)] + ["pin"]
+    assert [words[1:3] for words in resistors] == [[near, far] for near, far in zip(nodes, nodes[1:])]
+    assert [words[1:3] for words in capacitors] == [[node, "0"] for node in nodes[1:]]
+    assert all(float(words[3]) == pytest.approx(100.0) for words in resistors)
+    assert all(float(words[3]) == pytest.approx(2e-15) for words in capacitors)
+
+
+def test_two_slope_source_is_at_the_pin():
+    source = [(0.0, 1.2), (50e-12, 1.2), (80e-12, 0.9), (400e-12, 0.0)]
+    assert drive_lines(case("two_slope", source)) == [
+        "vsrc pin 0 pwl(0.000000e+00 1.200000 5.000000e-11 1.200000 8.000000e-11 0.900000 4.000000e-10 0.000000)"]
+
+
+# TIME STEP
+def test_step_is_one_ps_for_long_segments():
+    t_max, t_stop = time_settings(case(line=LINE))
+    assert t_max == pytest.approx(1e-12)
+    # 2 ns and ten time constants of the load and of the line after the drive ends
+    assert t_stop == pytest.approx(300e-12 + 2e-9 + 10 * (500.0 * 10e-15 + 1000.0 * 20e-15))
+
+
+def test_step_is_a_fiftieth_of_a_short_segment():
+    source = [(0.0, 1.2), (100e-12, 1.2), (120e-12, 0.9), (400e-12, 0.0)]
+    assert time_settings(case("two_slope", source))[0] == pytest.approx(20e-12 / 50)
+
+
+# DECKS
+def test_reference_deck_runs_the_whole_kit_netlist(kit):
+    deck = playback_deck(case(line=LINE), "reference", node="net1")
+    text = deck.text
+    assert ".lib cornerMOSlv.lib mos_tt" in text.splitlines()
+    assert f".include {kit['spice']}" in text.splitlines()
+    assert "xcell out vdd pin vdd vss sg13g2_nand2_1" in text.splitlines()
+    assert ".save v(pin) v(out) v(far) v(src) v(xcell.net1)" in text.splitlines()
+    assert deck.meta["node_trace"] == "v(xcell.net1)"
+
+
+def test_model_deck_includes_the_model_file(kit, tmp_path):
+    path = tmp_path / "model.sp"
+    deck = playback_deck(case("two_slope"), "csm", path, "csm_sg13g2_nand2_1_B_Y_A1_rise", node="net1")
+    lines = deck.text.splitlines()
+    assert f".include {path.resolve()}" in lines
+    assert not any("sg13g2_stdcell.spice" in line for line in lines)
+    assert "xcell pin out csm_sg13g2_nand2_1_B_Y_A1_rise" in lines
+    assert ".save v(pin) v(out) v(far) v(xcell.nd)" in lines
