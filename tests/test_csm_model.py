@@ -61,3 +61,29 @@ def test_table_source_with_gain_plus_one_fails_the_comparison(inv_2_models, kit_
                                                 f"xcell in out {subckt_name(read_model(folder / 'model.json'))}"])
     assert not agrees(current, kit_current)
     assert current == pytest.approx(-kit_current, rel=0.03)
+
+
+# INPUT CHARGE OVER ONE EDGE
+# With the output free, the input charges Ci over 1.2 V and Cm over 2.4 V. A factor of 2 on either
+# capacitance, or Ci and Cm swapped, takes the charge more than 10 % from the kit's.
+RAMPS = {"rise": "pwl(0 0 100p 0 200p 1.2)", "fall": "pwl(0 1.2 100p 1.2 200p 0)"}
+
+
+def input_charge(folder, lines, edge):
+    text = "\n".join(["* input charge over one edge"] + lines
+                     + [f"vin in 0 {RAMPS[edge]}", ".tran 1p 2n", ".meas tran qin integ i(vin) from=50p to=2n",
+                        ".control", "run", "quit", ".endc", ".end"]) + "\n"
+    return run_deck(Deck("charge", text, ["qin"]), folder)["qin"]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_charge_matches_the_kit_netlist(inv_2_models, kit, tmp_path, edge):
+    folder = inv_2_models / f"A_Y_nostate_{edge}"
+    model = read_model(folder / "model.json")
+    reference = input_charge(tmp_path / "kit", [".lib cornerMOSlv.lib mos_tt", f".include {kit['spice']}", ".temp 25",
+                                                "vvdd vdd 0 1.2", "vvss vss 0 0",
+                                                "xcell out in vdd vss sg13g2_inv_2"], edge)
+    charge = input_charge(tmp_path / "csm", [f".include {folder / 'model.sp'}",
+                                             f"xcell in out {subckt_name(model)}"], edge)
+    assert abs(reference) > 5e-15
+    assert charge * reference > 0 and abs(charge / reference - 1) <= 0.05, (charge, reference)
