@@ -197,6 +197,7 @@ def table_source_run(tmp_path, tables):
              "operating_point": BIAS, "tables": {label: f"{label}.tbl" for label in tables}}
     sources = [line for line in subckt_text(model, tmp_path).splitlines() if line.startswith(("a_", ".model"))]
     assert len(sources) == 2 * len(tables)
+    assert all(f'file="{tmp_path.resolve()}/' in line for line in sources if line.startswith(".model"))
     held = [f"vin in 0 {BIAS['in']}", f"vout out 0 {BIAS['out']}"] + ([f"vnd nd 0 {BIAS['node']}"] if node else [])
     prints = ["let i_out = i(vout)", "print i_out"] + (["let i_node = i(vnd)", "print i_node"] if node else [])
     text = "\n".join(["* table sources at one bias point"] + held + sources
