@@ -665,13 +665,17 @@ The second round of the plan review (rows 12 to 18 of the plan's review) is cove
        copy the other state, which fails it.
    * - 13
      - A current-source stage of mux2_1 S can need four axes.
-     - Not built yet; pending rows plan:csm:tables and omitted:csm:*.
+     - The multi-stage cells are not built yet (pending rows plan:csm:tables and omitted:csm:*).
+       The single-stage rule refuses a device gated by an internal node
+       (tests/test_csm_stage.py).
    * - 14
      - A shunt to ground moves a stack node's rest voltage.
-     - Not built yet; pending row plan:csm:playback.
+     - Row C3 below: every playback compares each table node's operating point with the netlist's,
+       and tests/test_csm_playback.py
+       test_every_table_node_starts_within_10_mv_and_a_shunt_to_ground_moves_the_stack_node.
    * - 15
      - A table input outside its grid is silent in ngspice.
-     - Not built yet; pending row plan:csm:playback.
+     - Row C4 below: tests/test_csm_playback.py test_a_case_driven_past_the_table_range_fails.
    * - 16
      - The mean of receiver C1 and C2 equals the whole-edge charge, so a swap passes.
      - Row S2: ``make receivercheck`` and the swapped copy of xnor2_1 B.
@@ -781,3 +785,114 @@ Open after this review:
 
 - OpenSTA keeps the backslash of ``\"`` in a string value where we unescape it. This was read in
   OpenSTA's lexer source and not run. No file of the kit or the build holds an escaped quote.
+
+Current-source model
+--------------------
+
+Building the current-source model of the single-stage cells and its playback gate found the cases
+below. Rows C1 to C6 are the hazards that the plan records from its prototype. Each is handled in
+the model and has a test or a check of every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A positive table2d output pulls current out of its node, so a model with gain 1 drives the
+       output the wrong way.
+     - high
+     - Every table source has ``gain=-1``.
+     - tests/test_csm_model.py: the inv_2 output current at 0.37 V in, 0.81 V out against the kit
+       netlist (+0.03 %), and the same model with gain 1, which fails.
+   * - C2
+     - A table holds its edge value with zero slope outside its grid, and Newton steps there left
+       the matrix singular at the operating point (prototype: 65 of 66 falling-input runs).
+     - high
+     - A 1 Gohm shunt on each table node. A model run whose log holds an ngspice warning is a miss.
+     - The gate reads every model log (no warning in the 360 cases); tests/test_csm_check.py
+       (case_problems with a warning line).
+   * - C3
+     - A shunt to ground pulls a stack node at rest (nand4_1 net5 from 0.990 V to 0.861 V in the
+       prototype).
+     - high
+     - Each shunt returns to a source at its node's operating point from ``.op`` of the cut
+       netlist. Every playback compares each table node's voltage at time zero with the netlist
+       run's, bound 10 mV.
+     - tests/test_csm_playback.py
+       test_every_table_node_starts_within_10_mv_and_a_shunt_to_ground_moves_the_stack_node
+       (nand4_1 D rise, with the net5 shunt returned to ground as well, which fails);
+       tests/test_csm_check.py (10.5 and 9.5 mV).
+   * - C4
+     - table2d and table3d are silent when an input leaves their grid, and the output freezes.
+     - medium
+     - The playback reads the least and greatest voltage of the input, the output and the stack
+       node over the accepted time points and voids a run outside -0.2 V to VDD + 0.2 V.
+     - tests/test_csm_playback.py test_a_case_driven_past_the_table_range_fails (an inv_2 edge
+       from -0.3 V); tests/test_csm_check.py (1 mV past and inside).
+   * - C5
+     - table2d with 3 points an axis and ``order=3`` crashes ngspice.
+     - medium
+     - Tables have 33 points an axis, ``order=2``, and the writer refuses an axis of fewer than 4.
+     - tests/test_csm_tables.py (a 3-point axis refused).
+   * - C6
+     - Without Ci and Cm the pin slew on an RC line was off by up to 41 %, and with Cm split to
+       ground 4 of 12 RC-line cases missed (prototype).
+     - high
+     - Cm is an element between input and output.
+     - The gate's pin delay and pin slew on the 180 rc_line cases (worst -4.5 %);
+       tests/test_csm_model.py (input charge of one edge against the kit netlist, +2.2 %).
+   * - C7
+     - With only the stack node's own capacitance, three trial cases of nand4_1 D rise (not in
+       the case files) missed their far-end delay by up to -10 %, because the charge of net3
+       and net2 and the gate's coupling to net5 were missing.
+     - high
+     - The nodes between the stack node and the output are joined to it for Cn, and the
+       input-to-node coupling Cmn is an element. The trial cases then came within -4.7 %. This
+       was settled before the committed cases ran.
+     - The gate. On the committed cases nand4_1 D rise still misses by -9.5 %, and the group
+       stands on signoff/pending.
+   * - C8
+     - Internal nodes of the network that the edge turns off follow the output through a device
+       that stays on (a21oi_1 net2 through B1's pMOS on A1 and A2 edges, net1 through A1's nMOS
+       on B1 rise, nor2_1 net1, nand2_1 net1, nand4_1 net2 to net5 on D fall). They are not axes,
+       and the capacitance averaged over the bias grid holds their charge only where that device
+       conducts at the bias point, so the model's output is too fast or too slow on light loads.
+     - high
+     - None in this release. The axis rule was fixed before the cases ran and is kept. The seven
+       timing groups that miss are left out of build/csm/etalonlib_csm_typ.sp and stand on
+       signoff/pending by name with their worst error (-5.1 % to -9.5 % and +5.7 % to +9.6 %).
+     - ``make csmcheck``; doc/reports/csm_typ.md.
+   * - C9
+     - A run read back from the run cache gave its crossing times under the keys "0.2", "0.5" and
+       "0.8", because JSON turns float keys into strings, and the figures then failed on a
+       KeyError.
+     - medium
+     - Crossings are keyed by name (lower, middle, upper), and the reader's tag was raised.
+     - Every ``make csmcheck`` after the first reads all its runs from the cache.
+   * - C10
+     - A pending key written with a group's ``when``, such as ``@(A1*!A2)``, holds a ``*``, which
+       the pending list reads as a wildcard.
+     - medium
+     - Group keys carry the side state (``@A1=1,A2=0``).
+     - tests/test_csm_check.py test_group_name_carries_the_side_state_and_no_wildcard.
+   * - C11
+     - The netlist variant with the stack node as a port took a node named only in a comment
+       line as reached by a device.
+     - low
+     - Only device lines are read, at their drain and source.
+     - tests/test_csm_tables.py test_node_named_only_in_a_comment_fails.
+   * - C12
+     - Co of the inv_2 A model (0.499 fF) is 0.65 of a hand calculation of its output's drain
+       junction capacitance (0.773 fF), below the factor-1.5 window. Co is the output diagonal
+       (2.57 fF) less the mean of the two transcapacitances (1.92 and 2.22 fF), not the junction
+       capacitance alone.
+     - low
+     - None. The test stays as a strict expected failure.
+     - tests/test_csm_playback.py
+       test_inv_2_output_capacitance_against_the_junction_hand_calculation; pending row
+       miss:csm:inv_2-co-junction.

@@ -671,9 +671,10 @@ the netlist run's by more than 10 mV on any of those nodes.
 
 ``make csmcheck`` (part of ``make check``) plays every committed case file and fails unless every
 case of a timing group and input edge lies within 5 % or 2 ps, whichever is larger, on all four
-figures, or the group stands on signoff/pending as ``omitted:csm:CELL/PIN->OUT@WHEN`` (the ``when``
-without spaces, or ``@default``, or nothing for a single-state arc) with the measured error of its
-worst figure. It also fails on fewer than 12 cases in a group and edge, on a default group's case at
+figures, or the group stands on signoff/pending as ``omitted:csm:CELL/PIN->OUT@STATE`` with the
+measured error of its worst figure on each edge that misses. STATE is the side state, such as
+``A1=1,A2=0`` (a ``when`` would put a wildcard ``*`` into the key), or ``default``, and a
+single-state arc has none. It also fails on fewer than 12 cases in a group and edge, on a default group's case at
 another side state than the one copied, and on a named row whose group passes. The models of the
 passing groups are written to build/csm/etalonlib_csm_typ.sp, and a missed group is left out of it
 whole. The report, build/reports/csm_typ.md, gives per group and edge the cases, the misses, the

@@ -11,7 +11,7 @@ from etalonlib.records import write_json
 from etalonlib.spice import SpiceError
 
 PS = 1e-12
-GROUP = "sg13g2_nand2_1/A->Y@B"
+GROUP = "sg13g2_nand2_1/A->Y@B=1"
 KEY = check.PREFIX + GROUP
 
 
@@ -232,3 +232,13 @@ def test_model_record_without_the_format_fails(tmp_path):
     write_json(tmp_path / "model.json", {"cell": "sg13g2_inv_2", "related_pin": "A", "pin": "Y"})
     with pytest.raises(KitError, match="not an etalonlib csm model 1 record"):
         read_model(tmp_path / "model.json")
+
+
+# GROUP NAMES
+@pytest.mark.parametrize("timing_group, side, name", [
+    ("(A1 * !A2)", {"A2": 0, "A1": 1}, "sg13g2_nand2_1/A->Y@A1=1,A2=0"),
+    ("default", {"A1": 1, "A2": 0}, "sg13g2_nand2_1/A->Y@default"),
+    ("", {}, "sg13g2_nand2_1/A->Y")])
+def test_group_name_carries_the_side_state_and_no_wildcard(timing_group, side, name):
+    assert check.group_name(case(timing_group=timing_group, side=side)) == name
+    assert "*" not in name

@@ -89,8 +89,6 @@ def test_node_that_no_device_reaches_fails(nand4):
         node_netlist(nand4, "sg13g2_nand4_1", "net9")
 
 
-@pytest.mark.xfail(strict=True, reason="miss:csm:node-in-comment: node_netlist takes a node named in a "
-                   "comment line of the subcircuit as reached by a device")
 def test_node_named_only_in_a_comment_fails():
     with pytest.raises(KitError, match="no device reaches"):
         node_netlist(NAMED.replace("n1 and n2 lie", "n7 n8 lie"), "stack3", "n7")

@@ -137,12 +137,13 @@ def judge_case(case, model, runs):
 
 # GROUPS
 def group_name(case):
-    """CELL/RELATED->PIN, with @ and the group's `when` (spaces dropped) or @default."""
+    """CELL/RELATED->PIN, with @ and the group's side state (A1=1,A2=0) or @default. The state is
+    not written as its `when`, whose * would make a wildcard of a pending key."""
     arc = f"{case.cell}/{case.related_pin}->{case.pin}"
     if case.timing_group == "default":
         return f"{arc}@default"
     if case.timing_group:
-        return f"{arc}@{''.join(case.timing_group.split())}"
+        return f"{arc}@" + ",".join(f"{pin}={level}" for pin, level in sorted(dict(case.side).items()))
     return arc
 
 
@@ -290,10 +291,33 @@ def write_library(outcome, models_folder, path):
 
 # REPORT
 def report_markdown(outcome, header):
-    lines = header + ["", "| Timing group | Input | Cases | Misses | Worst far delay | Worst far slew | "
-                          "Worst pin delay | Worst pin slew | Playback / transistor time |",
-                      "|---|---|---|---|---|---|---|---|---|"]
-    for entry in outcome["summary"]:
+    results, summary = outcome["results"], outcome["summary"]
+    missed = [entry for entry in summary if entry["misses"]]
+    groups = sorted({entry["group"] for entry in missed})
+    ratios = [result["cost_ratio"] for result in results]
+    lines = header + [
+        "",
+        "Each case runs on the kit's whole sg13g2_stdcell.spice and on the current-source model, with the "
+        "same drive, pi load and stop time. The figures are the far end's 50 % time from the pin's 50 %, the "
+        "far end's 20-80 slew, the pin's 50 % time from the source's 50 % and the pin's 20-80 slew, and an "
+        "error is the model's figure less the netlist's. The bound is 5 % or 2 ps, whichever is larger. A "
+        "worst column gives the case whose error lies furthest past, or nearest to, its bound. A model run "
+        "with an ngspice warning, a table input outside -0.2 V to VDD + 0.2 V or an operating point more "
+        "than 10 mV from the netlist's counts as a miss. The time ratio is the wall time of the model's "
+        "ngspice run over the netlist run's.",
+        "",
+        f"{len(results)} cases in {len(summary)} timing groups and input edges, "
+        f"{outcome['decks']['decks']} ngspice decks ({outcome['decks']['repeats']} of them runs over a longer "
+        f"time). {sum(entry['misses'] for entry in summary)} cases miss, in {len(missed)} groups and edges of "
+        f"{len(groups)} timing groups, which are left out of the written models: "
+        f"{', '.join(groups) or 'none'}. {sum(1 for result in results if result['problems'])} model runs "
+        f"are void (warning, table range or operating point). Time ratio {min(ratios):.2f} to "
+        f"{max(ratios):.2f}, median {sorted(ratios)[len(ratios) // 2]:.2f}.",
+        "",
+        "| Timing group | Input | Cases | Misses | Worst far delay | Worst far slew | Worst pin delay | "
+        "Worst pin slew | Time ratio |",
+        "|---|---|---|---|---|---|---|---|---|"]
+    for entry in summary:
         cells = []
         for figure in FIGURE_ORDER:
             worst_entry = entry["worst"][figure]

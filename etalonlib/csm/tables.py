@@ -44,7 +44,8 @@ def node_netlist(netlist_text, cell, node, merged=()):
     header = lines[0].split()
     if node in header[2:]:
         raise KitError(f"{cell}: {node} is a port already")
-    if not any(node in line.split()[1:4] for line in lines[1:]):
+    devices = [line.split() for line in lines[1:-1] if line.split() and line.split()[0][0] in "xXmM"]
+    if not any(node in (words[1], words[3]) for words in devices):
         raise KitError(f"{cell}: no device reaches node {node}")
     name = variant_name(cell, node, merged)
     lines[0] = " ".join([header[0], name] + header[2:] + [node])

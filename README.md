@@ -8,16 +8,17 @@ This release holds eight cells: sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13
 
     make lib      # creates .venv, installs the package, builds build/lib/etalonlib_typ.lib
     make check    # unit tests, the omission, pin and receiver capacitance, mapping, round-trip, delay calculation,
-                  # liberty-parser, CCS, ccs_ceff and unseen-point gates, and the default-group finding
+                  # liberty-parser, CCS, ccs_ceff, current-source model and unseen-point gates, and the
+                  # default-group finding
 
-Both commands do all set-up on a fresh clone. `make grids` refines the committed indices in grids/typ/ and is not part of the build. `make histograms` writes doc/reports/reference_typ.md from the reference check of the last sign-off run, and `make ccsreport` writes doc/reports/ccs_typ.md from the CCS, ccs_ceff and receiver reports of the last `make check`.
+Both commands do all set-up on a fresh clone. `make check` first builds the current-source models of the single-stage cells (`make csm`, into build/csm/), and its gate `make csmcheck` plays the committed cases of tests/cases/csm/ back on them and on the kit's netlist. `etalonlib csm play --cases FILE` runs any case file in the same format. `make grids` refines the committed indices in grids/typ/ and is not part of the build. `make histograms` writes doc/reports/reference_typ.md from the reference check of the last sign-off run, and `make ccsreport` writes doc/reports/ccs_typ.md from the CCS, ccs_ceff and receiver reports of the last `make check`. `make csmreport` writes doc/reports/csm_typ.md from the report of the last `make csmcheck`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | Python 3.11 or newer | the package, with numpy, scipy, lark and spicelib (ngspice rawfiles); pytest, and liberty-parser for the tests and the peer check of `make check` |
-| ngspice (with OSDI) | every measurement, one thread per run |
+| ngspice (with OSDI and the XSPICE code models) | every measurement, one thread per run; the current-source model plays back through XSPICE table2d and table3d |
 | OpenSTA (`sta`) | reads every written library in `make check` and in sign-off, and times every arc of a mapped design before and after the Liberty round trip |
 | Yosys | reads every written library, and maps synth/alu4.v onto each whole library with ABC (and synth/alu4_reg.v onto the kit's library) |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | header, netlists, models and .spiceinit |
@@ -37,6 +38,7 @@ Both commands do all set-up on a fresh clone. `make grids` refines the committed
 | model | build/cells/typ/CELL.lib, and build/cells/typ/CELL.omitted when an arc is left out |
 | merge | build/lib/etalonlib_typ.lib |
 | scale | build/lib/etalonlib_typ_ps_ff_ma.lib, the merged library in ps, fF and mA |
+| csm | build/csm/CELL/: per side state and input edge a DC current table, capacitances and a playback subcircuit; build/csm/etalonlib_csm_typ.sp holds the models that pass the playback gate |
 
 The measure target of each cell runs all of the cell's decks in one pool of ngspice workers, one per core (ETALONLIB_JOBS overrides the count), and prints its progress and its count of settle repeats. Each run has its own folder under build/runs with the deck, the kit's .spiceinit and the log. A failed run or a failed measure stops the build and names its folder. An arc whose committed grid did not converge is instead left out of its cell's Liberty and recorded with its measured error in build/cells/typ/CELL.omitted, and the build goes on. make check then fails unless signoff/pending names that arc in a row omitted:arc:CELL/ARC whose reason carries the error (for example `grid misses by -3.1 % at its cap`).
 
