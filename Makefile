@@ -9,8 +9,8 @@ CELLS := sg13g2_inv_2 sg13g2_buf_8 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 s
   sg13g2_mux2_1 sg13g2_xnor2_1
 LIB := $(BUILD)/lib/etalonlib_$(CORNER).lib
 SCALED := $(BUILD)/lib/etalonlib_$(CORNER)_ps_ff_ma.lib
-# Cells with a current-source model: the single-stage cells
-CSM_CELLS := sg13g2_inv_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_nand4_1 sg13g2_a21oi_1
+# Cells with a current-source model
+CSM_CELLS := $(CELLS)
 
 # STEP SOURCES
 # Each data-flow step depends on cli.py, on every etalonlib module that its command imports, followed

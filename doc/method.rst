@@ -583,91 +583,128 @@ The commands are the following::
 Current-source model
 --------------------
 
-The current-source model (CSM) of a single-stage cell gives, for each timing group and input edge,
-the current that the cell drives into its output as a function of its node voltages, and the
-capacitances of those nodes. ``make csm`` builds it from DC and small-signal runs of the cut netlist
-into build/csm/CELL/, one folder per side state and input edge, and no playback case is seen while
-it is built. The single-stage cells are sg13g2_inv_2, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nand4_1
-and sg13g2_a21oi_1. A default group copies the model of the state that its Liberty group copies.
+The current-source model (CSM) of a timing group and input edge is a chain of stages, one for each
+channel-connected block of the cell whose output switches on the edge. Each stage is a table of the
+current that its block drives into its output over the voltages that control it, with the
+capacitances of its nodes. ``make csm`` builds the models of all eight cells from DC and
+small-signal runs of the cut netlist into build/csm/CELL/, one folder per side state and input edge,
+and no playback case is seen while they are built. A default group copies the model of the state
+that its Liberty group copies.
 
-The axes of a table come from a fixed rule on the netlist (``etalonlib.csm.stage.stage_axes``). The
-network that conducts after the edge is the nMOS one for a rising input and the pMOS one for a
-falling input. If a device of that network whose gate is the switching pin touches the output, the
-table is I(Vin, Vout). Otherwise the terminal of that device on the output's side is a third axis,
-the stack node, and the tables are I_out and I_node over (Vin, Vout, Vnode). The other internal
-nodes of the conducting path from the stack node to the output are lumped on the stack node. The
-rule gives a stack node to these state-edges, and every other one of the five cells is 2-D:
+The stages come from a fixed rule on the netlist and the arc's state
+(``etalonlib.csm.stage.chain``).
+
+- The devices are split into channel-connected blocks, joined through drain and source nodes other
+  than the supplies. Each block drives one node that another block's gate or a cell port reads.
+- Every block output is evaluated at switch level with the switching pin before and after the edge
+  and the side inputs at the state. A block whose output changes is a stage, and the stages are
+  ordered so that each comes after the stages that drive its gates.
+- An axis of a stage is a switching gate that controls a device on a channel path between the
+  stage output and a supply through devices that are not held off by a constant gate. A switching
+  gate that reaches the output only through off devices is no axis, and its coupling to the output
+  stays as a capacitance. A node held at a rail in the state is no axis either.
+- The network that conducts after the edge is the nMOS one where the stage output falls and the
+  pMOS one where it rises. If none of its devices that turn on touches the output, the terminal of
+  such a device on the output's side is a further axis, the stack node, and the internal nodes of
+  the conducting path from the stack node to the output are lumped on it.
+- ngspice has table2d and table3d only, so a stage of more than three axes is not modelled and its
+  state-edge is listed in build/csm/CELL/models.json with the reason. None of the eight cells
+  has one.
+- A block whose output stays at a rail while some of its gates switch is a load. It adds its gate
+  capacitance to those gates and has no table (xnor2_1 net1 with the other input low).
+
+The rule gives these stages. The tests hold them in a table for every state-edge of the eight
+cells (tests/test_csm_stage.py and tests/test_csm_chain.py).
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell and input edge
-     - Stack node
-     - Lumped on it
-   * - nand2_1 B rise
-     - net1
-     -
-   * - nor2_1 A fall
-     - net1
-     -
-   * - nand4_1 B, C, D rise
-     - net2, net3, net5
-     - none; net2; net3 and net2
-   * - a21oi_1 A1 fall, A2 rise, A2 fall
-     - net2, net1, net2
-     -
+   * - Cell, pin and state
+     - Stages (axes)
+   * - inv_2 A, nand2_1, nor2_1, nand4_1, a21oi_1
+     - one stage (pin, output), with a stack node on nand2_1 B rise (net1), nor2_1 A fall (net1),
+       nand4_1 B, C, D rise (net2; net3 with net2 lumped; net5 with net3 and net2 lumped) and
+       a21oi_1 A1 fall (net2), A2 rise (net1), A2 fall (net2)
+   * - buf_8 A
+     - net1 (A, net1), X (net1, X)
+   * - mux2_1 A0 and A1, each state
+     - net6 (pin, net6), X (net6, X)
+   * - mux2_1 S, A0 = 0, A1 = 1
+     - Sb (S, Sb); net6 (S, net6, stack node net3 on S rise and net4 on S fall), Sb coupled;
+       X (net6, X)
+   * - mux2_1 S, A0 = 1, A1 = 0
+     - Sb (S, Sb); net6 (Sb, net6, stack node net5 on S rise and net1 on S fall), S coupled;
+       X (net6, X)
+   * - xnor2_1 A with B = 1, B with A = 1
+     - net1 (pin, net1, stack node net2 on A rise); Y (pin, net1, Y)
+   * - xnor2_1 A with B = 0, B with A = 0
+     - Y (pin, Y, stack node net3 on a rising pin, net4 on A fall); net1 stays high and is a load
 
-The parts of a model are taken as follows.
+The parts of a model are taken stage by stage from a subcircuit that holds only the stage's block,
+so that no other block's gate is counted twice.
 
-- The currents come from a nested ``.dc`` (dc_iv.sp) with the input and the output held by voltage
-  sources, the side inputs at the group's state, both axes from -0.2 V to VDD + 0.2 V in 0.05 V
-  steps (33 by 33). A stack node is held by a third source at each of the 33 values in turn, one
-  deck each. The current through each source is the cell's current into that node.
-- The capacitances come from ``.ac`` at 100 MHz (csm_cap.sp) over a 0.1 V bias grid of every held
-  node (17 by 17, or 17 by 17 by 17 in 17 decks), each node driven in turn. C(k, j) is minus the
-  imaginary part of the current of source k over omega with node j driven at 1 V, and the matrix is
-  averaged over the grid. Cm, between input and output, is the mean of the two transcapacitances,
-  and Ci and Co are the input and output diagonals less Cm. With a stack node, the coupling Cmn
-  between input and stack node is taken the same way and the input diagonal loses it too, and Cn is
-  the stack node's diagonal less Cmn. For Cn the lumped nodes are joined to the stack node in a copy
-  of the subcircuit, so Cn carries the whole stack's capacitance.
-- The operating point before the edge comes from ``.op`` of the cut netlist with the input at its
-  start rail (csm_op.sp), for the output and the stack node.
+- The currents come from a nested ``.dc`` (dc_iv.sp) with the first input axis and the output held
+  by voltage sources, the coupled gates at their level before the edge and the constant gates at
+  their rails, both axes from -0.2 V to VDD + 0.2 V in 0.05 V steps (33 by 33). A third axis (the
+  stack node or a second input) is held by a third source at each of the 33 values in turn, one
+  deck each. The current through each source is the block's current into that node.
+- The capacitances come from ``.ac`` at 100 MHz (csm_cap.sp) over a 0.1 V bias grid of every axis
+  (17 by 17, or 17 by 17 by 17 in 17 decks), each held node driven in turn with the coupled gates
+  held too. C(k, j) is minus the imaginary part of the current of source k over omega with node j
+  driven at 1 V, averaged over the grid. The coupling between each switching gate and the output,
+  and between each switching gate and the stack node, is the mean of the two transcapacitances and
+  is an element between the two nodes where it is positive. Each diagonal less the couplings it
+  holds goes to ground. For the stack node's diagonal the lumped nodes are joined to it in a copy
+  of the block, so it carries the whole stack's capacitance. A load block gives each of its
+  switching gates its diagonal over the gate's bias grid, with the block's output held at its
+  rail.
+- The operating point before the edge comes from ``.op`` of the whole cut cell with the input at
+  its start rail (csm_op.sp), at every stage output and stack node.
 
-The playback subcircuit (model.sp) has an XSPICE ``table2d`` or ``table3d`` source for each
-current, Cm and Cmn as elements between their nodes, and Ci, Co and Cn to ground. Each table file
-has the input voltage as x, the output as y and the stack node as z. A table source with a positive
-value pulls current out of its node, so every source has ``gain=-1``. The value is bilinear
-(trilinear) in the table and only the derivatives come from the ENO interpolation of ``order=2``.
-Every table node has a 1 Gohm shunt to a source at its operating-point voltage. A table holds its
-edge value with zero slope beyond its range, and Newton steps there left the matrix singular, so
-the shunt keeps it regular. A shunt to ground would move a stack node at rest (nand4_1 net5 from
-0.990 V to 0.861 V in the prototype that the plan records), and a shunt to the operating point
-carries no current at rest.
+The playback subcircuit (model.sp) has ports in and out. Each internal stage output keeps its
+netlist name, the stack node of the output's stage is nd and another stage's stack node is
+nd_OUTPUT. It has an XSPICE ``table2d`` or ``table3d`` source for each stage current, the couplings
+as elements between their nodes, and the grounded capacitances of every stage and load summed at
+each node. Each table file has the first input as x, the stage output as y and the third axis as z.
+A table source with a positive value pulls current out of its node, so every source has
+``gain=-1``. The value is bilinear (trilinear) in the table and only the derivatives come from the
+ENO interpolation of ``order=2``. Every table node has a 1 Gohm shunt to a source at its
+operating-point voltage. A table holds its edge value with zero slope beyond its range, and Newton
+steps there left the matrix singular, so the shunt keeps it regular. A shunt to ground would move a
+stack node at rest (nand4_1 net5 from 0.990 V to 0.861 V in the prototype that the plan records),
+and a shunt to the operating point carries no current at rest.
 
 The lumping and the coupling Cmn were added after three trial cases of nand4_1 D rise (not in
 the case files) missed their far-end delay by up to -10 % with Cn taken as the stack node's own
 diagonal alone, and by -6.2 % with the lumping alone. With both, those trial cases came within
--4.7 %. No part of the model changed after the committed cases were first run.
+-4.7 %. The model of the single-stage cells did not change after their committed cases were
+first run. On the multi-stage cells, the first run of xnor2_1 A with B low missed its pin delay by
+up to -17 % (46.4 ps against 56.1 ps), because the NAND block, whose output stays high in that
+state, was left out with its gate capacitance on A. Load blocks were added for that, and the pin
+delays then agree within 1 %. No other part changed after the multi-stage cases ran.
 
 Playback
 --------
 
 playback.sp runs a case twice to the same stop time: once on the kit's whole sg13g2_stdcell.spice
 (never the cut netlist) and once on the model. The maximum step is 1 ps or a fiftieth of the
-shortest segment of the drive's PWL, whichever is smaller. The runs stop 2 ns plus ten times the
-line's and the load's RC after the drive ends, and both are run again with that time doubled, at
-most three times, until the source, the pin, the output and the far end end within 0.1 % of VDD of
-their rails. The internal nodes of the netlist are not held to this, because a stack node left
+shortest segment of the drive's PWL, whichever is smaller. The runs stop, after the drive ends,
+ten times the line's and the load's RC plus three times the case's full-swing time and 0.2 ns
+(plus 2 ns for a case file without full-swing times). Both are run again with that time doubled,
+at most three times, until the source, the pin, the output and the far end end within 0.1 % of
+VDD of their rails. An output settles to 0.1 % about 2.7 full-swing times after its 50 % point.
+On a21oi_1 the shorter first run needed no repeat and gave the same figures to the last digit as
+runs with 2 ns. The internal nodes of the netlist are not held to this, because a stack node left
 floating by the edge settles through leakage.
 
 The figures of a run are the pin's 50 % time from the source's 50 % time, the pin's 20-80 slew,
 the far end's 50 % time from the pin's 50 % time and the far end's 20-80 slew, each from the last
 crossing of its level in the edge's direction. For a ``two_slope`` case the source is the pin, so
 its pin delay is zero in both runs. A model run is void, and its case a miss, when its log holds an
-ngspice warning, when the input, output or stack node leaves -0.2 V to VDD + 0.2 V at any accepted
-time point (the tables are silent there), or when its operating point at time zero differs from
-the netlist run's by more than 10 mV on any of those nodes.
+ngspice warning, when a table node (the input, each stage output and each stack node) leaves -0.2 V to
+VDD + 0.2 V at any accepted time point (the tables are silent there), or when its operating point
+at time zero differs from the netlist run's by more than 10 mV on any of those nodes. The netlist
+run saves the same internal nodes of the kit's subcircuit (``v(xcell.net6)`` for instance).
 
 ``make csmcheck`` (part of ``make check``) plays every committed case file and fails unless every
 case of a timing group and input edge lies within 5 % or 2 ps, whichever is larger, on all four

@@ -2,8 +2,10 @@ import time
 from pathlib import Path
 
 from etalonlib.csm import tables
-from etalonlib.csm.model import model_key, subckt_name, table_text, write_model
+from etalonlib.csm.model import model_key, node_names, subckt_name, table_text, write_model
+from etalonlib.csm.stage import TooManyAxes, evaluate, read_devices
 from etalonlib.kit import CORNERS, KitError
+from etalonlib.netlist import subckt_ports, subckt_text
 from etalonlib.records import read_json, write_json
 from etalonlib.spice import DeckPool, Progress
 
@@ -16,27 +18,61 @@ def state_edges(record):
                 yield arc, state, edge["input_edge"], edge["output_edge"]
 
 
+def levels_before(netlist_text, cell, related_pin, side, input_edge):
+    body = subckt_text(netlist_text, cell)
+    start = 0 if input_edge == "rise" else 1
+    return evaluate(read_devices(body), subckt_ports(body), {**side, related_pin: start})
+
+
 def plan_cell(record, netlist_text, netlist_path, folder, corner="typ"):
-    """Every model of a cell with the decks it needs; a deck shared by two models runs once."""
+    """Every model of a cell with the decks it needs; a deck shared by two models runs once. A
+    state-edge whose stage would need more than three axes is not modelled and keeps its reason."""
     cell = record["cell"]
     vdd = CORNERS[corner]["vdd"]
-    models, decks = [], {}
+    models, decks, refused, chains = [], {}, [], []
     for arc, state, input_edge, output_edge in state_edges(record):
         related_pin, pin, side = arc["related_pin"], arc["pin"], state["side"]
-        axes = tables.group_axes(netlist_text, cell, related_pin, pin, side, input_edge)
-        node = axes.node
-        path = tables.netlist_for(axes, cell, netlist_text, netlist_path, Path(folder) / "netlists")
-        dc = tables.dc_decks(cell, related_pin, pin, side, node, netlist_text, path, vdd, corner)
-        caps = tables.cap_decks(cell, related_pin, pin, side, node, netlist_text, path, vdd, corner, axes.stack)
-        op = tables.op_deck(cell, related_pin, pin, side, node, input_edge, netlist_text, path, vdd, corner)
-        for deck in dc + caps + [op]:
-            if deck.name in decks and decks[deck.name].text != deck.text:
-                raise KitError(f"{cell}: two decks named {deck.name} differ")
-            decks[deck.name] = deck
-        models.append({"arc": arc, "state": state, "input_edge": input_edge, "output_edge": output_edge,
-                       "axes": axes, "dc": [deck.name for deck in dc], "caps": [deck.name for deck in caps],
-                       "op": op.name})
-    return models, decks
+        try:
+            chains.append((arc, state, input_edge, output_edge,
+                           tables.cell_stages(netlist_text, cell, related_pin, pin, side, input_edge),
+                           tables.cell_loads(netlist_text, cell, related_pin, side, input_edge)))
+        except TooManyAxes as error:
+            refused.append({"related_pin": related_pin, "pin": pin, "side": side, "input_edge": input_edge,
+                            "reason": str(error)})
+    blocks = [block for *_, stages, loads in chains for block in stages + loads]
+    path = tables.cell_netlist(netlist_text, cell, blocks, netlist_path, Path(folder) / "netlists")
+    for arc, state, input_edge, output_edge, stages, loads in chains:
+        related_pin, pin, side = arc["related_pin"], arc["pin"], state["side"]
+        if stages[-1].output != pin or stages[-1].output_edge != output_edge:
+            raise KitError(f"{cell} {related_pin} {input_edge}: the last stage drives {stages[-1].output} "
+                           f"{stages[-1].output_edge}, not {pin} {output_edge}")
+        before = levels_before(netlist_text, cell, related_pin, side, input_edge)
+        entry = {"arc": arc, "state": state, "input_edge": input_edge, "output_edge": output_edge,
+                 "stages": stages, "dc": [], "caps": []}
+        for stage in stages:
+            dc = tables.dc_decks(cell, related_pin, pin, side, stage, before, netlist_text, path, vdd, corner)
+            caps = tables.cap_decks(cell, related_pin, pin, side, stage, before, netlist_text, path, vdd, corner)
+            entry["dc"].append([deck.name for deck in dc])
+            entry["caps"].append([deck.name for deck in caps])
+            add_decks(decks, dc + caps, cell)
+        entry["loads"] = []
+        for load in loads:
+            deck = tables.load_deck(cell, related_pin, pin, side, load, netlist_text, path, vdd, corner)
+            entry["loads"].append((load, deck.name))
+            add_decks(decks, [deck], cell)
+        every, _ = tables.model_nodes(stages)
+        op = tables.op_deck(cell, related_pin, pin, side, input_edge, every, netlist_text, path, vdd, corner)
+        add_decks(decks, [op], cell)
+        entry["op"] = op.name
+        models.append(entry)
+    return models, decks, refused
+
+
+def add_decks(decks, new, cell):
+    for deck in new:
+        if deck.name in decks and decks[deck.name].text != deck.text:
+            raise KitError(f"{cell}: two decks named {deck.name} differ")
+        decks[deck.name] = deck
 
 
 def build_cell(arcs_path, netlist_path, folder, corner="typ", jobs=None, label=None):
@@ -45,7 +81,7 @@ def build_cell(arcs_path, netlist_path, folder, corner="typ", jobs=None, label=N
     folder = Path(folder)
     runs = folder / "runs"
     vdd = CORNERS[corner]["vdd"]
-    models, decks = plan_cell(record, netlist_text, netlist_path, folder, corner)
+    models, decks, refused = plan_cell(record, netlist_text, netlist_path, folder, corner)
 
     started = time.monotonic()
     progress = Progress(label or f"csm {record['cell']}", len(decks))
@@ -59,39 +95,55 @@ def build_cell(arcs_path, netlist_path, folder, corner="typ", jobs=None, label=N
     grid = tables.axis_values(vdd, tables.STEP)
     index = []
     for entry in models:
-        arc, state, axes = entry["arc"], entry["state"], entry["axes"]
-        node = axes.node
-        currents = tables.assemble_currents([values[name]["rawfile"] for name in entry["dc"]], node)
-        caps = tables.capacitances([values[name] for name in entry["caps"]], node)
+        arc, state, stages = entry["arc"], entry["state"], entry["stages"]
+        names = node_names(arc["related_pin"], stages)
+        every, _ = tables.model_nodes(stages)
         op_values = values[entry["op"]]
-        operating_point = {"in": 0.0 if entry["input_edge"] == "rise" else vdd, "out": op_values["op_out"]}
-        if node:
-            operating_point["node"] = op_values["op_node"]
+        operating_point = {"in": 0.0 if entry["input_edge"] == "rise" else vdd}
+        for number, node in enumerate(every):
+            operating_point[names[node]] = op_values[f"op_{number}"]
         model = {
             "cell": record["cell"], "related_pin": arc["related_pin"], "pin": arc["pin"],
             "side": state["side"], "when": state.get("when") or "", "input_edge": entry["input_edge"],
-            "output_edge": entry["output_edge"], "node": node, "axes_reason": axes.reason,
-            "lumped": list(axes.stack),
-            "capacitances": caps, "operating_point": operating_point, "vdd": vdd,
+            "output_edge": entry["output_edge"], "vdd": vdd,
             "range": [float(grid[0]), float(grid[-1])], "step": tables.STEP, "bias_step": tables.BIAS_STEP,
-            "frequency": tables.FREQUENCY,
-            "tables": {"out": "i_out.tbl", **({"node": "i_node.tbl"} if node else {})},
-            "decks": {"dc": entry["dc"], "capacitance": entry["caps"], "operating_point": entry["op"]},
+            "frequency": tables.FREQUENCY, "nodes": names, "operating_point": operating_point,
+            "stages": [], "loads": [], "decks": {"operating_point": entry["op"]},
         }
-        axes_values = [grid, grid] + ([grid] if node else [])
-        texts = {"out": table_text(axes_values, currents["i_out"],
-                                   f"{subckt_name(model)} output current, A, into {arc['pin']}")}
-        if node:
-            texts["node"] = table_text(axes_values, currents["i_node"],
-                                       f"{subckt_name(model)} current, A, into stack node {node}")
-        name = f"{tables.group_label(arc['related_pin'], arc['pin'], state['side'], None)}_{entry['input_edge']}"
+        texts = {}
+        for number, stage in enumerate(stages):
+            currents = tables.assemble_currents([values[name]["rawfile"] for name in entry["dc"][number]], stage)
+            caps = tables.capacitances([values[name] for name in entry["caps"][number]], stage)
+            last = number == len(stages) - 1
+            prefix = "i" if last else f"i_{stage.output}"
+            files = {"out": f"{prefix}_out.tbl" if last else f"{prefix}.tbl"}
+            if stage.node:
+                files["node"] = f"{prefix}_node.tbl"
+            third = tables.third_axis(stage)
+            axes_values = [grid, grid] + ([grid] if third else [])
+            title = f"{subckt_name(model)} stage {stage.output}"
+            texts[files["out"]] = table_text(axes_values, currents["out"], f"{title}: current, A, into {stage.output}")
+            if stage.node:
+                texts[files["node"]] = table_text(axes_values, currents["node"],
+                                                  f"{title}: current, A, into stack node {stage.node}")
+            model["stages"].append({
+                "output": stage.output, "inputs": list(stage.inputs), "couplings": list(stage.couplings),
+                "constants": dict(stage.constants), "output_edge": stage.output_edge, "node": stage.node,
+                "lumped": list(stage.stack), "third": third, "reason": stage.reason, "tables": files,
+                "capacitances": caps, "decks": {"dc": entry["dc"][number], "capacitance": entry["caps"][number]}})
+        for load, deck_name in entry["loads"]:
+            model["loads"].append({"output": load.output, "gates": list(load.gates), "level": load.level,
+                                   "capacitances": tables.load_capacitances(values[deck_name], load),
+                                   "deck": deck_name})
+        name = f"{arc['related_pin']}_{arc['pin']}_{tables.state_label(state['side'])}_{entry['input_edge']}"
         write_model(folder / name, model, texts)
         index.append({"key": model_key(record["cell"], arc["related_pin"], arc["pin"], state["side"],
-                                       entry["input_edge"]), "folder": name, "node": node})
+                                       entry["input_edge"]), "folder": name,
+                      "stages": [stage.output for stage in stages]})
 
     write_json(folder / "models.json", {
         "cell": record["cell"], "corner": corner, "decks": len(decks),
-        "seconds": round(time.monotonic() - started, 1), "models": index})
-    print(f"csm {record['cell']}: {len(index)} models from {len(decks)} decks", flush=True)
+        "seconds": round(time.monotonic() - started, 1), "models": index, "not_modelled": refused})
+    print(f"csm {record['cell']}: {len(index)} models from {len(decks)} decks, {len(refused)} state-edges "
+          "not modelled", flush=True)
     return index, len(decks)
-

@@ -25,6 +25,10 @@ def load_models(folder, cell):
         models[entry["key"]] = model
     if not models:
         raise SpiceError(f"{folder}: the index lists no model")
+    # a state-edge whose stage needs more than three axes has no model, only its reason
+    for entry in index.get("not_modelled", []):
+        key = model_key(cell, entry["related_pin"], entry["pin"], entry["side"], entry["input_edge"])
+        models[key] = {"not_modelled": entry["reason"]}
     return models
 
 
@@ -42,7 +46,7 @@ def run_cases(cases, models, base, jobs=None, label="csm playback"):
     until every drive and load node has settled. Returns {case name: {view: values}} and the
     count of decks run and of decks run again over a longer time."""
     base = Path(base)
-    pending = {case.name: 0 for case in cases}
+    pending = {case.name: 0 for case in cases if "not_modelled" not in model_for(case, models)}
     by_name = {case.name: case for case in cases}
     done = {}
     count = {"decks": 0, "repeats": 0}
@@ -53,10 +57,7 @@ def run_cases(cases, models, base, jobs=None, label="csm playback"):
             for name, extension in pending.items():
                 case = by_name[name]
                 model = model_for(case, models)
-                node = model["node"]
-                decks = {"reference": play.playback_deck(case, "reference", node=node, extension=extension),
-                         "csm": play.playback_deck(case, "csm", Path(model["folder"]) / "model.sp",
-                                                   subckt_of(model), node=node, extension=extension)}
+                decks = {view: play.playback_deck(case, view, model, extension) for view in play.VIEWS}
                 futures[name] = {view: pool.submit(deck, base / deck.name) for view, deck in decks.items()}
                 count["decks"] += 2
                 count["repeats"] += 2 if extension else 0
@@ -79,11 +80,6 @@ def run_cases(cases, models, base, jobs=None, label="csm playback"):
     return done, count
 
 
-def subckt_of(model):
-    from etalonlib.csm.model import subckt_name
-    return subckt_name(model)
-
-
 # COMPARISON
 def bound(reference):
     return max(REL * abs(reference), ABS)
@@ -104,14 +100,11 @@ def case_problems(model, reference_run, model_run):
     range, or an operating point more than 10 mV from the netlist's."""
     problems = [f"ngspice warning: {line.strip()}" for line in model_run["warnings"]]
     low, high = model["range"]
-    inputs = ["v(pin)", "v(out)"] + (["v(xcell.nd)"] if model["node"] else [])
-    for name in inputs:
-        if model_run["lowest"][name] < low or model_run["highest"][name] > high:
-            problems.append(f"{name} leaves the table range {low} V to {high} V "
-                            f"({model_run['lowest'][name]:.3f} V to {model_run['highest'][name]:.3f} V)")
-    pairs = [("v(pin)", "v(pin)"), ("v(out)", "v(out)")]
-    if model["node"]:
-        pairs.append(("v(xcell.nd)", f"v(xcell.{model['node']})"))
+    pairs = play.model_traces(model)
+    for mine, _ in pairs:
+        if model_run["lowest"][mine] < low or model_run["highest"][mine] > high:
+            problems.append(f"{mine} leaves the table range {low} V to {high} V "
+                            f"({model_run['lowest'][mine]:.3f} V to {model_run['highest'][mine]:.3f} V)")
     for mine, theirs in pairs:
         gap = model_run["start"][mine] - reference_run["start"][theirs]
         if abs(gap) > OP_BOUND:
@@ -135,6 +128,13 @@ def judge_case(case, model, runs):
             "analysis_ratio": csm["analysis_s"] / reference["analysis_s"] if reference["analysis_s"] else None}
 
 
+def unmodelled_case(case, reason):
+    return {"case": case.name, "cell": case.cell, "group": group_name(case), "input_edge": case.input_edge,
+            "key": model_key(case.cell, case.related_pin, case.pin, dict(case.side), case.input_edge),
+            "kind": case.kind, "figures": {}, "misses": [], "problems": [f"not modelled: {reason}"],
+            "passed": False, "cost_ratio": None, "analysis_ratio": None}
+
+
 # GROUPS
 def group_name(case):
     """CELL/RELATED->PIN, with @ and the group's side state (A1=1,A2=0) or @default. The state is
@@ -151,10 +151,14 @@ def worst(results, figure):
     """The case whose error on a figure is largest against its bound; the first on a tie."""
     chosen = None
     for result in results:
+        if figure not in result["figures"]:
+            continue
         entry = result["figures"][figure]
         score = abs(entry["error"]) / bound(entry["reference"])
         if chosen is None or score > chosen[0]:
             chosen = (score, result["case"], entry)
+    if chosen is None:
+        return None
     return {"case": chosen[1], **chosen[2]}
 
 
@@ -168,16 +172,24 @@ def summarise(results):
                  "misses": sum(1 for member in members if not member["passed"]),
                  "kinds": sorted({member["kind"] for member in members}),
                  "worst": {figure: worst(members, figure) for figure in play.FIGURES},
-                 "cost_ratio": [min(member["cost_ratio"] for member in members),
-                                max(member["cost_ratio"] for member in members)],
+                 "cost_ratio": ratio_range(members),
                  "problems": sorted({problem for member in members for problem in member["problems"]})}
         summary.append(entry)
     return summary
 
 
+def ratio_range(members):
+    ratios = [member["cost_ratio"] for member in members if member["cost_ratio"] is not None]
+    return [min(ratios), max(ratios)] if ratios else None
+
+
 def miss_text(entry):
-    """The measured error a pending row must carry: the worst figure of a group and edge."""
-    figures = [(abs(value["error"]) / bound(value["reference"]), name, value) for name, value in entry["worst"].items()]
+    """The measured error a pending row must carry: the worst figure of a group and edge, or
+    "not modelled" for a group without a model."""
+    figures = [(abs(value["error"]) / bound(value["reference"]), name, value)
+               for name, value in entry["worst"].items() if value is not None]
+    if not figures:
+        return "not modelled", "model"
     score, name, value = max(figures, key=lambda item: item[0])
     relative = value["relative"] if value["relative"] is not None else math.inf
     return error_text(relative), name
@@ -253,7 +265,12 @@ def gate(case_files, models_folder, meas_folder, runs_folder, jobs=None):
     for cases, models in every:
         runs, counted = run_cases(cases, models, runs_folder, jobs, label=f"csm playback {cases[0].cell}")
         count = {key: count[key] + counted[key] for key in count}
-        results += [judge_case(case, model_for(case, models), runs[case.name]) for case in cases]
+        for case in cases:
+            model = model_for(case, models)
+            if "not_modelled" in model:
+                results.append(unmodelled_case(case, model["not_modelled"]))
+            else:
+                results.append(judge_case(case, model, runs[case.name]))
     return {"results": results, "summary": summarise(results), "problems": problems, "decks": count}
 
 
@@ -294,7 +311,7 @@ def report_markdown(outcome, header):
     results, summary = outcome["results"], outcome["summary"]
     missed = [entry for entry in summary if entry["misses"]]
     groups = sorted({entry["group"] for entry in missed})
-    ratios = [result["cost_ratio"] for result in results]
+    ratios = [result["cost_ratio"] for result in results if result["cost_ratio"] is not None]
     lines = header + [
         "",
         "Each case runs on the kit's whole sg13g2_stdcell.spice and on the current-source model, with the "
@@ -321,11 +338,14 @@ def report_markdown(outcome, header):
         cells = []
         for figure in FIGURE_ORDER:
             worst_entry = entry["worst"][figure]
+            if worst_entry is None:
+                cells.append("not modelled")
+                continue
             relative = worst_entry["relative"]
             cells.append(f"{worst_entry['error'] * 1e12:+.2f} ps" + ("" if relative is None else f" ({100 * relative:+.1f} %)"))
-        low, high = entry["cost_ratio"]
+        ratio = "" if entry["cost_ratio"] is None else f"{entry['cost_ratio'][0]:.2f} to {entry['cost_ratio'][1]:.2f}"
         lines.append(f"| {entry['group']} | {entry['input_edge']} | {entry['cases']} | {entry['misses']} | "
-                     + " | ".join(cells) + f" | {low:.2f} to {high:.2f} |")
+                     + " | ".join(cells) + f" | {ratio} |")
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ from etalonlib.kit import KitError
 from etalonlib.records import read_json, write_json
 
 SHUNT_OHM = 1e9
-FORMAT = "etalonlib csm model 1"
+FORMAT = "etalonlib csm model 2"
 TABLE_ORDER = 2               # ENO order of the table derivatives; values are interpolated linearly
 
 
@@ -60,6 +60,31 @@ def subckt_name(model):
     return f"csm_{model['cell']}_{model['related_pin']}_{model['pin']}_{side}_{model['input_edge']}"
 
 
+def node_names(related_pin, stages):
+    """Node of the playback subcircuit for each netlist node of a model: the pin is in, the cell's
+    output out, the stack node of the output's stage nd, another stage's stack node nd_OUTPUT, and
+    an internal stage output keeps its netlist name."""
+    names = {related_pin: "in"}
+    for number, stage in enumerate(stages):
+        last = number == len(stages) - 1
+        names[stage.output] = "out" if last else stage.output
+        if stage.node:
+            names[stage.node] = "nd" if last else f"nd_{stage.output}"
+    if len(set(names.values())) != len(names):
+        raise KitError(f"model nodes {sorted(names)} do not map to distinct subcircuit nodes")
+    return names
+
+
+def table_nodes(model):
+    """Subcircuit nodes that feed a table: the input first, then each stage's output and stack node."""
+    found = ["in"]
+    for stage in model["stages"]:
+        for node in [stage["output"], stage["node"]] + stage["inputs"]:
+            if node and model["nodes"][node] not in found:
+                found.append(model["nodes"][node])
+    return found
+
+
 def subckt_text(model, folder):
     """Playback subcircuit with ports (input, output). Each table current is injected with gain -1,
     because a positive table2d output pulls current out of its node. Each table node has a 1 Gohm
@@ -67,47 +92,64 @@ def subckt_text(model, folder):
     its edge value and carries no current at rest."""
     folder = Path(folder)
     name = subckt_name(model)
-    node = model["node"]
-    inputs = "%vd(in 0) %vd(out 0)" + (" %vd(nd 0)" if node else "")
-    kind = "table3d" if node else "table2d"
-    caps = model["capacitances"]
-    op = model["operating_point"]
-
+    nodes = model["nodes"]
     lines = [f"* {model['cell']} {model['related_pin']} to {model['pin']}, input {model['input_edge']}, "
              f"side {model['side'] or 'none'}; written by etalonlib csm build",
              f".subckt {name} in out"]
-    currents = [("out", "out")] + ([("node", "nd")] if node else [])
-    for label, terminal in currents:
-        path = (folder / model["tables"][label]).resolve()
-        digest = hashlib.sha256(path.read_bytes()).hexdigest()[:16]
-        lines.append(f"* {path.name} sha256 {digest}")
-        lines.append(f"a_{label} {inputs} %id({terminal} 0) m_{label}")
-        lines.append(f".model m_{label} {kind} (offset=0 gain=-1 order={TABLE_ORDER} file=\"{path}\")")
 
-    lines.append(f"ci in 0 {caps['ci']:.6e}")
-    lines.append(f"cm in out {caps['cm']:.6e}")
-    lines.append(f"co out 0 {caps['co']:.6e}")
-    if node:
-        lines.append(f"cmn in nd {caps['cmn']:.6e}")
-        lines.append(f"cn nd 0 {caps['cn']:.6e}")
+    grounded, coupled = {}, {}
+    for stage in model["stages"]:
+        output = nodes[stage["output"]]
+        third = stage["third"]
+        axes = [nodes[stage["inputs"][0]], output] + ([nodes[third]] if third else [])
+        inputs = " ".join(f"%vd({node} 0)" for node in axes)
+        kind = "table3d" if third else "table2d"
+        currents = [("out", output)] + ([("node", nodes[stage["node"]])] if stage["node"] else [])
+        for label, terminal in currents:
+            path = (folder / stage["tables"][label]).resolve()
+            digest = hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+            source = f"{stage['output']}_{label}"
+            lines.append(f"* {path.name} sha256 {digest}")
+            lines.append(f"a_{source} {inputs} %id({terminal} 0) m_{source}")
+            lines.append(f".model m_{source} {kind} (offset=0 gain=-1 order={TABLE_ORDER} file=\"{path}\")")
 
-    shunts = [("in", "in"), ("out", "out")] + ([("node", "nd")] if node else [])
-    for label, terminal in shunts:
-        lines.append(f"rshunt_{label} {terminal} shunt_{label} {SHUNT_OHM:.0e}")
-        lines.append(f"vshunt_{label} shunt_{label} 0 {op[label]:.6f}")
+        # a coupling input that is no table node of its own is the pin or a stage output
+        for node, value in stage["capacitances"]["ground"].items():
+            grounded[nodes[node]] = grounded.get(nodes[node], 0.0) + value
+        for pair, value in stage["capacitances"]["couplings"].items():
+            first, second = (nodes[node] for node in pair.split(":"))
+            coupled[(first, second)] = coupled.get((first, second), 0.0) + value
+
+    for load in model.get("loads", []):
+        for gate, value in load["capacitances"].items():
+            grounded[nodes[gate]] = grounded.get(nodes[gate], 0.0) + value
+
+    for node, value in grounded.items():
+        lines.append(f"c_{node} {node} 0 {value:.6e}")
+    for (first, second), value in coupled.items():
+        lines.append(f"c_{first}_{second} {first} {second} {value:.6e}")
+    for node in table_nodes(model):
+        lines.append(f"rshunt_{node} {node} shunt_{node} {SHUNT_OHM:.0e}")
+        lines.append(f"vshunt_{node} shunt_{node} 0 {model['operating_point'][node]:.6f}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 # MODEL RECORD
 def check_model(model, where):
-    for key in ("cell", "related_pin", "pin", "side", "input_edge", "output_edge", "node", "capacitances",
-                "operating_point", "tables", "vdd", "range"):
+    for key in ("cell", "related_pin", "pin", "side", "input_edge", "output_edge", "nodes", "stages",
+                "operating_point", "vdd", "range"):
         if key not in model:
             raise KitError(f"{where}: model has no {key}")
-    for name, value in model["capacitances"].items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise KitError(f"{where}: capacitance {name} = {value!r} is not positive")
+    if not model["stages"]:
+        raise KitError(f"{where}: model has no stage")
+    for stage in model["stages"]:
+        for node, value in stage["capacitances"]["ground"].items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise KitError(f"{where}: capacitance at {node} = {value!r} is not positive")
+    for node in table_nodes(model):
+        if node not in model["operating_point"]:
+            raise KitError(f"{where}: table node {node} has no operating point")
     return model
 
 
@@ -121,8 +163,8 @@ def read_model(path):
 def write_model(folder, model, tables):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for label, text in tables.items():
-        (folder / model["tables"][label]).write_text(text)
+    for name, text in tables.items():
+        (folder / name).write_text(text)
     write_json(folder / "model.json", {"format": FORMAT, **model})
     (folder / "model.sp").write_text(subckt_text(model, folder))
 

@@ -13,6 +13,8 @@ MAX_STEP = 1e-12              # seconds
 SEGMENT_SHARE = 50            # the step is also at most a fiftieth of the shortest drive segment
 SETTLE_SHARE = 1e-3           # every drive and load node ends within this share of VDD of its rail
 FIRST_MARGIN = 2e-9           # seconds after the drive ends, before the time constants are added
+SWING_MARGIN = 0.2e-9         # the same, for a case that gives the driver's full-swing time
+SWING_MULTIPLE = 3
 TAU_MULTIPLE = 10
 EXTENSIONS = 3                # each doubles the time after the drive
 SHARES = {"lower": 0.2, "middle": 0.5, "upper": 0.8}
@@ -53,50 +55,61 @@ def time_settings(case, extension=0):
     t_max = min(MAX_STEP, min(segments) / SEGMENT_SHARE)
     line = line_of(case)
     tau = case.r * case.c2 + (line[0] * line[1] if line else 0.0)
-    after = (FIRST_MARGIN + TAU_MULTIPLE * tau) * 2 ** extension
+    # An output settles to 0.1 % about 2.7 full-swing times after its 50 % point, so a case that
+    # gives that time starts with a shorter run.
+    swing = getattr(case, "full_swing", None)
+    margin = SWING_MARGIN + SWING_MULTIPLE * swing if swing else FIRST_MARGIN
+    after = (margin + TAU_MULTIPLE * tau) * 2 ** extension
     return t_max, times[-1] + after
 
 
 # DECKS
-def playback_deck(case, view, model_path=None, model_name=None, node=None, extension=0, corner="typ"):
+def model_traces(model):
+    """Traces of the table nodes in a model run and in the netlist run, in the same order: the pin
+    and the output, then each internal node of the model."""
+    from etalonlib.csm.model import table_nodes
+
+    netlist = {subckt: node for node, subckt in model["nodes"].items()}
+    pairs = [("v(pin)", "v(pin)"), ("v(out)", "v(out)")]
+    for node in table_nodes(model):
+        if node not in ("in", "out"):
+            pairs.append((f"v(xcell.{node})", f"v(xcell.{netlist[node]})"))
+    return pairs
+
+
+def playback_deck(case, view, model, extension=0, corner="typ"):
     """A transistor-level reference run on the kit's whole netlist, or a run of the model."""
+    from etalonlib.csm.model import subckt_name
+
     spec = CORNERS[corner]
     vdd = spec["vdd"]
     t_max, t_stop = time_settings(case, extension)
     paths = kit_paths()
+    pairs = model_traces(model)
     if view == "reference":
         ports = cell_ports(paths["spice"].read_text(), case.cell)
         outputs = [port for port in ports if port not in case.side and port not in (case.related_pin, case.pin, "VDD", "VSS")]
         mapping = port_mapping({case.related_pin: "pin", case.pin: "out"}, case.side, outputs, "free")
         instance = instance_line(ports, case.cell, mapping, "cell")
         models = f".lib cornerMOSlv.lib {spec['section']}\n.include {paths['spice']}"
-        node_trace = f"v(xcell.{node})" if node else None
+        internal = [theirs for _, theirs in pairs[2:]]
     elif view == "csm":
-        instance = f"xcell pin out {model_name}"
-        models = f".include {Path(model_path).resolve()}"
-        node_trace = "v(xcell.nd)" if node else None
+        instance = f"xcell pin out {subckt_name(model)}"
+        models = f".include {(Path(model['folder']) / 'model.sp').resolve()}"
+        internal = [mine for mine, _ in pairs[2:]]
     else:
         raise SpiceError(f"unknown playback view {view!r}")
 
-    traces = ["v(pin)", "v(out)", "v(far)"] + (["v(src)"] if case.line is not None else [])
-    traces += [node_trace] if node_trace else []
+    traces = ["v(pin)", "v(out)", "v(far)"] + (["v(src)"] if case.line is not None else []) + internal
     text = fill("playback.sp", case=case.name, view=view, models=models, temp=spec["temp"], vdd=vdd,
                 sides=side_comments(case.side) if view == "reference" else "* side inputs inside the model",
                 drive="\n".join(drive_lines(case)), instance=instance, c1=f"{case.c1:.6e}",
                 r=f"{case.r:.6e}", c2=f"{case.c2:.6e}", t_max=f"{t_max:.6e}", t_stop=f"{t_stop:.6e}",
                 saves=".save " + " ".join(traces), rawfile=RAWFILE)
-    meta = {"view": view, "vdd": vdd, "input_edge": case.input_edge, "output_edge": output_edge(case),
-            "traces": traces, "node_trace": node_trace, "t_stop": t_stop, "timed": True,
-            "line": case.line is not None}
+    meta = {"view": view, "vdd": vdd, "input_edge": case.input_edge, "output_edge": model["output_edge"],
+            "traces": traces, "t_stop": t_stop, "timed": True, "line": case.line is not None}
     name = f"{case.name}_{view}" + (f"_x{extension}" if extension else "")
     return Deck(name, text, [], meta=meta, reader=read_playback)
-
-
-def output_edge(case):
-    edge = getattr(case, "output_edge", None)
-    if edge:
-        return edge
-    return "fall" if case.input_edge == "rise" else "rise"
 
 
 # MEASUREMENT

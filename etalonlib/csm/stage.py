@@ -108,3 +108,203 @@ def stage_axes(devices, related_pin, pin, side, input_edge):
     node, path = paths.popitem()
     stack = tuple(path[1:-1])
     return Axes(related_pin, pin, node, f"{switching[0].name} reaches {pin} through {' '.join(path[:-1])}", stack)
+
+
+# CHAINS OF STAGES
+MOST_AXES = 3                 # ngspice has table2d and table3d only
+
+
+class TooManyAxes(KitError):
+    pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    output: str                   # netlist node that the stage drives
+    devices: tuple                # names of the devices of its channel-connected block
+    inputs: tuple                 # switching gate nodes that are axes, the first is x
+    couplings: tuple              # switching gate nodes that reach the output only through off devices
+    constants: tuple              # (gate node, level) of the gates that stay at a rail
+    output_edge: str
+    node: str | None
+    stack: tuple
+    reason: str
+
+    @property
+    def axes(self):
+        return len(self.inputs) + 1 + (self.node is not None)
+
+
+def blocks(devices):
+    """Channel-connected blocks: devices joined through drain and source nodes other than the
+    supplies, each a tuple in netlist order."""
+    groups = []
+    for device in devices:
+        terminals = {device.drain, device.source} - set(SUPPLY_NODES)
+        joined = [group for group in groups if terminals & group["nodes"]]
+        merged = {"devices": [device], "nodes": set(terminals)}
+        for group in joined:
+            merged["devices"] = group["devices"] + merged["devices"]
+            merged["nodes"] |= group["nodes"]
+            groups.remove(group)
+        groups.append(merged)
+    order = {device.name: index for index, device in enumerate(devices)}
+    return [tuple(sorted(group["devices"], key=lambda device: order[device.name])) for group in groups]
+
+
+def block_output(block, devices, ports):
+    """The one channel node of a block that another block's gate or a cell port reads."""
+    channel = {node for device in block for node in (device.drain, device.source)} - set(SUPPLY_NODES)
+    others = {device.gate for device in devices if device not in block}
+    outputs = sorted(node for node in channel if node in others or node in ports)
+    if len(outputs) != 1:
+        raise KitError(f"block {' '.join(device.name for device in block)} drives {len(outputs)} nodes "
+                       f"({', '.join(outputs) or 'none'}), not one")
+    return outputs[0]
+
+
+def conducts(device, level):
+    return level == 1 if device.kind == "n" else level == 0
+
+
+def reaches_supply(node, devices, supply, blocked=()):
+    return channel_path(node, supply, devices, set(blocked)) is not None
+
+
+def evaluate(devices, ports, inputs):
+    """Logic level of every block output for the given input levels, at switch level: a node is 1
+    when on devices join it to VDD and not to VSS, and 0 the other way round."""
+    levels = dict(inputs)
+    pending = [(block, block_output(block, devices, ports)) for block in blocks(devices)]
+    for _ in range(len(pending) + 1):
+        waiting = []
+        for block, output in pending:
+            gates = {device.gate for device in block}
+            if not gates <= set(levels):
+                waiting.append((block, output))
+                continue
+            on = [device for device in block if conducts(device, levels[device.gate])]
+            up = channel_path(output, "VDD", on, set()) is not None
+            down = channel_path(output, "VSS", on, set()) is not None
+            if up == down:
+                raise KitError(f"node {output} is {'driven both ways' if up else 'floating'} at "
+                               f"{', '.join(f'{pin}={level}' for pin, level in sorted(inputs.items()))}")
+            levels[output] = 1 if up else 0
+        if not waiting:
+            return levels
+        pending = waiting
+    raise KitError(f"blocks {', '.join(output for _, output in pending)} wait on each other")
+
+
+def reaching_inputs(block, output, switching, levels):
+    """Switching gates of a block with a device on a channel path between the output and a supply
+    through devices that are not held off."""
+    kept = [device for device in block if device.gate in switching or conducts(device, levels[device.gate])]
+    found = []
+    for gate in sorted(switching):
+        for device in kept:
+            if device.gate != gate:
+                continue
+            others = [other for other in kept if other is not device]
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
+                to_output = near == output or (near not in SUPPLY_NODES
+                                                and channel_path(near, output, others, {far}) is not None)
+                to_supply = far in SUPPLY_NODES or any(channel_path(far, supply, others, {near}) is not None
+                                                       for supply in SUPPLY_NODES)
+                if to_output and to_supply and gate not in found:
+                    found.append(gate)
+    return found
+
+
+@dataclass(frozen=True)
+class Load:
+    output: str                   # netlist node of the block, at a rail in the arc's state
+    devices: tuple
+    gates: tuple                  # switching gate nodes of the block
+    constants: tuple              # (gate node, level) of its other gates
+    level: int                    # the rail its output stays at
+
+
+def loads(devices, ports, related_pin, side, input_edge):
+    """Blocks whose output stays at a rail while some of their gates switch. They load the
+    switching nodes with their gate capacitance."""
+    start = 0 if input_edge == "rise" else 1
+    before = evaluate(devices, ports, {**side, related_pin: start})
+    after = evaluate(devices, ports, {**side, related_pin: 1 - start})
+    switching = {node for node in after if before[node] != after[node]}
+    found = []
+    for block in blocks(devices):
+        output = block_output(block, devices, ports)
+        gates = {device.gate for device in block}
+        if output in switching or not gates & switching:
+            continue
+        found.append(Load(output, tuple(device.name for device in block), tuple(sorted(gates & switching)),
+                          tuple(sorted((gate, before[gate]) for gate in gates - switching)), before[output]))
+    return found
+
+
+def chain(devices, ports, related_pin, pin, side, input_edge):
+    """Stages of an arc in the order the edge passes them: every block whose output switches."""
+    if input_edge not in ("rise", "fall"):
+        raise KitError(f"input edge {input_edge!r} is neither rise nor fall")
+    start = 0 if input_edge == "rise" else 1
+    before = evaluate(devices, ports, {**side, related_pin: start})
+    after = evaluate(devices, ports, {**side, related_pin: 1 - start})
+    switching = {node for node in after if before[node] != after[node]}
+    if pin not in switching:
+        raise KitError(f"{related_pin} {input_edge} at side {side or 'none'} does not switch {pin}")
+
+    stages, placed = [], {related_pin}
+    remaining = [(block, block_output(block, devices, ports)) for block in blocks(devices)]
+    remaining = [(block, output) for block, output in remaining if output in switching]
+    while remaining:
+        ready = [(block, output) for block, output in remaining
+                 if {device.gate for device in block} & switching <= placed]
+        if not ready:
+            raise KitError(f"switching blocks {', '.join(output for _, output in remaining)} form a loop")
+        for block, output in ready:
+            stages.append(block_stage(block, output, switching, before, after, related_pin))
+            placed.add(output)
+            remaining.remove((block, output))
+    return stages
+
+
+def block_stage(block, output, switching, before, after, related_pin):
+    gates = {device.gate for device in block}
+    moving = gates & switching
+    inputs = reaching_inputs(block, output, moving, before)
+    inputs.sort(key=lambda gate: (gate != related_pin, gate))
+    couplings = tuple(sorted(moving - set(inputs)))
+    constants = tuple(sorted((gate, before[gate]) for gate in gates - switching))
+    output_edge = "rise" if after[output] == 1 else "fall"
+
+    # stack node: the turning-on devices of the network that conducts after the edge
+    kind = "n" if output_edge == "fall" else "p"
+    turning_on = [device for device in block if device.kind == kind and device.gate in inputs
+                  and conducts(device, after[device.gate])]
+    if not turning_on:
+        raise KitError(f"stage {output}: no {kind}MOS device turns on")
+    name = " ".join(device.name for device in turning_on)
+    node, stack, reason = None, (), f"{name} touches {output}"
+    if not any(output in (device.drain, device.source) for device in turning_on):
+        conducting = [device for device in block if device.kind == kind and conducts(device, after[device.gate])]
+        paths = {}
+        for device in turning_on:
+            others = [other for other in conducting if other is not device]
+            for terminal, far in ((device.drain, device.source), (device.source, device.drain)):
+                if terminal not in SUPPLY_NODES:
+                    path = channel_path(terminal, output, others, blocked={far})
+                    if path is not None:
+                        paths[terminal] = path
+        if len(paths) != 1:
+            raise TooManyAxes(f"stage {output}: the turning-on devices reach it through {len(paths)} stack "
+                              f"nodes ({', '.join(sorted(paths)) or 'none'}), not one")
+        node, path = paths.popitem()
+        stack = tuple(path[1:-1])
+        reason = f"{name} reaches {output} through {' '.join(path[:-1])}"
+    stage = Stage(output, tuple(device.name for device in block), tuple(inputs), couplings, constants,
+                  output_edge, node, stack, reason)
+    if stage.axes > MOST_AXES:
+        raise TooManyAxes(f"stage {output} needs {stage.axes} axes ({', '.join(inputs)}, {output}"
+                          f"{', ' + node if node else ''}), more than {MOST_AXES}")
+    return stage
