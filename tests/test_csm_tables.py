@@ -1,13 +1,15 @@
+import dataclasses
 import itertools
 
 import numpy as np
 import pytest
 
 from etalonlib.csm.model import read_table_text, subckt_text, table_text
-from etalonlib.csm.tables import axis_values, capacitances, node_netlist
+from etalonlib.csm.stage import Stage, chain, read_devices
+from etalonlib.csm.tables import axis_values, capacitances, cell_stages, stage_netlist
 from etalonlib.interp import lookup
 from etalonlib.kit import KitError
-from etalonlib.netlist import cut_netlist
+from etalonlib.netlist import cut_netlist, subckt_ports
 from etalonlib.spice import Deck, SpiceError, run_deck
 
 
@@ -30,68 +32,78 @@ def test_axis_of_three_points_fails():
         axis_values(1.2, 0.8)
 
 
-# NETLIST WITH THE STACK NODE AS A PORT
+# NETLIST OF ONE STAGE
 @pytest.fixture(scope="module")
 def nand4(kit):
     return cut_netlist(kit["spice"], "sg13g2_nand4_1")
+
+
+@pytest.fixture(scope="module")
+def nand4_d(nand4):
+    (stage,) = cell_stages(nand4, "sg13g2_nand4_1", "D", "Y", {"A": 1, "B": 1, "C": 1}, "rise")
+    assert (stage.node, stage.stack) == ("net5", ("net3", "net2"))
+    return stage
 
 
 def devices_of(text):
     return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in ("X", "x")}
 
 
-def test_stack_node_becomes_the_last_port(nand4):
-    text = node_netlist(nand4, "sg13g2_nand4_1", "net5")
+def test_stage_ports_are_output_gates_channel_nodes_and_supplies(nand4, nand4_d):
+    text = stage_netlist(nand4, "sg13g2_nand4_1", nand4_d)
     lines = [line for line in text.splitlines() if not line.startswith("*")]
-    assert lines[0] == ".subckt sg13g2_nand4_1_net5 Y A B C D VDD VSS net5"
-    assert lines[-1] == ".ends sg13g2_nand4_1_net5"
+    assert lines[0] == ".subckt sg13g2_nand4_1_stage_Y Y A B C D net2 net3 net5 VDD VSS"
+    assert lines[-1] == ".ends sg13g2_nand4_1_stage_Y"
     assert devices_of(text) == devices_of(nand4)
 
 
-def test_merged_nodes_join_the_stack_node(nand4):
-    text = node_netlist(nand4, "sg13g2_nand4_1", "net5", ("net3", "net2"))
-    assert text.splitlines()[1].split()[:2] == [".subckt", "sg13g2_nand4_1_net5_lumped"]
+def test_lumped_stage_joins_the_stack_to_its_node_and_leaves_their_ports_open(nand4, nand4_d):
+    text = stage_netlist(nand4, "sg13g2_nand4_1", nand4_d, lumped=True)
+    lines = [line for line in text.splitlines() if not line.startswith("*")]
+    assert lines[0] == ".subckt sg13g2_nand4_1_stage_Y_lumped_net5 Y A B C D open_net2 open_net3 net5 VDD VSS"
+    assert lines[-1] == ".ends sg13g2_nand4_1_stage_Y_lumped_net5"
     devices = devices_of(text)
     assert devices["XN0"][1:5] == ["Y", "A", "net5", "VSS"]
     assert devices["XN1"][1:5] == ["net5", "B", "net5", "VSS"]
     assert devices["XN2"][1:5] == ["net5", "C", "net5", "VSS"]
     assert devices["XN3"][1:5] == ["net5", "D", "VSS", "VSS"]
+    assert all(devices[name][1:5] == words[1:5] for name, words in devices_of(nand4).items() if name.startswith("XP"))
     # models and parameters stay as cut
     original = devices_of(nand4)
     assert all(words[5:] == original[name][5:] for name, words in devices.items())
+    assert not any(word in ("net2", "net3") for line in lines[1:] for word in line.split())
 
 
-# A node named inside the model or a comment must stay as it is
+# An inverter ahead of a three-high stack; n1 and n2 also stand in a comment and in a model name
 NAMED = """.subckt stack3 Y A B C VDD VSS
 * n1 and n2 lie between the devices
+XI0 Cb C VSS VSS sg13_lv_nmos w=1u l=130n
+XI1 Cb C VDD VDD sg13_lv_pmos w=1u l=130n
 XN0 Y A n1 VSS sg13_lv_nmos w=1u l=130n
 XN1 n1 B n2 VSS sg13_lv_nmos w=1u l=130n
-XN2 n2 C VSS VSS sg13_lv_nmos w=1u l=130n
+XN2 n2 Cb VSS VSS n1_nmos w=1u l=130n
 XP0 Y A VDD VDD sg13_lv_pmos w=1u l=130n
+XP1 Y B VDD VDD sg13_lv_pmos w=1u l=130n
+XP2 Y Cb VDD VDD sg13_lv_pmos w=1u l=130n
 .ends
 """
+def test_lumped_stage_writes_its_own_device_lines_only():
+    first, stage = chain(read_devices(NAMED), subckt_ports(NAMED), "C", "Y", {"A": 1, "B": 1}, "fall")
+    assert (first.output, stage.node, stage.stack) == ("Cb", "n2", ("n1",))
+    text = stage_netlist(NAMED, "stack3", stage, lumped=True)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt stack3_stage_Y_lumped_n2 Y A B Cb open_n1 n2 VDD VSS"
+    assert sorted(devices_of(text)) == ["XN0", "XN1", "XN2", "XP0", "XP1", "XP2"]
+    assert devices_of(text)["XN0"][1:5] == ["Y", "A", "n2", "VSS"]
+    assert devices_of(text)["XN2"][1:6] == ["n2", "Cb", "VSS", "VSS", "n1_nmos"]
+    assert not any(line.startswith("* n1 and n2") for line in lines)
+    assert len(lines) == 2 + 6 + 1
 
 
-def test_merged_nodes_change_device_terminals_only():
-    text = node_netlist(NAMED, "stack3", "n2", ("n1",))
-    assert "* n1 and n2 lie between the devices" in text.splitlines()
-    assert devices_of(text)["XN0"][1:4] == ["Y", "A", "n2"]
-    assert ".subckt stack3_n2_lumped Y A B C VDD VSS n2" in text.splitlines()
-
-
-def test_node_that_is_a_port_fails(nand4):
-    with pytest.raises(KitError, match="port already"):
-        node_netlist(nand4, "sg13g2_nand4_1", "Y")
-
-
-def test_node_that_no_device_reaches_fails(nand4):
-    with pytest.raises(KitError, match="no device reaches"):
-        node_netlist(nand4, "sg13g2_nand4_1", "net9")
-
-
-def test_node_named_only_in_a_comment_fails():
-    with pytest.raises(KitError, match="no device reaches"):
-        node_netlist(NAMED.replace("n1 and n2 lie", "n7 n8 lie"), "stack3", "n7")
+def test_stage_naming_a_device_the_cell_lacks_fails(nand4, nand4_d):
+    stage = dataclasses.replace(nand4_d, devices=nand4_d.devices + ("XN9",))
+    with pytest.raises(KitError, match="lacks"):
+        stage_netlist(nand4, "sg13g2_nand4_1", stage)
 
 
 # TABLE FILES
@@ -134,35 +146,81 @@ def test_table_axis_of_three_points_fails():
 
 # CAPACITANCES
 FF = 1e-15
+# two bias points of the small-signal matrix, fF, named c_CURRENT_DRIVEN by held node
 ENTRIES = [
     {"c_in_in": 5.0, "c_in_out": -2.0, "c_out_in": -2.2, "c_out_out": 3.0,
-     "c_in_node": -0.5, "c_node_in": -0.7, "c_node_node": 2.0, "c_out_node": -0.1, "c_node_out": -0.1},
+     "c_in_nd": -0.5, "c_nd_in": -0.7, "c_nd_nd": 2.0, "c_out_nd": -0.1, "c_nd_out": -0.1,
+     "c_in2_in2": 3.0, "c_in2_out": -0.9, "c_out_in2": -1.1, "c_in_in2": -0.3, "c_in2_in": -0.3,
+     "c_cpl1_cpl1": 2.0, "c_cpl1_out": -0.4, "c_out_cpl1": -0.2, "c_cpl1_nd": -0.05, "c_nd_cpl1": -0.2,
+     "c_in_cpl1": -0.6, "c_cpl1_in": -0.6},
     {"c_in_in": 7.0, "c_in_out": -2.4, "c_out_in": -2.6, "c_out_out": 5.0,
-     "c_in_node": -0.7, "c_node_in": -0.9, "c_node_node": 3.0, "c_out_node": -0.3, "c_node_out": -0.3},
+     "c_in_nd": -0.7, "c_nd_in": -0.9, "c_nd_nd": 3.0, "c_out_nd": -0.3, "c_nd_out": -0.3,
+     "c_in2_in2": 4.0, "c_in2_out": -1.1, "c_out_in2": -1.3, "c_in_in2": -0.5, "c_in2_in": -0.5,
+     "c_cpl1_cpl1": 4.0, "c_cpl1_out": -0.6, "c_out_cpl1": -0.4, "c_cpl1_nd": -0.15, "c_nd_cpl1": -0.4,
+     "c_in_cpl1": -0.8, "c_cpl1_in": -0.8},
 ]
+# means: c_in_in 6, c_in_out -2.2, c_out_in -2.4, c_out_out 4, c_in_nd -0.6, c_nd_in -0.8, c_nd_nd 2.5,
+# c_in2_in2 3.5, c_in2_out -1.0, c_out_in2 -1.2, c_cpl1_cpl1 3, c_cpl1_out -0.5, c_out_cpl1 -0.3,
+# c_cpl1_nd -0.1, c_nd_cpl1 -0.3
 
 
 def in_farads(entries):
     return [{name: value * FF for name, value in entry.items()} for entry in entries]
 
 
+def a_stage(output, inputs, node=None, couplings=()):
+    return Stage(output, (), tuple(inputs), tuple(couplings), (), "fall", node, (), "")
+
+
+def farads(values):
+    return {name: pytest.approx(value * FF) for name, value in values.items()}
+
+
 def test_capacitances_of_a_two_dimensional_table():
-    # means: c_in_in 6, c_in_out -2.2, c_out_in -2.4, c_out_out 4 (fF)
-    result = capacitances(in_farads(ENTRIES), None)
-    assert result == {"ci": pytest.approx(3.7 * FF), "cm": pytest.approx(2.3 * FF), "co": pytest.approx(1.7 * FF)}
+    result = capacitances(in_farads(ENTRIES), a_stage("Y", ["A"]))
+    assert result == {"ground": farads({"A": 3.7, "Y": 1.7}), "couplings": farads({"A:Y": 2.3})}
 
 
 def test_capacitances_with_a_stack_node():
-    # means: c_in_node -0.6, c_node_in -0.8, c_node_node 2.5 (fF)
-    result = capacitances(in_farads(ENTRIES), "net1")
-    assert result == {"ci": pytest.approx(3.0 * FF), "cm": pytest.approx(2.3 * FF), "co": pytest.approx(1.7 * FF),
-                      "cmn": pytest.approx(0.7 * FF), "cn": pytest.approx(1.8 * FF)}
+    result = capacitances(in_farads(ENTRIES), a_stage("Y", ["B"], node="net1"))
+    assert result == {"ground": farads({"B": 3.0, "Y": 1.7, "net1": 1.8}),
+                      "couplings": farads({"B:Y": 2.3, "B:net1": 0.7})}
 
 
-def test_negative_capacitance_fails():
-    entries = [dict(entry, c_out_out=1.0) for entry in ENTRIES]
-    with pytest.raises(SpiceError, match="co"):
-        capacitances(in_farads(entries), None)
+def test_capacitances_with_a_second_input():
+    result = capacitances(in_farads(ENTRIES), a_stage("Y", ["A", "net1"]))
+    assert result == {"ground": farads({"A": 3.7, "net1": 2.4, "Y": 0.6}),
+                      "couplings": farads({"A:Y": 2.3, "net1:Y": 1.1})}
+
+
+def test_capacitances_of_a_coupled_gate():
+    result = capacitances(in_farads(ENTRIES), a_stage("net6", ["S"], node="net3", couplings=["Sb"]))
+    assert result == {"ground": farads({"S": 3.0, "net6": 1.3, "net3": 1.6, "Sb": 2.4}),
+                      "couplings": farads({"S:net6": 2.3, "S:net3": 0.7, "Sb:net6": 0.4, "Sb:net3": 0.2})}
+
+
+@pytest.mark.parametrize("in_nd, nd_in", [(0.3, 0.1), (0.3, -0.3)])
+def test_coupling_that_is_not_positive_is_left_out(in_nd, nd_in):
+    entries = [dict(entry, c_in_nd=in_nd, c_nd_in=nd_in) for entry in ENTRIES]
+    result = capacitances(in_farads(entries), a_stage("Y", ["B"], node="net1"))
+    assert result == {"ground": farads({"B": 3.7, "Y": 1.7, "net1": 2.5}), "couplings": farads({"B:Y": 2.3})}
+
+
+@pytest.mark.parametrize("out_out, fails", [(2.29, True), (2.31, False)])
+def test_grounded_capacitance_just_below_zero_fails(out_out, fails):
+    # the output's diagonal less its 2.3 fF coupling
+    entries = [dict(entry, c_out_out=out_out) for entry in ENTRIES]
+    if fails:
+        with pytest.raises(SpiceError, match="grounded capacitance at Y"):
+            capacitances(in_farads(entries), a_stage("Y", ["A"]))
+    else:
+        assert capacitances(in_farads(entries), a_stage("Y", ["A"]))["ground"]["Y"] == pytest.approx(0.01 * FF, rel=1e-3)
+
+
+def test_capacitance_that_is_not_a_number_fails():
+    entries = [dict(entry, c_nd_nd=float("nan")) for entry in ENTRIES]
+    with pytest.raises(SpiceError, match="grounded capacitance at net1"):
+        capacitances(in_farads(entries), a_stage("Y", ["B"], node="net1"))
 
 
 # TABLE SOURCES IN NGSPICE
@@ -190,11 +248,18 @@ def table_source_run(tmp_path, tables):
     axes = [GRID, GRID] + ([GRID] if node else [])
     for label, values in tables.items():
         (tmp_path / f"{label}.tbl").write_text(table_text(axes, values, label))
+    nodes = {"B": "in", "Y": "out"} | ({node: "nd"} if node else {})
+    stage = {"output": "Y", "inputs": ["B"], "node": node, "third": node,
+             "tables": {label: f"{label}.tbl" for label in tables},
+             "capacitances": {"ground": {name: 1e-15 for name in nodes}, "couplings": {"B:Y": 1e-15}}}
     model = {"cell": "sg13g2_nand2_1", "related_pin": "B", "pin": "Y", "side": {"A": 1}, "input_edge": "rise",
-             "node": node, "capacitances": {"ci": 1e-15, "cm": 1e-15, "co": 1e-15, "cmn": 1e-15, "cn": 1e-15},
-             "operating_point": BIAS, "tables": {label: f"{label}.tbl" for label in tables}}
+             "nodes": nodes, "stages": [stage], "loads": [],
+             "operating_point": {"in": BIAS["in"], "out": BIAS["out"], "nd": BIAS["node"]}}
     sources = [line for line in subckt_text(model, tmp_path).splitlines() if line.startswith(("a_", ".model"))]
     assert len(sources) == 2 * len(tables)
+    inputs = "%vd(in 0) %vd(out 0)" + (" %vd(nd 0)" if node else "")
+    assert f"a_Y_out {inputs} %id(out 0) m_Y_out" in sources
+    assert not node or f"a_Y_node {inputs} %id(nd 0) m_Y_node" in sources
     assert all(f'file="{tmp_path.resolve()}/' in line for line in sources if line.startswith(".model"))
     held = [f"vin in 0 {BIAS['in']}", f"vout out 0 {BIAS['out']}"] + ([f"vnd nd 0 {BIAS['node']}"] if node else [])
     prints = ["let i_out = i(vout)", "print i_out"] + (["let i_node = i(vnd)", "print i_node"] if node else [])
@@ -230,3 +295,32 @@ def test_table3d_source_interpolates_input_by_output_by_node(tmp_path):
     run = table_source_run(tmp_path, tables)
     assert run["i_out"] == pytest.approx(expected["out"], rel=1e-6)
     assert run["i_node"] == pytest.approx(expected["node"], rel=1e-6)
+
+
+def test_chain_sources_read_the_first_stage_output_as_the_next_input(tmp_path):
+    # net1 drives Y, whose table takes net1 as its third axis
+    z, y, x = np.meshgrid(GRID, GRID, GRID, indexing="ij")
+    first = out_current(x[0], y[0])
+    second = out_current(x, y, z)
+    (tmp_path / "i_net1.tbl").write_text(table_text([GRID, GRID], first, "net1"))
+    (tmp_path / "i_out.tbl").write_text(table_text([GRID, GRID, GRID], second, "Y"))
+    held = {"in": 1.31, "net1": 1.23, "out": 1.17}
+    stages = [{"output": "net1", "inputs": ["A"], "node": None, "third": None, "tables": {"out": "i_net1.tbl"},
+               "capacitances": {"ground": {"A": 1e-15, "net1": 1e-15}, "couplings": {}}},
+              {"output": "Y", "inputs": ["A", "net1"], "node": None, "third": "net1", "tables": {"out": "i_out.tbl"},
+               "capacitances": {"ground": {"A": 1e-15, "net1": 1e-15, "Y": 1e-15}, "couplings": {"net1:Y": 1e-15}}}]
+    model = {"cell": "sg13g2_xnor2_1", "related_pin": "A", "pin": "Y", "side": {"B": 1}, "input_edge": "fall",
+             "nodes": {"A": "in", "net1": "net1", "Y": "out"}, "stages": stages, "loads": [],
+             "operating_point": held}
+    sources = [line for line in subckt_text(model, tmp_path).splitlines() if line.startswith(("a_", ".model"))]
+    assert sources[0] == "a_net1_out %vd(in 0) %vd(net1 0) %id(net1 0) m_net1_out"
+    assert sources[2] == "a_Y_out %vd(in 0) %vd(out 0) %vd(net1 0) %id(out 0) m_Y_out"
+    assert "table2d" in sources[1] and "table3d" in sources[3]
+
+    lines = [f"v{node} {node} 0 {volts}" for node, volts in held.items()] + sources
+    prints = ["let i_net1 = i(vnet1)", "print i_net1", "let i_out = i(vout)", "print i_out"]
+    text = "\n".join(["* chain table sources at one bias point"] + lines
+                     + [".control", "set numdgt=12", "op"] + prints + ["quit", ".endc", ".end"]) + "\n"
+    run = run_deck(Deck("chain", text, ["i_net1", "i_out"]), tmp_path / "run")
+    assert run["i_net1"] == pytest.approx(lookup(GRID, GRID, first, held["net1"], held["in"]), rel=1e-6)
+    assert run["i_out"] == pytest.approx(trilinear(second, held["in"], held["out"], held["net1"]), rel=1e-6)
