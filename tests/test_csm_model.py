@@ -44,7 +44,7 @@ def kit_current(kit, tmp_path_factory):
 def test_model_current_matches_the_kit_netlist(inv_2_models, kit_current, tmp_path, edge):
     folder = inv_2_models / f"A_Y_nostate_{edge}"
     model = read_model(folder / "model.json")
-    assert model["node"] is None
+    assert [stage["node"] for stage in model["stages"]] == [None]
     current = output_current(tmp_path, [f".include {folder / 'model.sp'}",
                                         f"xcell in out {subckt_name(model)}"])
     assert kit_current > 1e-5

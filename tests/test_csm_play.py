@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from etalonlib.csm.play import drive_lines, playback_deck, time_settings
+from etalonlib.csm.play import drive_lines, model_traces, playback_deck, time_settings
 
 RAMP = [(0.0, 0.0), (100e-12, 0.0), (300e-12, 1.2)]
 
@@ -46,27 +46,58 @@ def test_step_is_one_ps_for_long_segments():
     assert t_stop == pytest.approx(300e-12 + 2e-9 + 10 * (500.0 * 10e-15 + 1000.0 * 20e-15))
 
 
+@pytest.mark.parametrize("extension", [0, 1])
+def test_stop_time_follows_the_full_swing_time(extension):
+    _, t_stop = time_settings(case(line=LINE, full_swing=40e-12), extension)
+    # 0.2 ns, three full swings and ten time constants, doubled on each extension
+    after = 0.2e-9 + 3 * 40e-12 + 10 * (500.0 * 10e-15 + 1000.0 * 20e-15)
+    assert t_stop == pytest.approx(300e-12 + after * 2 ** extension)
+
+
 def test_step_is_a_fiftieth_of_a_short_segment():
     source = [(0.0, 1.2), (100e-12, 1.2), (120e-12, 0.9), (400e-12, 0.0)]
     assert time_settings(case("two_slope", source))[0] == pytest.approx(20e-12 / 50)
 
 
 # DECKS
+NAND2_B = {"cell": "sg13g2_nand2_1", "related_pin": "B", "pin": "Y", "side": {"A": 1}, "input_edge": "rise",
+           "output_edge": "fall", "nodes": {"B": "in", "Y": "out", "net1": "nd"},
+           "stages": [{"output": "Y", "inputs": ["B"], "node": "net1"}]}
+# xnor2_1 A with B at 1: net1 with its stack node net2 drives Y
+XNOR2_A = {"cell": "sg13g2_xnor2_1", "related_pin": "A", "pin": "Y", "side": {"B": 1}, "input_edge": "rise",
+           "output_edge": "rise", "nodes": {"A": "in", "net1": "net1", "net2": "nd_net1", "Y": "out"},
+           "stages": [{"output": "net1", "inputs": ["A"], "node": "net2"},
+                      {"output": "Y", "inputs": ["A", "net1"], "node": None}]}
+
+
 def test_reference_deck_runs_the_whole_kit_netlist(kit):
-    deck = playback_deck(case(line=LINE), "reference", node="net1")
-    text = deck.text
-    assert ".lib cornerMOSlv.lib mos_tt" in text.splitlines()
-    assert f".include {kit['spice']}" in text.splitlines()
-    assert "xcell out vdd pin vdd vss sg13g2_nand2_1" in text.splitlines()
-    assert ".save v(pin) v(out) v(far) v(src) v(xcell.net1)" in text.splitlines()
-    assert deck.meta["node_trace"] == "v(xcell.net1)"
+    deck = playback_deck(case(line=LINE), "reference", NAND2_B)
+    lines = deck.text.splitlines()
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert f".include {kit['spice']}" in lines
+    assert "xcell out vdd pin vdd vss sg13g2_nand2_1" in lines
+    assert ".save v(pin) v(out) v(far) v(src) v(xcell.net1)" in lines
+    assert deck.meta["output_edge"] == "fall"
 
 
 def test_model_deck_includes_the_model_file(kit, tmp_path):
-    path = tmp_path / "model.sp"
-    deck = playback_deck(case("two_slope"), "csm", path, "csm_sg13g2_nand2_1_B_Y_A1_rise", node="net1")
+    deck = playback_deck(case("two_slope"), "csm", dict(NAND2_B, folder=str(tmp_path)))
     lines = deck.text.splitlines()
-    assert f".include {path.resolve()}" in lines
+    assert f".include {(tmp_path / 'model.sp').resolve()}" in lines
     assert not any("sg13g2_stdcell.spice" in line for line in lines)
     assert "xcell pin out csm_sg13g2_nand2_1_B_Y_A1_rise" in lines
     assert ".save v(pin) v(out) v(far) v(xcell.nd)" in lines
+
+
+def test_chain_traces_pair_each_model_node_with_its_netlist_node():
+    assert model_traces(XNOR2_A) == [("v(pin)", "v(pin)"), ("v(out)", "v(out)"),
+                                     ("v(xcell.net1)", "v(xcell.net1)"), ("v(xcell.nd_net1)", "v(xcell.net2)")]
+
+
+def test_chain_decks_save_every_table_node(kit, tmp_path):
+    xnor = case(name="xnor2_a_rise_01", cell="sg13g2_xnor2_1", related_pin="A", side={"B": 1}, timing_group="B")
+    reference = playback_deck(xnor, "reference", XNOR2_A).text.splitlines()
+    assert "xcell out pin vdd vdd vss sg13g2_xnor2_1" in reference
+    assert ".save v(pin) v(out) v(far) v(xcell.net1) v(xcell.net2)" in reference
+    model = playback_deck(xnor, "csm", dict(XNOR2_A, folder=str(tmp_path))).text.splitlines()
+    assert ".save v(pin) v(out) v(far) v(xcell.net1) v(xcell.nd_net1)" in model
