@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from etalonlib.csm import check
-from etalonlib.csm.model import read_model
+from etalonlib.csm.model import FORMAT, model_key, read_model
 from etalonlib.csm.play import FIGURES, figures, last_crossing
 from etalonlib.kit import KitError
 from etalonlib.records import write_json
@@ -34,10 +34,17 @@ def run(far_delay=100 * PS, far_slew=40 * PS):
             "start": {"v(pin)": 0.0, "v(out)": 1.2}}
 
 
+def one_stage(node=None, related_pin="A", pin="Y"):
+    """A model record of one stage, with the stack node given as its netlist name."""
+    nodes = {related_pin: "in", pin: "out"} | ({node: "nd"} if node else {})
+    return {"range": [-0.2, 1.4], "nodes": nodes,
+            "stages": [{"output": pin, "inputs": [related_pin], "node": node}]}
+
+
 def judged(name, far_delay=100 * PS, far_slew=40 * PS, reference_delay=100 * PS):
     runs = {"reference": {"rawfile": run(reference_delay), "wall_s": 2.0},
             "csm": {"rawfile": run(far_delay, far_slew), "wall_s": 1.0}}
-    return check.judge_case(case(name), {"range": [-0.2, 1.4], "node": None}, runs)
+    return check.judge_case(case(name), one_stage(), runs)
 
 
 def group_of(count, misses=0, far_delay=107 * PS):
@@ -129,8 +136,8 @@ def model_run(node=False, **changes):
 
 
 REFERENCE = {"start": {"v(pin)": 0.0, "v(out)": 1.2, "v(xcell.net1)": 0.4}}
-TWO_D = {"range": [-0.2, 1.4], "node": None}
-THREE_D = {"range": [-0.2, 1.4], "node": "net1"}
+TWO_D = one_stage()
+THREE_D = one_stage("net1")
 
 
 def test_clean_run_has_no_problem():
@@ -230,7 +237,7 @@ def test_index_without_models_fails(tmp_path):
 
 def test_model_record_without_the_format_fails(tmp_path):
     write_json(tmp_path / "model.json", {"cell": "sg13g2_inv_2", "related_pin": "A", "pin": "Y"})
-    with pytest.raises(KitError, match="not an etalonlib csm model 1 record"):
+    with pytest.raises(KitError, match="not an etalonlib csm model 2 record"):
         read_model(tmp_path / "model.json")
 
 
@@ -242,3 +249,113 @@ def test_model_record_without_the_format_fails(tmp_path):
 def test_group_name_carries_the_side_state_and_no_wildcard(timing_group, side, name):
     assert check.group_name(case(timing_group=timing_group, side=side)) == name
     assert "*" not in name
+
+
+# A CHAIN OF STAGES
+# xnor2_1 A with B at 1: net1 with its stack node net2 drives Y
+CHAIN = {"range": [-0.2, 1.4], "nodes": {"A": "in", "net1": "net1", "net2": "nd_net1", "Y": "out"},
+         "stages": [{"output": "net1", "inputs": ["A"], "node": "net2"},
+                    {"output": "Y", "inputs": ["A", "net1"], "node": None}]}
+CHAIN_REFERENCE = {"start": {"v(pin)": 0.0, "v(out)": 0.0, "v(xcell.net1)": 1.2, "v(xcell.net2)": 1.03}}
+
+
+def chain_run(**changes):
+    values = {"warnings": [],
+              "lowest": {"v(pin)": 0.0, "v(out)": 0.0, "v(xcell.net1)": 0.0, "v(xcell.nd_net1)": 0.0},
+              "highest": {"v(pin)": 1.2, "v(out)": 1.2, "v(xcell.net1)": 1.2, "v(xcell.nd_net1)": 1.1},
+              "start": {"v(pin)": 0.0, "v(out)": 0.0, "v(xcell.net1)": 1.2, "v(xcell.nd_net1)": 1.03}}
+    for name, (trace, value) in changes.items():
+        values[name][trace] = value
+    return values
+
+
+def test_clean_chain_run_has_no_problem():
+    assert check.case_problems(CHAIN, CHAIN_REFERENCE, chain_run()) == []
+
+
+@pytest.mark.parametrize("side, trace, value", [("highest", "v(xcell.net1)", 1.401),
+                                                ("lowest", "v(xcell.nd_net1)", -0.201)])
+def test_internal_table_node_just_past_the_range(side, trace, value):
+    problems = check.case_problems(CHAIN, CHAIN_REFERENCE, chain_run(**{side: (trace, value)}))
+    assert len(problems) == 1 and problems[0].startswith(f"{trace} leaves the table range")
+
+
+@pytest.mark.parametrize("trace, start, problem", [
+    ("v(xcell.net1)", 1.2105, "operating point of v(xcell.net1) is +10.5 mV"),
+    ("v(xcell.nd_net1)", 1.0195, "operating point of v(xcell.nd_net1) is -10.5 mV"),
+    ("v(xcell.nd_net1)", 1.0205, None)])
+def test_internal_operating_point_against_its_netlist_node(trace, start, problem):
+    # nd_net1 of the model is net2 of the netlist, at 1.03 V
+    problems = check.case_problems(CHAIN, CHAIN_REFERENCE, chain_run(start=(trace, start)))
+    assert problems == ([] if problem is None else [problem + " from the netlist's"])
+
+
+# STATE-EDGES WITHOUT A MODEL
+REASON = "stage Y needs 4 axes (A, B, C, Y), more than 3"
+NOT_MODELLED = {"related_pin": "A", "pin": "Y", "side": {"B": 1}, "input_edge": "fall", "reason": REASON}
+
+
+def index_with_a_refused_edge(tmp_path, refused=NOT_MODELLED):
+    folder = tmp_path / "sg13g2_nand2_1"
+    model = {"format": FORMAT, "cell": "sg13g2_nand2_1", "related_pin": "A", "pin": "Y", "side": {"B": 1},
+             "input_edge": "rise", "output_edge": "fall", "vdd": 1.2, "range": [-0.2, 1.4],
+             "nodes": {"A": "in", "Y": "out"}, "operating_point": {"in": 0.0, "out": 1.2},
+             "stages": [{"output": "Y", "inputs": ["A"], "node": None,
+                         "capacitances": {"ground": {"A": 1e-15, "Y": 1e-15}, "couplings": {}}}]}
+    write_json(folder / "A_Y_B1_rise" / "model.json", model)
+    write_json(folder / "models.json", {
+        "cell": "sg13g2_nand2_1", "not_modelled": [refused],
+        "models": [{"key": model_key("sg13g2_nand2_1", "A", "Y", {"B": 1}, "rise"), "folder": "A_Y_B1_rise"}]})
+    return check.load_models(tmp_path, "sg13g2_nand2_1")
+
+
+def unmodelled(name="u0"):
+    return check.unmodelled_case(case(name, input_edge="fall"), REASON)
+
+
+def test_refused_edge_loads_as_its_reason(tmp_path):
+    models = index_with_a_refused_edge(tmp_path)
+    assert models[model_key("sg13g2_nand2_1", "A", "Y", {"B": 1}, "fall")] == {"not_modelled": REASON}
+    assert models[model_key("sg13g2_nand2_1", "A", "Y", {"B": 1}, "rise")]["stages"][0]["output"] == "Y"
+    assert check.model_for(case(input_edge="fall"), models) == {"not_modelled": REASON}
+
+
+def test_refused_edge_without_its_reason_fails(tmp_path):
+    with pytest.raises(KeyError, match="reason"):
+        index_with_a_refused_edge(tmp_path, {key: value for key, value in NOT_MODELLED.items() if key != "reason"})
+
+
+def test_case_of_a_refused_edge_runs_no_deck(tmp_path):
+    models = index_with_a_refused_edge(tmp_path)
+    runs, count = check.run_cases([case("u0", input_edge="fall")], models, tmp_path / "runs", jobs=1, label=None)
+    assert (runs, count) == ({}, {"decks": 0, "repeats": 0})
+    assert not (tmp_path / "runs").exists()
+
+
+def test_unmodelled_case_misses_with_its_reason():
+    result = unmodelled()
+    assert (result["passed"], result["figures"], result["problems"]) == (False, {}, [f"not modelled: {REASON}"])
+    assert result["group"] == GROUP and result["input_edge"] == "fall"
+    (entry,) = check.summarise([result] * 12)
+    assert (entry["cases"], entry["misses"], entry["cost_ratio"]) == (12, 12, None)
+    assert entry["worst"] == {figure: None for figure in FIGURES}
+    assert check.miss_text(entry) == ("not modelled", "model")
+
+
+def test_unmodelled_edge_needs_a_row_that_says_so():
+    summary = check.summarise(group_of(12) + [unmodelled(f"u{index}") for index in range(12)])
+    missing = check.check_pending(summary, {})
+    assert missing == [f"{GROUP} misses its bound (not modelled on model (fall input)) and no pending row {KEY} names it"]
+    silent = check.check_pending(summary, {KEY: (3, "playback misses 5 % or 2 ps")})
+    assert len(silent) == 1 and "does not carry the measured error not modelled of model on the fall input" in silent[0]
+    assert check.check_pending(summary, {KEY: (3, "not modelled (fall input): a stage needs four axes")}) == []
+
+
+def test_report_of_an_unmodelled_edge():
+    outcome = {"results": group_of(12) + [unmodelled()], "decks": {"decks": 24, "repeats": 0}}
+    outcome["summary"] = check.summarise(outcome["results"])
+    rows = [line for line in check.report_markdown(outcome, ["# report"]).splitlines() if line.startswith(f"| {GROUP}")]
+    assert len(rows) == 2
+    fall, rise = sorted(rows, key=lambda row: "| rise |" in row)
+    assert fall == f"| {GROUP} | fall | 1 | 1 | not modelled | not modelled | not modelled | not modelled |  |"
+    assert rise.startswith(f"| {GROUP} | rise | 12 | 0 | +0.00 ps (+0.0 %) |") and rise.endswith("| 0.50 to 0.50 |")
