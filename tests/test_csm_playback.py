@@ -32,13 +32,14 @@ def model_of(models, cell, pin, edge):
 
 # CAPACITANCES
 def test_inv_2_input_capacitances_against_the_pin_capacitance():
-    # The output swings the whole rail against the input, so the input sees Ci + 2 Cm.
+    # The output swings the whole rail against the input, so the input sees its grounded
+    # capacitance and twice its coupling to Y.
     model = model_of(models_of("sg13g2_inv_2"), "sg13g2_inv_2", "A", "rise")
     pins = json.loads((MEAS / "sg13g2_inv_2.json").read_text())["pins"]["A"][0]
     pin_capacitance = (pins["rise"] + pins["fall"]) / 2
-    caps = model["capacitances"]
-    ratio = (caps["ci"] + 2 * caps["cm"]) / pin_capacitance
-    assert 1 / 1.25 <= ratio <= 1.25, f"Ci + 2 Cm over the pin capacitance is {ratio:.3f}"
+    caps = model["stages"][0]["capacitances"]
+    ratio = (caps["ground"]["A"] + 2 * caps["couplings"]["A:Y"]) / pin_capacitance
+    assert 1 / 1.25 <= ratio <= 1.25, f"C(A) + 2 C(A, Y) over the pin capacitance is {ratio:.3f}"
 
 
 # Junction capacitance of the inv_2 output from its drain areas and perimeters (sg13g2_inv_2 in the
@@ -71,7 +72,7 @@ def test_junction_hand_calculation_is_near_its_zero_bias_sum():
                    "hand calculation, below the factor-1.5 window")
 def test_inv_2_output_capacitance_against_the_junction_hand_calculation():
     model = model_of(models_of("sg13g2_inv_2"), "sg13g2_inv_2", "A", "rise")
-    ratio = model["capacitances"]["co"] / junction_capacitance()
+    ratio = model["stages"][0]["capacitances"]["ground"]["Y"] / junction_capacitance()
     assert 1 / 1.5 <= ratio <= 1.5, f"Co over the junction hand calculation is {ratio:.3f}"
 
 
@@ -99,15 +100,15 @@ def test_every_table_node_starts_within_10_mv_and_a_shunt_to_ground_moves_the_st
     models = models_of("sg13g2_nand4_1")
     case = one_case("sg13g2_nand4_1", "D_Y_A1_B1_C1_rise_two_slope_01")
     model = check.model_for(case, models)
-    assert model["node"] == "net5"
+    assert [stage["node"] for stage in model["stages"]] == ["net5"]
     result = judged(case, models, tmp_path / "shunt_to_node")
     assert not [problem for problem in result["problems"] if "operating point" in problem], result["problems"]
 
     # the stack node's shunt returned to ground instead of its operating point
-    grounded = dict(model, operating_point=dict(model["operating_point"], node=0.0))
+    grounded = dict(model, operating_point=dict(model["operating_point"], nd=0.0))
     folder = tmp_path / "grounded"
     folder.mkdir()
-    for name in model["tables"].values():
+    for name in model["stages"][0]["tables"].values():
         (folder / name).write_bytes((Path(model["folder"]) / name).read_bytes())
     (folder / "model.sp").write_text(subckt_text(grounded, folder))
     grounded["folder"] = str(folder)
