@@ -1,6 +1,7 @@
 import dataclasses
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -40,6 +41,30 @@ def test_inv_2_input_capacitances_against_the_pin_capacitance():
     caps = model["stages"][0]["capacitances"]
     ratio = (caps["ground"]["A"] + 2 * caps["couplings"]["A:Y"]) / pin_capacitance
     assert 1 / 1.25 <= ratio <= 1.25, f"C(A) + 2 C(A, Y) over the pin capacitance is {ratio:.3f}"
+
+
+# With the other input at 0, the xnor2_1 NAND block holds net1 at 1 and only loads the pin. Its
+# gate capacitance is about 0.4 of the pin's, so a model without the load falls below the window.
+@pytest.mark.parametrize("pin, side", [("A", {"B": 0}), ("B", {"A": 0})])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_xnor2_1_input_capacitance_with_its_load_block_against_the_pin_capacitance(pin, side, edge):
+    model = check.model_for(SimpleNamespace(cell="sg13g2_xnor2_1", related_pin=pin, pin="Y", side=side, input_edge=edge),
+                            models_of("sg13g2_xnor2_1"))
+    (stage,) = model["stages"]
+    pins = json.loads((MEAS / "sg13g2_xnor2_1.json").read_text())["pins"][pin]
+    measured = next(entry for entry in pins if entry["side"] == side)
+    pin_capacitance = (measured["rise"] + measured["fall"]) / 2
+
+    # Y swings the whole rail against the pin, the stack node less
+    caps = stage["capacitances"]
+    couplings = {target: value for key, value in caps["couplings"].items()
+                 for gate, target in [key.split(":")] if gate == pin}
+    assert set(couplings) == {"Y", stage["node"]} - {None}
+    stage_part = caps["ground"][pin] + 2 * couplings["Y"] + sum(value for target, value in couplings.items() if target != "Y")
+    (load,) = model["loads"]
+    assert (load["output"], load["gates"], load["level"]) == ("net1", [pin], 1)
+    ratio = (stage_part + load["capacitances"][pin]) / pin_capacitance
+    assert 1 / 1.25 <= ratio <= 1.25, f"the model's input capacitance over the pin capacitance is {ratio:.3f}"
 
 
 # Junction capacitance of the inv_2 output from its drain areas and perimeters (sg13g2_inv_2 in the

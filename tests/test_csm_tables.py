@@ -100,6 +100,25 @@ def test_lumped_stage_writes_its_own_device_lines_only():
     assert len(lines) == 2 + 6 + 1
 
 
+# The kit writes each device on one line; a netlist may continue one on + lines
+CONTINUED = """.subckt inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos
++ w=1u l=130n
+XP0 Y A VDD VDD sg13_lv_pmos
++ w=2u l=130n
+.ends
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="miss:csm:stage-continuation: stage_netlist drops the + lines of a "
+                   "device, so its w and l fall back to the model defaults")
+def test_stage_keeps_the_parameters_of_a_continued_device_line():
+    (stage,) = chain(read_devices(CONTINUED), subckt_ports(CONTINUED), "A", "Y", {}, "rise")
+    devices = devices_of(stage_netlist(CONTINUED, "inv", stage))
+    assert devices["XN0"][5:] == ["sg13_lv_nmos", "w=1u", "l=130n"]
+    assert devices["XP0"][5:] == ["sg13_lv_pmos", "w=2u", "l=130n"]
+
+
 def test_stage_naming_a_device_the_cell_lacks_fails(nand4, nand4_d):
     stage = dataclasses.replace(nand4_d, devices=nand4_d.devices + ("XN9",))
     with pytest.raises(KitError, match="lacks"):
