@@ -665,9 +665,13 @@ The second round of the plan review (rows 12 to 18 of the plan's review) is cove
        copy the other state, which fails it.
    * - 13
      - A current-source stage of mux2_1 S can need four axes.
-     - The multi-stage cells are not built yet (pending rows plan:csm:tables and omitted:csm:*).
-       The single-stage rule refuses a device gated by an internal node
-       (tests/test_csm_stage.py).
+     - Gates that reach a stage output only through off devices and nodes held at a rail are no
+       axes, so no stage of the eight cells needs four (mux2_1 S with A0 = 1 and A1 = 0 gives
+       net6 over Sb, net6 and net5, with S coupled). tests/test_csm_chain.py holds the stages of
+       every state-edge of the eight cells, and test_stage_of_three_switching_gates_needs_four_axes,
+       test_stage_of_two_inputs_and_a_stack_node_needs_four_axes and
+       test_plan_refuses_the_state_edge_that_needs_four_axes show that such a stage raises and is
+       left unmodelled with its reason.
    * - 14
      - A shunt to ground moves a stack node's rest voltage.
      - Row C3 below: every playback compares each table node's operating point with the netlist's,
@@ -896,3 +900,53 @@ the model and has a test or a check of every case.
      - tests/test_csm_playback.py
        test_inv_2_output_capacitance_against_the_junction_hand_calculation; pending row
        miss:csm:inv_2-co-junction.
+   * - C13
+     - The first multi-stage model took only the blocks whose output switches. In xnor2_1 A and B
+       with the other input low, the NAND block's output stays high, and its gate capacitance on
+       the pin was missing, so the pin delay on an RC line was up to 17 % short.
+     - high
+     - A block whose output stays at a rail while some of its gates switch is a load. Its gate
+       capacitance on those gates comes from ``.ac`` with its output held at the rail.
+     - The gate's pin delay and pin slew on xnor2_1 (within 1 % since); tests/test_csm_chain.py
+       (the loads of every state-edge).
+   * - C14
+     - The multi-stage models miss on 11 timing groups: the far-end slew of mux2_1 A0 and A1
+       (-14.7 % to +9.5 %, every state and the default groups), the far-end delay of xnor2_1 A and
+       B with the other input low (-5.1 % to -11.3 %), the far-end slew of xnor2_1 B with A high
+       (+10.4 %) and of buf_8 A (+9.6 %, 2.3 ps on a 24 ps slew). In xnor2_1 A with B low, net4
+       follows the output through B's pMOS, as in row C8. The mux2_1 and buf_8 cases were not
+       taken apart.
+     - high
+     - None in this release. The rule and the extraction were fixed before these cases ran, apart
+       from row C13. The groups are left out of build/csm/etalonlib_csm_typ.sp and stand on
+       signoff/pending by name with their worst error.
+     - ``make csmcheck``; doc/reports/csm_typ.md.
+   * - C15
+     - A stage's decks are shared by the rising and falling edges of its state, but a coupled gate
+       is held at its level before the edge, which differs between the edges.
+     - medium
+     - The run folder label carries the coupled gates' levels. Two decks of one name and different
+       text stop the build.
+     - ``make csm`` (mux2_1 S).
+   * - C16
+     - A small-signal run of a load with one switching gate made a sum vector of one element, which
+       ngspice keeps as a scalar and refuses to index ("indexing a scalar").
+     - low
+     - The sum vector has one element more than it needs.
+     - ``make csm`` (xnor2_1 loads).
+   * - C17
+     - Every playback ran 2 ns past the drive plus ten RC, while an output settles to 0.1 % about 2.7
+       full-swing times after its 50 % point, so most of each run was spent on a settled waveform.
+     - low
+     - A case that gives the driver's full-swing time stops 0.2 ns plus three full swings plus ten
+       RC after the drive. The settling check and its doubling stay. On a21oi_1 the 144 cases
+       needed no repeat and took 180 CPU-seconds on 6 cores, and every figure was the same as in
+       the run with 2 ns, which took 279 CPU-seconds while other jobs shared the machine.
+     - ``make csmcheck`` (2 repeats in 1490 decks).
+   * - C18
+     - The subcircuit of one stage read the cell's lines one by one, so a device continued on ``+``
+       lines would lose its parameters and fall back to the model's defaults without an error. The
+       kit writes each device on one line, so no model was affected.
+     - medium
+     - The stage and operating-point subcircuits join continuation lines first.
+     - tests/test_csm_tables.py test_stage_keeps_the_parameters_of_a_continued_device_line.

@@ -110,8 +110,6 @@ XP0 Y A VDD VDD sg13_lv_pmos
 """
 
 
-@pytest.mark.xfail(strict=True, reason="miss:csm:stage-continuation: stage_netlist drops the + lines of a "
-                   "device, so its w and l fall back to the model defaults")
 def test_stage_keeps_the_parameters_of_a_continued_device_line():
     (stage,) = chain(read_devices(CONTINUED), subckt_ports(CONTINUED), "A", "Y", {}, "rise")
     devices = devices_of(stage_netlist(CONTINUED, "inv", stage))

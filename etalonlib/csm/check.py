@@ -23,12 +23,12 @@ def load_models(folder, cell):
         model = read_model(folder / entry["folder"] / "model.json")
         model["folder"] = str(folder / entry["folder"])
         models[entry["key"]] = model
-    if not models:
-        raise SpiceError(f"{folder}: the index lists no model")
     # a state-edge whose stage needs more than three axes has no model, only its reason
     for entry in index.get("not_modelled", []):
         key = model_key(cell, entry["related_pin"], entry["pin"], entry["side"], entry["input_edge"])
         models[key] = {"not_modelled": entry["reason"]}
+    if not models:
+        raise SpiceError(f"{folder}: the index lists no model and no state-edge left unmodelled")
     return models
 
 
@@ -255,7 +255,7 @@ def default_problems(cases, sides):
 def gate(case_files, models_folder, meas_folder, runs_folder, jobs=None):
     from etalonlib.csm.cases import read_cases
 
-    results, problems, count = [], [], {"decks": 0, "repeats": 0}
+    results, problems, count, stages = [], [], {"decks": 0, "repeats": 0}, {}
     every = []
     for path in case_files:
         header, cases = read_cases(path)
@@ -269,9 +269,25 @@ def gate(case_files, models_folder, meas_folder, runs_folder, jobs=None):
             model = model_for(case, models)
             if "not_modelled" in model:
                 results.append(unmodelled_case(case, model["not_modelled"]))
+                stages[(group_name(case), case.input_edge)] = f"not modelled: {model['not_modelled']}"
             else:
                 results.append(judge_case(case, model, runs[case.name]))
-    return {"results": results, "summary": summarise(results), "problems": problems, "decks": count}
+                stages[(group_name(case), case.input_edge)] = stage_text(model)
+    return {"results": results, "stages": stages, "summary": summarise(results), "problems": problems, "decks": count}
+
+
+def stage_text(model):
+    """Each stage as OUTPUT (axes), with its coupled gates, and the loads."""
+    parts = []
+    for stage in model["stages"]:
+        axes = list(stage["inputs"]) + [stage["output"]] + ([stage["node"]] if stage["node"] else [])
+        text = f"{stage['output']} ({', '.join(axes)})"
+        if stage["couplings"]:
+            text += f", {', '.join(stage['couplings'])} coupled"
+        parts.append(text)
+    for load in model.get("loads", []):
+        parts.append(f"load {load['output']} on {', '.join(load['gates'])}")
+    return "; ".join(parts)
 
 
 def case_line(result):
@@ -328,8 +344,9 @@ def report_markdown(outcome, header):
         f"time). {sum(entry['misses'] for entry in summary)} cases miss, in {len(missed)} groups and edges of "
         f"{len(groups)} timing groups, which are left out of the written models: "
         f"{', '.join(groups) or 'none'}. {sum(1 for result in results if result['problems'])} model runs "
-        f"are void (warning, table range or operating point). Time ratio {min(ratios):.2f} to "
-        f"{max(ratios):.2f}, median {sorted(ratios)[len(ratios) // 2]:.2f}.",
+        f"are void (warning, table range or operating point). " + (
+            f"Time ratio {min(ratios):.2f} to {max(ratios):.2f}, median {sorted(ratios)[len(ratios) // 2]:.2f}."
+            if ratios else "No model was played."),
         "",
         "| Timing group | Input | Cases | Misses | Worst far delay | Worst far slew | Worst pin delay | "
         "Worst pin slew | Time ratio |",
@@ -346,6 +363,12 @@ def report_markdown(outcome, header):
         ratio = "" if entry["cost_ratio"] is None else f"{entry['cost_ratio'][0]:.2f} to {entry['cost_ratio'][1]:.2f}"
         lines.append(f"| {entry['group']} | {entry['input_edge']} | {entry['cases']} | {entry['misses']} | "
                      + " | ".join(cells) + f" | {ratio} |")
+    if outcome.get("stages"):
+        lines += ["", "Stages of each model, each with its axes (the stage output is an axis of its own table, and "
+                  "a third axis is a stack node or a second input):", "",
+                  "| Timing group | Input | Stages |", "|---|---|---|"]
+        for (group, edge), text in sorted(outcome["stages"].items()):
+            lines.append(f"| {group} | {edge} | {text} |")
     return "\n".join(lines) + "\n"
 
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from etalonlib.csm.stage import chain, loads, read_devices
 from etalonlib.kit import CORNERS, KitError
-from etalonlib.netlist import subckt_ports, subckt_text
+from etalonlib.netlist import join_continuations, subckt_ports, subckt_text
 from etalonlib.spice import RAWFILE, Deck, SpiceError, fill, state_label
 
 MARGIN = 0.2                  # table range beyond each rail, volts
@@ -59,7 +59,7 @@ def third_axis(stage):
 # NETLIST OF ONE STAGE
 def stage_devices(netlist_text, cell, stage):
     body = subckt_text(netlist_text, cell)
-    lines = [line for line in body.splitlines()[1:-1] if line.split() and line.split()[0] in stage.devices]
+    lines = [line for line in join_continuations(body)[1:-1] if line.split() and line.split()[0] in stage.devices]
     if len(lines) != len(stage.devices):
         raise KitError(f"{cell}: stage {stage.output} names devices that the subcircuit lacks")
     return lines
@@ -331,7 +331,7 @@ def internal_nodes(netlist_text, cell):
 def nodes_netlist(netlist_text, cell):
     """The cut subcircuit with every internal node added as a port, for the operating point."""
     body = subckt_text(netlist_text, cell)
-    lines = body.splitlines()
+    lines = join_continuations(body)
     header = lines[0].split()
     name = f"{cell}_nodes"
     lines[0] = " ".join([header[0], name] + header[2:] + internal_nodes(netlist_text, cell))
