@@ -30,7 +30,7 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: lib check venv kit netlists arcs grids measure model merge scale unseen capcheck omissions mapcheck \
   roundtrip dcalc peer receivercheck ccscheck ccsceff ccsreport defaults histograms decks clean \
-  csm csmcheck csmreport
+  csm csmcheck csmreport ceff ceffreport plots
 
 lib: $(LIB) $(SCALED)
 
@@ -183,6 +183,24 @@ csmcheck: $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
 	  --models $(BUILD)/csm --meas $(BUILD)/meas --runs $(BUILD)/csm/play --pending signoff/pending \
 	  --library $(BUILD)/csm/etalonlib_csm_$(CORNER).sp --report $(BUILD)/reports/csm_$(CORNER).md
 
+# Charge-matching Ceff, its Thevenin variant and OpenSTA's delay calculators on the same cases, from
+# the transistor runs of make csmcheck
+ceff: csmcheck
+	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) ceff --cases $(CSM_CELLS:%=tests/cases/csm/%.json) \
+	  --models $(BUILD)/csm --runs $(BUILD)/csm/play --lib $(LIB) --work $(BUILD)/ceff \
+	  --report $(BUILD)/reports/ceff_$(CORNER).md --json $(BUILD)/ceff/study.json
+
+ceffreport:
+	test -f $(BUILD)/reports/ceff_$(CORNER).md || { echo "run make ceff first" >&2; exit 1; }
+	{ echo "# Where NLDM with effective capacitance misses, typical corner"; echo; \
+	  cat $(BUILD)/reports/ceff_$(CORNER).md; } > doc/reports/ceff_$(CORNER).md.tmp
+	mv doc/reports/ceff_$(CORNER).md.tmp doc/reports/ceff_$(CORNER).md
+
+# The study's errors against the shielding factor as figures in build/plots (not committed)
+plots:
+	$(BIN)/python -c "import matplotlib" 2>/dev/null || $(BIN)/python -m pip install --quiet -e '.[plots]'
+	$(ETALONLIB) plots --study $(BUILD)/ceff/study.json --out $(BUILD)/plots
+
 csmreport:
 	test -f $(BUILD)/reports/csm_$(CORNER).md || { echo "run make csmcheck first" >&2; exit 1; }
 	{ echo "# Current-source model playback, typical corner"; echo; cat $(BUILD)/reports/csm_$(CORNER).md; } \
@@ -207,7 +225,7 @@ decks:
 # The tests read the current-source models, so they are built first
 check: $(VENV)/installed $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
 	$(BIN)/pytest -q
-	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck unseen defaults
+	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck ceff unseen defaults
 
 clean:
 	rm -rf $(BUILD)
