@@ -718,6 +718,43 @@ whole. The report, build/reports/csm_typ.md, gives per group and edge the cases,
 worst error of each figure and the playback's wall time over the netlist run's. ``make csmreport``
 keeps a copy in doc/reports/.
 
+Effective capacitance study
+---------------------------
+
+For every current-source model case we also compute what NLDM with an effective capacitance
+predicts at the far end, and compare it, with OpenSTA's delay calculators and the current-source
+model, with the transistor run of the case. It is a finding and gates nothing. We follow Static
+Timing Analysis, Chapter 5: Delay Calculation, section 5.2 (cell delay using effective capacitance,
+which ends with the Thevenin driver) and section 5.3 (interconnect delay, for the far end).
+
+- The input slew is the 20-80 time of the pin's waveform in the transistor run, as an STA tool
+  would take it, over ``slew_derate_from_library``.
+- Ceff starts at C1 + C2. The driver output is a straight ramp with the NLDM transition at Ceff, so
+  its rail-to-rail time is the transition times the derate over 0.6, with its 50 % point at the
+  NLDM delay. The charge into the pi load up to that point is, in closed form,
+  C1 VDD / 2 + C2 v2(T / 2), with v2(t) = (VDD / T)(t - tau (1 - exp(-t / tau))) and tau = R C2,
+  and Ceff becomes that charge over VDD / 2. The loop stops when Ceff changes by less than 0.1 %.
+  After 20 rounds a case is reported as not converged and gets no value.
+- Ramp variant: the far end is that ramp through R into C2, in closed form. The far-end delay is
+  its 50 % time from the pin's 50 % (the NLDM delay is counted from the pin's 50 %), and its slew
+  the time between its 20 % and 80 % crossings.
+- Thevenin variant: the pure ramp cannot show the resistive shielding of the driver's own output,
+  so the second variant drives the whole pi load from a ramp behind a resistance Rd. Rd is the
+  slope of the NLDM transition over the index's last load interval divided by ln 4, because a ramp
+  behind Rd into a heavy load has a 20-80 time that grows by Rd ln 4 per farad. The ramp's
+  duration gives the NLDM transition into Ceff alone and its start the NLDM delay. The far end of
+  the second-order network (Rd, C1, R, C2) is solved in closed form from the eigenvalues of its
+  state matrix. A transition below Rd Ceff ln 4 has no fit and no value.
+- A slew or a Ceff outside the table's index is reported and gets no value. Nothing is
+  extrapolated.
+
+``make ceff`` (part of ``make check``) takes the transistor and model runs of ``make csmcheck`` from
+the run cache and writes build/reports/ceff_typ.md: per method the misses over 5 % or 2 ps and the
+worst errors, a table of error against the shielding factor S in bins, by drive kind, and per
+timing group and input edge. ``make ceffreport`` keeps a copy in doc/reports/, and ``make plots``
+draws the errors against S into build/plots/ with matplotlib. ``etalonlib ceff --cases FILE`` runs
+any case file of the documented format.
+
 CI
 --
 
