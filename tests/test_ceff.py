@@ -228,6 +228,32 @@ def test_thevenin_fit_gives_back_the_nldm_figures(typical, kit, tmp_path, edge):
     assert found_slew == pytest.approx(transition * typical.derate, rel=1e-3)
 
 
+@pytest.mark.xfail(strict=True, reason="miss:ceff:derated-rd: drive_resistance takes Rd from the slope of the "
+                   "table transition without the derate, so Rd is 1 / derate too large and a derate of 0.5 "
+                   "leaves no Thevenin fit")
+def test_thevenin_fit_under_a_derate_gives_back_the_nldm_figures(kit, tmp_path):
+    tables = steady_tables(variant(tmp_path, HALF_DERATE))
+    ceff = 10e-15
+    delay, transition = nldm(tables, 100e-12, ceff)
+    fit = thevenin_fit(tables, 100e-12, ceff, 0.5, TWENTY_EIGHTY)
+    assert fit["rd"] == pytest.approx(2e3 / math.log(4))
+    found_delay, found_slew = fitted_figures(fit, ceff, tmp_path)
+    assert found_delay == pytest.approx(delay, rel=1e-3)
+    assert found_slew == pytest.approx(0.5 * transition, rel=1e-3)
+
+
+# A falling output passes 90 % of VDD at 0.1 of its swing and 30 % at 0.7, so an RC driver covers
+# the 90-30 fall transition in R C ln 3.
+@pytest.mark.xfail(strict=True, reason="miss:ceff:fall-thresholds: the fall thresholds are used as shares of a "
+                   "rising swing, so with 30 % and 90 % Rd comes from ln 7 in place of ln 3")
+def test_fall_thresholds_are_shares_of_the_falling_swing(tmp_path):
+    library = variant(tmp_path, ("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
+                      ("slew_lower_threshold_pct_fall : 20", "slew_lower_threshold_pct_fall : 30"),
+                      ("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 90"))
+    found = predict(library, case("steady"), "fall", 50e-12)["thevenin"]
+    assert found["rd"] == pytest.approx(4e3 / math.log(3))
+
+
 # STUDY
 REFERENCE = {"far_delay": 100e-12, "far_slew": 20e-12}
 
@@ -317,6 +343,17 @@ def test_report_holds_each_method_and_the_shielding_table():
     assert "| thevenin | rc_line | 0 to 0.03 | 2 | 1 | +2.0 % | +2.0 % | +0.0 % | +0.0 % |" in text
     assert "| thevenin | two_slope | 0.3 and above | 1 | 1 |  |  |  |  |" in text
     assert "thevenin no Thevenin fit (1); thevenin not converged after 20 rounds (1)" in text
+
+
+@pytest.mark.xfail(strict=True, reason="miss:ceff:unvalued-reasons: the not-converged reason carries its own "
+                   "last two Ceff values and no colon, so the report lists each such case as a reason of its own")
+def test_report_counts_two_unconverged_cases_under_one_reason(pi_library):
+    rows = []
+    for c2 in (20e-15, 22e-15):
+        found = predict(pi_library, case("swinging", 1e-15, 5e3, c2), "rise", 50e-12)
+        rows.append(study_row(f"swinging_{c2 * 1e15:.0f}", 0.5, found["ramp"], found["thevenin"]))
+    assert "ramp not converged after 20 rounds (2); thevenin not converged after 20 rounds (2)" in \
+        report_markdown(rows, ["# Ceff"])
 
 
 @pytest.mark.parametrize("text", ['{"format": "etalonlib csm cases 1", "cases": [', None])
