@@ -109,13 +109,13 @@ def effective_capacitance(tables, slew, c1, r, c2, derate, thresholds):
         if abs(new - ceff) <= SETTLED * ceff:
             return new, history
         ceff = new
-    raise Unvalued(f"not converged after {MOST_ROUNDS} rounds (last {history[-2]:.4e} F, {history[-1]:.4e} F)")
+    raise Unvalued(f"not converged after {MOST_ROUNDS} rounds: last {history[-2]:.4e} F, {history[-1]:.4e} F")
 
 
 def crossing(shape, share, start, end):
     """Time at which a rising share-of-swing waveform crosses share, between start and end."""
     if not (shape(start) < share < shape(end)):
-        raise Unvalued(f"the waveform does not cross {share:.0%} between {start:.3e} s and {end:.3e} s")
+        raise Unvalued(f"no crossing: the waveform does not cross {share:.0%} between {start:.3e} s and {end:.3e} s")
     return brentq(lambda t: shape(t) - share, start, end, xtol=1e-16, rtol=1e-12)
 
 
@@ -183,7 +183,7 @@ def thevenin_fit(tables, slew, ceff, derate, thresholds):
     delay, transition = nldm(tables, slew, ceff)
     lower, upper = thresholds
     target = transition * derate
-    rd = drive_resistance(tables, slew, thresholds)
+    rd = derate * drive_resistance(tables, slew, thresholds)
     tau = rd * ceff
 
     def twenty_eighty(ramp):
@@ -243,11 +243,13 @@ def predict(library, case, output_edge, pin_slew):
     timing = library.group(case.cell, case.related_pin, case.pin, case.timing_group)
     tables = library.tables(timing, output_edge)
     slew = pin_slew / library.derate
+    # the fall thresholds are voltages, so on a falling swing they are the other shares of it
+    lower, upper = library.thresholds[output_edge]
+    shares = (lower, upper) if output_edge == "rise" else (1 - upper, 1 - lower)
     found = {}
     for name, function in PREDICTIONS.items():
         try:
-            found[name] = function(tables, slew, case.c1, case.r, case.c2, library.derate,
-                                   library.thresholds[output_edge])
+            found[name] = function(tables, slew, case.c1, case.r, case.c2, library.derate, shares)
         except Unvalued as error:
             found[name] = {"unvalued": str(error)}
     return found

@@ -228,9 +228,6 @@ def test_thevenin_fit_gives_back_the_nldm_figures(typical, kit, tmp_path, edge):
     assert found_slew == pytest.approx(transition * typical.derate, rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="miss:ceff:derated-rd: drive_resistance takes Rd from the slope of the "
-                   "table transition without the derate, so Rd is 1 / derate too large and a derate of 0.5 "
-                   "leaves no Thevenin fit")
 def test_thevenin_fit_under_a_derate_gives_back_the_nldm_figures(kit, tmp_path):
     tables = steady_tables(variant(tmp_path, HALF_DERATE))
     ceff = 10e-15
@@ -244,8 +241,6 @@ def test_thevenin_fit_under_a_derate_gives_back_the_nldm_figures(kit, tmp_path):
 
 # A falling output passes 90 % of VDD at 0.1 of its swing and 30 % at 0.7, so an RC driver covers
 # the 90-30 fall transition in R C ln 3.
-@pytest.mark.xfail(strict=True, reason="miss:ceff:fall-thresholds: the fall thresholds are used as shares of a "
-                   "rising swing, so with 30 % and 90 % Rd comes from ln 7 in place of ln 3")
 def test_fall_thresholds_are_shares_of_the_falling_swing(tmp_path):
     library = variant(tmp_path, ("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
                       ("slew_lower_threshold_pct_fall : 20", "slew_lower_threshold_pct_fall : 30"),
@@ -345,8 +340,6 @@ def test_report_holds_each_method_and_the_shielding_table():
     assert "thevenin no Thevenin fit (1); thevenin not converged after 20 rounds (1)" in text
 
 
-@pytest.mark.xfail(strict=True, reason="miss:ceff:unvalued-reasons: the not-converged reason carries its own "
-                   "last two Ceff values and no colon, so the report lists each such case as a reason of its own")
 def test_report_counts_two_unconverged_cases_under_one_reason(pi_library):
     rows = []
     for c2 in (20e-15, 22e-15):
