@@ -950,3 +950,48 @@ the model and has a test or a check of every case.
      - medium
      - The stage and operating-point subcircuits join continuation lines first.
      - tests/test_csm_tables.py test_stage_keeps_the_parameters_of_a_continued_device_line.
+
+Effective capacitance study
+---------------------------
+
+Building the charge-matching study found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - A Thevenin driver fitted to the NLDM delay, transition and delay slope over load at Ceff
+       had no solution on 20 of the 24 inv_2 cases, because the NLDM delay grows faster with load
+       than any ramp behind a resistance into Ceff can.
+     - high
+     - Rd is the slope of the NLDM transition over the index's last load interval divided by
+       ln 4, and only the ramp's duration and start are fitted to the transition and delay at
+       Ceff. A transition below Rd Ceff ln 4 still has no fit and no value.
+     - tests/test_ceff.py (thevenin_fit on inv_2 A against ngspice into Ceff alone, delay and
+       20-80 time equal to 0.001 ps; the no-fit cell of tests/cases/ceff/pi.lib).
+   * - E2
+     - Rd was taken from the table transition without the slew derate, so it was 1 / derate too
+       large under a derate other than 1.
+     - low
+     - Rd is multiplied by the derate. The built library has a derate of 1, so no figure moved.
+     - tests/test_ceff.py test_thevenin_fit_under_a_derate_gives_back_the_nldm_figures.
+   * - E3
+     - The fall slew thresholds were read as shares of a rising swing, so with thresholds other
+       than 20 and 80 % the fall predictions would use the wrong crossings.
+     - low
+     - On a falling output the thresholds are one minus the voltage shares. The built library has
+       20 and 80 %, so no figure moved.
+     - tests/test_ceff.py test_fall_thresholds_are_shares_of_the_falling_swing.
+   * - E4
+     - The report counted each unconverged case as a reason of its own, because the reason text
+       carried its last two values before its first colon.
+     - low
+     - Each unvalued reason starts with its kind and a colon.
+     - tests/test_ceff.py test_report_counts_two_unconverged_cases_under_one_reason.
+
