@@ -210,15 +210,14 @@ def netlist_text(case):
     return "\n".join(lines)
 
 
-def spef_text(design, driver, port, near, resistance, far):
-    """SPEF of one pi net: near (pF) at the driver pin, resistance (kohm) to the output port, and
-    far (pF) at the port."""
-    return "\n".join([
+def spef_header(design, program="etalonlib ccsceff"):
+    """SPEF header lines in ns, pF and kohm."""
+    return [
         '*SPEF "IEEE 1481-1998"',
         f'*DESIGN "{design}"',
         '*DATE ""',
         '*VENDOR "etalonlib"',
-        '*PROGRAM "etalonlib ccsceff"',
+        f'*PROGRAM "{program}"',
         '*VERSION "1"',
         '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"',
         "*DIVIDER /",
@@ -228,19 +227,29 @@ def spef_text(design, driver, port, near, resistance, far):
         "*C_UNIT 1 PF",
         "*R_UNIT 1 KOHM",
         "*L_UNIT 1 HENRY",
-        "",
-        f"*D_NET {port} {near + far:.{DIGITS + 1}g}",
+    ]
+
+
+def spef_net(driver, port, near, resistance, far, digits=DIGITS):
+    """D_NET lines of one pi net: near (pF) at the driver pin, resistance (kohm) to the output port,
+    and far (pF) at the port."""
+    return [
+        f"*D_NET {port} {near + far:.{digits + 1}g}",
         "*CONN",
         f"*I {driver} O",
         f"*P {port} O",
         "*CAP",
-        f"1 {driver} {near:.{DIGITS}g}",
-        f"2 {port} {far:.{DIGITS}g}",
+        f"1 {driver} {near:.{digits}g}",
+        f"2 {port} {far:.{digits}g}",
         "*RES",
-        f"1 {driver} {port} {resistance:.{DIGITS}g}",
+        f"1 {driver} {port} {resistance:.{digits}g}",
         "*END",
-        "",
-    ])
+    ]
+
+
+def spef_text(design, driver, port, near, resistance, far):
+    """SPEF of one pi net (see spef_net)."""
+    return "\n".join(spef_header(design) + [""] + spef_net(driver, port, near, resistance, far) + [""])
 
 
 def write_design(case, folder):

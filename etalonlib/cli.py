@@ -399,6 +399,29 @@ def cmd_ccsceff(args):
     return run(args.lib, args.work, args.report, commit_label())
 
 
+def cmd_ceffsta(args):
+    from etalonlib import ceffsta, mapping
+    from etalonlib.csm.cases import read_cases
+
+    # A report left from an earlier run must not stand for this one
+    Path(args.report).unlink(missing_ok=True)
+    cases = [case for path in args.cases for case in read_cases(path)[1]]
+    slews = read_json(args.slews, "slews")
+    calculators = args.calculator or ceffsta.calculators()
+    seconds = {}
+    results = ceffsta.time_cases(args.lib, cases, slews, args.work, calculators, seconds)
+    write_json(args.report, {"library": args.lib, "cases": args.cases, "slews": args.slews,
+                             "sta": mapping.tool_version([mapping.STA[0], "-version"]),
+                             "commit": commit_label(), "calculators": calculators, "seconds": seconds,
+                             "results": results})
+    for calculator in calculators:
+        outside = sum("outside_index" in figures for figures in results[calculator].values())
+        took = sum(seconds.get(calculator, {}).values())
+        print(f"etalonlib ceffsta {calculator}: {len(cases) - outside} cases timed, {outside} outside the "
+              f"index, {took:.1f} s")
+    return 0
+
+
 def cmd_peer(args):
     from etalonlib.liberty.peer import OURS, THEIRS, file_lines, peer_file, pending_problems, report_markdown
     from etalonlib.omissions import read_pending
@@ -615,6 +638,15 @@ def parser():
     command.add_argument("--work", required=True)
     command.add_argument("--report")
     command.set_defaults(run=cmd_ccsceff)
+
+    command = commands.add_parser("ceffsta", help="OpenSTA's delay calculators on the current-source model cases")
+    command.add_argument("--cases", nargs="+", required=True)
+    command.add_argument("--slews", required=True, help="JSON object of CELL/NAME to the pin's 20-80 slew (s)")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--work", required=True)
+    command.add_argument("--report", required=True)
+    command.add_argument("--calculator", action="append", help="one delay calculator (default: every one)")
+    command.set_defaults(run=cmd_ceffsta)
 
     command = commands.add_parser("peer", help="compare our Liberty tree with liberty-parser's, group by group")
     command.add_argument("files", nargs="+")
