@@ -47,8 +47,8 @@ class CeffStaError(MappingError):
 
 def calculators():
     """Names of the delay calculators of the installed OpenSTA. The script prints
-    sta::delay_calc_names, the Tcl wrapper of delayCalcNames (OpenSTA dcalc/DelayCalc.i,
-    delay_calc_names), the same list that set_delay_calculator checks a name against."""
+    sta::delay_calc_names (OpenSTA dcalc/DelayCalc.i, delay_calc_names, which returns
+    delayCalcNames), the list that dcalc/DelayCalc.tcl gives set_delay_calculator as its arguments."""
     _require_file(SCRIPT, "OpenSTA script")
     env = dict(os.environ, CEFF_STEP="calculators")
     code, output = _run(mapping.STA + [str(SCRIPT)], "OpenSTA delay calculator names", env=env)
@@ -145,6 +145,26 @@ def _outside(value, index, what, unit, scale):
     return None
 
 
+def _vectors_outside(timing, output_edge, slew, case, units):
+    """Text of a case that ccs_ceff times without the current vectors, or None. OpenSTA
+    dcalc/CcsCeffDelayCalc.cc, CcsCeffDelayCalc::gateDelay, uses them only when the slew lies in
+    their slew axis and both the near capacitance and the whole load lie in their load axis, and
+    otherwise hands the arc to dmp_ceff_elmore without a message."""
+    current = timing.group(f"output_current_{output_edge}")
+    vectors = current.groups("vector") if current is not None else []
+    if not vectors:
+        return f"no output_current_{output_edge} vectors, where ccs_ceff falls back to dmp_ceff_elmore"
+    try:
+        slews = sorted({float(vector.complex("index_1")[0]) * units["time"] for vector in vectors})
+        loads = sorted({float(vector.complex("index_2")[0]) * units["capacitance"] for vector in vectors})
+    except (TypeError, IndexError, ValueError):
+        raise CeffStaError(f"case {case_key(case)}: unreadable index of an output_current_{output_edge} "
+                           "vector") from None
+    text = (_outside(slew, slews, "slew", "ns", 1e-9) or _outside(case.c1, loads, "C1", "pF", 1e-12)
+            or _outside(case.c1 + case.c2, loads, "load", "pF", 1e-12))
+    return f"{text} of the current vectors, where ccs_ceff falls back to dmp_ceff_elmore" if text else None
+
+
 def _truth(expression, inputs):
     expr = parse_function(expression)
     return tuple(expr.evaluate(dict(zip(inputs, values))) for values in itertools.product((0, 1), repeat=len(inputs)))
@@ -215,7 +235,8 @@ def plan_case(library, case, slew, units):
 
     groups = [group for group in pin.groups("timing") if group.get("timing_type", "combinational") == "combinational"]
     return {"case": case, "inputs": inputs, "output_edge": output_edge, "when": timing.get("when"),
-            "cond": cond_text(timing.get("when") or ""), "slew": slew, "edges": len(groups)}
+            "cond": cond_text(timing.get("when") or ""), "slew": slew, "edges": len(groups),
+            "vectors_outside": _vectors_outside(timing, output_edge, slew, case, units)}
 
 
 # DESIGN FILES
@@ -295,7 +316,7 @@ def _close(found, expected):
 
 
 def read_output(text, plans, calculator):
-    """Figures (s) per case name from the timing script's output, after every check on the
+    """Figures (s) per case key from the timing script's output, after every check on the
     edge, the input slew and the net."""
     instances = {ports(position, plan)["instance"]: plan for position, plan in enumerate(plans)}
     found = {"edge": {}, "case": {}, "net": {}, "pi": {}}
@@ -403,7 +424,8 @@ def case_key(case):
 
 def time_cases(library, cases, slews, work, calculators, seconds=None):
     """{calculator: {case key: figures (s) or {"outside_index": text}}} over every case, slews
-    given as {case key: s}. seconds, when given, receives the wall time of each run as
+    given as {case key: s}. Under ccs_ceff a case outside the axes of its current vectors is
+    outside_index too. seconds, when given, receives the wall time of each run as
     {calculator: {cell: s}}."""
     _require_file(library, "Liberty file")
     _require_file(SCRIPT, "OpenSTA script")
@@ -434,8 +456,12 @@ def time_cases(library, cases, slews, work, calculators, seconds=None):
         paths = write_design(cell, cell_plans, units, folder)
         for calculator in calculators:
             started = time.monotonic()
-            results[calculator].update(run_sta(library, cell, paths, calculator, folder / f"{calculator}.log",
-                                               cell_plans))
+            figures = run_sta(library, cell, paths, calculator, folder / f"{calculator}.log", cell_plans)
+            if calculator == "ccs_ceff":
+                for plan in cell_plans:
+                    if plan["vectors_outside"]:
+                        figures[case_key(plan["case"])] = {"outside_index": plan["vectors_outside"]}
+            results[calculator].update(figures)
             if seconds is not None:
                 seconds.setdefault(calculator, {})[cell] = time.monotonic() - started
     return results
