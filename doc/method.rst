@@ -755,6 +755,52 @@ timing group and input edge. ``make ceffreport`` keeps a copy in doc/reports/, a
 draws the errors against S into build/plots/ with matplotlib. ``etalonlib ceff --cases FILE`` runs
 any case file of the documented format.
 
+OpenSTA timing of the cases
+---------------------------
+
+``etalonlib ceffsta`` times every case in OpenSTA with each delay calculator that the installed
+build lists in ``sta::delay_calc_names``. A run fails unless dmp_ceff_elmore, dmp_ceff_two_pole,
+arnoldi, ccs_ceff and prima are among them. For each cell we write one Verilog netlist with one
+instance per case and one SPEF that holds each case's pi load as a net: C1 at the driver pin, R to
+an output port of the case's own, and C2 at the port, which has ``set_load 0``. The related pin
+and the side inputs are input ports of the instance's own. Case names repeat across cells, so a
+case is keyed by CELL/NAME in the slews given and in the results.
+
+The library must have ``slew_derate_from_library : 1`` and slew thresholds of 20 and 80 %, so
+the slew given and the slews read back are 20-80 times. The given slew, in the library's time
+unit, is set on both edges of the related port, and only the case's input edge gets an arrival
+of 0. The other arc of a ``non_unate`` default group reads the same tables, so it gives the same
+figures at the driver pin.
+
+Every edge of an instance but the one of the case's timing group is disabled before the first
+delay calculation, because OpenSTA 3.1.0 keeps the slews it has found when an edge is disabled
+later. The kept edge is matched on its cond, and its cond must be equivalent to the group's
+``when`` over every input value. The output edge follows from the pin's function at the side
+values and must agree with the group's ``timing_sense``. We read, for that output edge, the
+arrival and slew at the driver pin (driver delay and slew) and at the output port (far delay and
+slew) from the timing graph, in seconds.
+
+Each run is checked against the case: the input slew that OpenSTA holds, the net capacitance
+C1 + C2 (0 under the unit calculator, which times without the net) and, under dmp_ceff_elmore
+and ccs_ceff, the reduced pi model C1, R, C2, each within 1e-5. A Warning or Error line in the
+log, an unreadable or missing line, a number that is not finite and a failed or timed-out run
+fail the whole call. One OpenSTA run per cell and calculator takes 0.4 to 1.0 s, about 0.3 s of it
+reading the library. In a trial at d8a658d, with the source slews in place of the measured pin
+slews, the 56 runs over the 744 committed cases took 28 s on one core.
+
+OpenSTA extrapolates NLDM tables beyond their index without a message. A case whose slew lies
+outside index_1 or whose C1 + C2 lies outside index_2 of the output edge's delay or transition
+table is returned as ``outside_index`` with the reason, not valued. Under ccs_ceff, a case whose
+slew, C1 or C1 + C2 lies outside the axes of the output edge's current vectors is returned the
+same way, because ccs_ceff then gives the dmp_ceff_elmore figures (see When OpenSTA uses the
+vectors).
+
+With R = 1 ohm and C2 = 1 fF, dmp_ceff_elmore gives the bilinear lookup of the group's own
+tables at the slew and C1 + C2 within 1 % when Rpi is below Rd / 1000
+(``DmpCeffDelayCalc::setCeffAlgorithm`` in dcalc/DmpCeff.cc then takes the load as lumped). The
+inv_2 A rise case has an Rd of 931 ohm, and its driver slew from DMP's pi algorithm is 2.7 %
+below the fall_transition table.
+
 CI
 --
 
@@ -901,49 +947,4 @@ group and input edge that build/arcs gives, the side state of each group, at lea
 below 0.05 and one above 0.5 per group and edge, the slews and loads off the grid and every drawn
 value inside its range. It runs the generator again on inv_2 and a21oi_1 and requires the committed
 draws. The bins alone do not ensure an S above 0.5, so a new cell can fail that test with the fixed
-seed. The files of inv_2, nand2_1, nor2_1, nand4_1 and a21oi_1 hold 360 cases.
-
-OpenSTA timing of the cases
----------------------------
-
-``etalonlib ceffsta`` times every case in OpenSTA with each delay calculator that the installed
-build lists in ``sta::delay_calc_names``. A run fails unless dmp_ceff_elmore, dmp_ceff_two_pole,
-arnoldi, ccs_ceff and prima are among them. For each cell we write one Verilog netlist with one
-instance per case and one SPEF that holds each case's pi load as a net: C1 at the driver pin, R to
-an output port of the case's own, and C2 at the port, which has ``set_load 0``. The related pin
-and the side inputs are input ports of the instance's own. Case names repeat across cells, so a
-case is keyed by CELL/NAME in the slews given and in the results.
-
-The library must have ``slew_derate_from_library : 1`` and slew thresholds of 20 and 80 %, so
-the slew given and the slews read back are 20-80 times. The given slew, in the library's time
-unit, is set on both edges of the related port, and only the case's input edge gets an arrival
-of 0. The other arc of a ``non_unate`` default group reads the same tables, so it gives the same
-figures at the driver pin.
-
-Every edge of an instance but the one of the case's timing group is disabled before the first
-delay calculation, because OpenSTA 3.1.0 keeps the slews it has found when an edge is disabled
-later. The kept edge is matched on its cond, and its cond must be equivalent to the group's
-``when`` over every input value. The output edge follows from the pin's function at the side
-values and must agree with the group's ``timing_sense``. We read, for that output edge, the
-arrival and slew at the driver pin (driver delay and slew) and at the output port (far delay and
-slew) from the timing graph, in seconds.
-
-Each run is checked against the case: the input slew that OpenSTA holds, the net capacitance
-C1 + C2 (0 under the unit calculator, which times without the net) and, under dmp_ceff_elmore
-and ccs_ceff, the reduced pi model C1, R, C2, each within 1e-5. A Warning or Error line in the
-log, an unreadable or missing line, a number that is not finite and a failed or timed-out run
-fail the whole call. One OpenSTA run per cell and calculator takes 0.4 to 1.0 s, about 0.3 s of it
-reading the library, and the 56 runs over the 744 committed cases took 28 s on one core.
-
-OpenSTA extrapolates NLDM tables beyond their index without a message. A case whose slew lies
-outside index_1 or whose C1 + C2 lies outside index_2 of the output edge's delay or transition
-table is returned as ``outside_index`` with the reason, not valued. Under ccs_ceff, a case whose
-slew, C1 or C1 + C2 lies outside the axes of the output edge's current vectors is returned the
-same way, because ccs_ceff then gives the dmp_ceff_elmore figures (see When OpenSTA uses the
-vectors).
-
-With R = 1 ohm and C2 = 1 fF, dmp_ceff_elmore gives the bilinear lookup of the group's own
-tables at the slew and C1 + C2 within 1 % when Rpi is below Rd / 1000
-(``DmpCeffDelayCalc::setCeffAlgorithm`` in dcalc/DmpCeff.cc then takes the load as lumped). The
-inv_2 A rise case has an Rd of 931 ohm, and its driver slew from DMP's pi algorithm is 2.7 %
-below the fall_transition table.
+seed. The files of the eight cells hold 744 cases.

@@ -309,13 +309,15 @@ def binned(rows, methods):
         for method in methods:
             value = row["methods"][method]
             key = (method, row["kind"], bin_name(row["shielding"]))
-            entry = table.setdefault(key, {"cases": 0, "unvalued": 0, "errors": {figure: [] for figure in FIGURES}})
+            entry = table.setdefault(key, {"cases": 0, "unvalued": 0, "errors": {figure: [] for figure in FIGURES},
+                                           "misses": {figure: 0 for figure in FIGURES}})
             entry["cases"] += 1
             if "unvalued" in value:
                 entry["unvalued"] += 1
                 continue
             for figure in FIGURES:
                 entry["errors"][figure].append(value[figure]["relative"])
+                entry["misses"][figure] += value[figure]["miss"]
     return table
 
 
@@ -347,13 +349,13 @@ def run_study(case_files, models_folder, runs_folder, library_path, jobs=None, o
                          "shielding": shielding(library, case, output_edge, reference["pin_slew"]),
                          "reference": reference, "methods": methods})
             every_case.append(case)
-            slews[case.name] = reference["pin_slew"]
+            slews[f"{case.cell}/{case.name}"] = reference["pin_slew"]
     if opensta is not None:
         timed = opensta(every_case, slews)
         for row in rows:
             reference = row["reference"]
             for calculator, results in timed.items():
-                value = results[row["case"]]
+                value = results[f"{row['cell']}/{row['case']}"]
                 if "outside_index" in value:
                     value = {"unvalued": f"outside the index: {value['outside_index']}"}
                 row["methods"][f"sta {calculator}"] = judged(value, reference)
@@ -407,14 +409,15 @@ def report_markdown(rows, header):
     lines += ["", "## Error against the shielding factor", "",
               "S is R C2 over the driver's own full-swing time at C1 + C2. Errors are relative to the transistor "
               "run; median and the one furthest from zero.", "",
-              "| Method | Drive | S | Cases | Unvalued | Far delay median | Far delay worst | Far slew median | "
-              "Far slew worst |", "|---|---|---|---|---|---|---|---|---|"]
+              "| Method | Drive | S | Cases | Unvalued | Far-delay misses | Far delay median | Far delay worst | "
+              "Far-slew misses | Far slew median | Far slew worst |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     table = binned(rows, methods)
     for (method, kind, name), entry in sorted(table.items(), key=lambda item: (methods.index(item[0][0]), item[0][1],
                                                                              float(item[0][2].split()[0]))):
         cells = []
         for figure in FIGURES:
             values = entry["errors"][figure]
+            cells.append(str(entry["misses"][figure]))
             if values:
                 cells += [_percent(float(np.median(values))), _percent(max(values, key=abs))]
             else:

@@ -334,9 +334,9 @@ def test_report_holds_each_method_and_the_shielding_table():
         assert f"\n| {method} | 3 | " in text
     assert "| ramp | 3 | 0 | 1 | 1 | +6.0 ps (+6.0 %) | -3.0 ps (-15.0 %) |" in text
     assert "## Error against the shielding factor" in text
-    assert "| ramp | rc_line | 0 to 0.03 | 2 | 0 | +2.5 % | +6.0 % | +1.0 % | +2.0 % |" in text
-    assert "| thevenin | rc_line | 0 to 0.03 | 2 | 1 | +2.0 % | +2.0 % | +0.0 % | +0.0 % |" in text
-    assert "| thevenin | two_slope | 0.3 and above | 1 | 1 |  |  |  |  |" in text
+    assert "| ramp | rc_line | 0 to 0.03 | 2 | 0 | 1 | +2.5 % | +6.0 % | 0 | +1.0 % | +2.0 % |" in text
+    assert "| thevenin | rc_line | 0 to 0.03 | 2 | 1 | 0 | +2.0 % | +2.0 % | 0 | +0.0 % | +0.0 % |" in text
+    assert "| thevenin | two_slope | 0.3 and above | 1 | 1 | 0 |  |  | 0 |  |  |" in text
     assert "thevenin no Thevenin fit (1); thevenin not converged after 20 rounds (1)" in text
 
 
