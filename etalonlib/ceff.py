@@ -346,6 +346,7 @@ def run_study(case_files, models_folder, runs_folder, library_path, jobs=None, o
             methods["csm"] = judged({name: figures[name]["csm"] for name in FIGURES}, reference)
             rows.append({"case": case.name, "cell": case.cell, "group": check.group_name(case),
                          "input_edge": case.input_edge, "output_edge": output_edge, "kind": case.kind,
+                         "fast": getattr(case, "fast", None),
                          "shielding": shielding(library, case, output_edge, reference["pin_slew"]),
                          "reference": reference, "methods": methods})
             every_case.append(case)
@@ -423,6 +424,24 @@ def report_markdown(rows, header):
             else:
                 cells += ["", ""]
         lines.append(f"| {method} | {kind} | {name} | {entry['cases']} | {entry['unvalued']} | " + " | ".join(cells) + " |")
+
+    # two-slope edges
+    shaped = [row for row in rows if row["kind"] == "two_slope" and row.get("fast")]
+    if shaped:
+        lines += ["", "## Two-slope drives by their fast part", "",
+                  "A two-slope edge at the pin has the same 20-80 time whichever part is fast, and an STA tool "
+                  "sees only that time.", "",
+                  "| Method | Fast part | Cases | Far-delay misses | Far delay median | Far delay worst |",
+                  "|---|---|---|---|---|---|"]
+        for method in methods:
+            for fast in ("first", "last"):
+                chosen = [row["methods"][method] for row in shaped if row["fast"] == fast]
+                valued = [value for value in chosen if "unvalued" not in value]
+                errors = [value["far_delay"]["relative"] for value in valued]
+                if not errors:
+                    continue
+                lines.append(f"| {method} | {fast} | {len(chosen)} | {sum(value['far_delay']['miss'] for value in valued)} | "
+                             f"{_percent(float(np.median(errors)))} | {_percent(max(errors, key=abs))} |")
 
     # groups
     lines += ["", "## Timing groups", "",
