@@ -801,6 +801,40 @@ tables at the slew and C1 + C2 within 1 % when Rpi is below Rd / 1000
 inv_2 A rise case has an Rd of 931 ohm, and its driver slew from DMP's pi algorithm is 2.7 %
 below the fall_transition table.
 
+Where each method misses
+------------------------
+
+The figures below are from doc/reports/ceff_typ.md, made by ``make ceff`` at fb5e259 over the 744
+committed cases of the eight cells, with the transistor runs of ``make csmcheck``. A miss lies more
+than 5 % or 2 ps from the transistor run.
+
+- Drive shape. Every method that reduces the input to its 20-80 time misses the far-end delay of
+  most two-slope cases, whatever the shielding: the ramp variant 67 of 91 cases at S below 0.03,
+  and every OpenSTA calculator but unit between 59 and 69 of them. With the fast part first the
+  predictions come early (median -8.6 % for the ramp variant, -5.8 % for dmp_ceff_elmore), and
+  with the fast part last they come late (+6.7 % and +9.3 %, up to +83 %). The same 20-80 time
+  describes both edges, while the cell switches where the edge crosses its own threshold. The
+  current-source model, which plays the edge itself, misses 11 of 186 fast-first cases on far
+  delay, with medians within 0.5 %.
+- Slew tail. The ramp variant matches the charge only up to the 50 % point, so the driver's ramp
+  ends too early and the far-end slew comes out short as soon as R shields C2. On RC-line drives
+  its far-slew misses go from 16 of 86 cases at S below 0.03 to 81 of 100 at 0.03 to 0.1 and 99 of
+  102 at 0.3 and above, with medians of -22.9 % and -18.5 % above S = 0.1. Its far delay holds
+  longer (median -0.9 % to -6.4 %, 65 misses of 102 at S of 0.3 and above).
+- Shielding. The Thevenin variant keeps the far delay within a median of 0.7 % in every bin of the
+  RC-line drives (6 to 15 misses a bin), but its far slew turns long with shielding (median
+  +5.0 % and +8.7 % above S = 0.1, 50 and 67 misses). Among OpenSTA's calculators, prima misses
+  the fewest far slews (121 of 744, 5 to 15 a bin on RC-line drives) and dmp_ceff_elmore keeps
+  its far-slew misses on RC-line drives to 16 to 32 a bin. dmp_ceff_two_pole misses every far
+  slew at S of 0.3 and above (median -51.6 %), and arnoldi misses 88 of 102 there (median
+  +10.4 %). ccs_ceff gives its far slew long at S of 0.3 and above (median +29.2 %),
+  and on 69 cases whose slew or load lies outside its current vectors it hands the arc to
+  dmp_ceff_elmore, so those cases get no value. lumped_cap ignores R and misses every RC-line
+  case at S of 0.3 and above. The unit calculator is no timing model (1 ns delays, zero slews) and is listed
+  because the build offers it.
+- The current-source model misses 42 far delays and 49 far slews of the 744 cases, all in the
+  timing groups that stand on signoff/pending as omitted:csm, with medians within 1 % in every bin.
+
 CI
 --
 
