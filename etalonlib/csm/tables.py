@@ -129,61 +129,72 @@ def constants_comment(stage):
 
 # DECKS
 def dc_decks(cell, related_pin, pin, side, stage, before, netlist_text, netlist_path, vdd, corner="typ"):
+    """One deck of a stage's nested sweep. With a third axis, the deck sets its source to each of
+    the 33 values in turn and appends one plot of the sweep to the rawfile for each."""
     spec = CORNERS[corner]
     values = axis_values(vdd, STEP)
     label = stage_label(related_pin, pin, side, stage, before)
-    held = coupling_sources(stage, before)
-    common = dict(cell=cell, related_pin=related_pin, pin=pin, state=state_label(side),
-                  section=spec["section"], netlist=netlist_path, temp=spec["temp"], vdd=vdd,
-                  sides=constants_comment(stage), instance=stage_instance(netlist_text, cell, stage),
-                  start=volts(values[0]),
-                  stop=volts(values[-1]), step=volts(STEP), rawfile=RAWFILE)
+    sources = coupling_sources(stage, before)
     third = third_axis(stage)
-    if third is None:
-        text = fill("dc_iv.sp", node_title=f"stage {stage.output}", node_source="\n".join(held),
-                    vectors="v(in) v(out) i(vout)", **common)
-        return [Deck(f"dc_{label}", text, [], meta={"third": None, "vdd": vdd}, reader=read_sweep)]
-    role = roles(stage)[third]
+    sweep = f"dc vin {volts(values[0])} {volts(values[-1])} {volts(STEP)} vout {volts(values[0])} {volts(values[-1])} {volts(STEP)}"
     vectors = "v(in) v(out) i(vout)" + (" i(vnd)" if stage.node else "")
-    decks = []
-    for index, value in enumerate(values):
-        sources = held + [f"v{role} {role} 0 {volts(value)}"]
-        text = fill("dc_iv.sp", node_title=f"stage {stage.output}, {third} at {volts(value)} V",
-                    node_source="\n".join(sources), vectors=vectors, **common)
-        decks.append(Deck(f"dc_{label}_{index:02d}", text, [],
-                          meta={"third": float(value), "node": bool(stage.node), "vdd": vdd}, reader=read_sweep))
-    return decks
+    if third is None:
+        sweeps = [sweep, f"write {RAWFILE} {vectors}"]
+        title = f"stage {stage.output}"
+    else:
+        role = roles(stage)[third]
+        sources.append(f"v{role} {role} 0 0")
+        sweeps = [f"foreach value {' '.join(volts(value) for value in values)}", f"alter v{role} dc = $value",
+                  sweep, f"write {RAWFILE} {vectors}", "destroy", "end"]
+        title = f"stage {stage.output}, {third} over the table"
+    text = fill("dc_iv.sp", cell=cell, related_pin=related_pin, pin=pin, state=state_label(side),
+                section=spec["section"], netlist=netlist_path, temp=spec["temp"], vdd=vdd,
+                sides=constants_comment(stage), instance=stage_instance(netlist_text, cell, stage),
+                node_title=title, node_source="\n".join(sources), sweeps="\n".join(sweeps))
+    meta = {"planes": None if third is None else len(values), "node": bool(stage.node), "vdd": vdd}
+    return [Deck(f"dc_{label}", text, [], meta=meta, reader=read_sweep)]
 
 
 def read_sweep(path, deck, values, folder):
-    """Stage currents into the held nodes over the nested sweep, as lists [out][in]."""
+    """Stage currents into the held nodes over the nested sweep, as lists [out][in], or
+    [third][out][in] over the plots of a third axis."""
     from spicelib import RawRead
 
     names = ["v(in)", "v(out)", "i(vout)"] + (["i(vnd)"] if deck.meta.get("node") else [])
     try:
         raw = RawRead(str(path), traces_to_read=names, dialect="ngspice", verbose=False)
-        traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names}
+        plots = [{name: np.asarray(plot.get_trace(name).get_wave(), dtype=float) for name in names}
+                 for plot in raw._plots]
     except Exception as error:  # spicelib raises its own and plain errors on a garbled file
         raise SpiceError(f"{folder}: spicelib cannot read the sweep: {error}") from error
+    planes = deck.meta.get("planes")
+    if len(plots) != (planes or 1):
+        raise SpiceError(f"{folder}: the rawfile holds {len(plots)} sweeps, not {planes or 1}")
     grid = axis_values(float(deck.meta["vdd"]), STEP)
     count = grid.size
-    for name, trace in traces.items():
-        if trace.size != count * count or not np.all(np.isfinite(trace)):
-            raise SpiceError(f"{folder}: {name} holds {trace.size} finite points, not {count} by {count}")
     expected_in = np.tile(grid, count)
     expected_out = np.repeat(grid, count)
-    if (np.max(np.abs(traces["v(in)"] - expected_in)) > 1e-6
-            or np.max(np.abs(traces["v(out)"] - expected_out)) > 1e-6):
-        raise SpiceError(f"{folder}: the sweep does not follow the table grid, input inside")
-    # The source current flows into its positive node from the circuit, which is the stage's
-    # current into the held node.
-    result = {"i_out": traces["i(vout)"].reshape(count, count).tolist()}
-    if "i(vnd)" in traces:
-        result["i_node"] = traces["i(vnd)"].reshape(count, count).tolist()
+    result = {"i_out": [], "i_node": []}
+    for traces in plots:
+        for name, trace in traces.items():
+            if trace.size != count * count or not np.all(np.isfinite(trace)):
+                raise SpiceError(f"{folder}: {name} holds {trace.size} finite points, not {count} by {count}")
+        if (np.max(np.abs(traces["v(in)"] - expected_in)) > 1e-6
+                or np.max(np.abs(traces["v(out)"] - expected_out)) > 1e-6):
+            raise SpiceError(f"{folder}: the sweep does not follow the table grid, input inside")
+        # The source current flows into its positive node from the circuit, which is the stage's
+        # current into the held node.
+        result["i_out"].append(traces["i(vout)"].reshape(count, count).tolist())
+        if "i(vnd)" in traces:
+            result["i_node"].append(traces["i(vnd)"].reshape(count, count).tolist())
+    if planes is None:
+        result = {name: planes_[0] for name, planes_ in result.items() if planes_}
+    elif not result["i_node"]:
+        del result["i_node"]
     return result
 
 
-read_sweep.tag = "csm sweep 2"
+read_sweep.tag = "csm sweep 3"
 
 
 def cap_decks(cell, related_pin, pin, side, stage, before, netlist_text, netlist_path, vdd, corner="typ"):
@@ -211,26 +222,19 @@ def cap_decks(cell, related_pin, pin, side, stage, before, netlist_text, netlist
                   bias_step=volts(BIAS_STEP), setup=f"let sums = vector({len(names) + 1}) * 0",
                   loops="\n".join(loops), results="\n".join(results))
 
-    def sources(third_value=None):
-        lines = []
-        for name in driven:
-            level = levels.get(name, 0.0)
-            if third_value is not None and name == axes[third_axis(stage)]:
-                level = third_value
-            lines.append(f"v{name} {name} 0 dc {volts(level)} ac 0")
-        return "\n".join(lines)
+    def sources():
+        return "\n".join(f"v{name} {name} 0 dc {volts(levels.get(name, 0.0))} ac 0" for name in driven)
 
     meta = {"driven": driven}
     third = third_axis(stage)
     if third is None:
         text = fill("csm_cap.sp", node_title=f"stage {stage.output}", sources=sources(), **common)
         return [Deck(f"cap_{label}", text, names + ["total"], meta=meta)]
-    decks = []
-    for index, value in enumerate(bias):
-        text = fill("csm_cap.sp", node_title=f"stage {stage.output}, {third} at {volts(value)} V",
-                    sources=sources(float(value)), **common)
-        decks.append(Deck(f"cap_{label}_{index:02d}", text, names + ["total"], meta=meta))
-    return decks
+    role = axes[third]
+    common["loops"] = "\n".join(sweep_loops([role, "in", "out"], small_signal_body(driven)))
+    text = fill("csm_cap.sp", node_title=f"stage {stage.output}, {third} over the bias grid",
+                sources=sources(), **common)
+    return [Deck(f"cap_{label}", text, names + ["total"], meta=meta)]
 
 
 def sweep_loops(swept, body):
@@ -384,12 +388,17 @@ def capacitances(cap_values, stage):
 
 
 def assemble_currents(dc_values, stage):
-    """The output (and node) current tables, indexed [z][out][in] with a third axis."""
-    if third_axis(stage) is None:
-        return {"out": np.asarray(dc_values[0]["i_out"])}
-    result = {"out": np.stack([np.asarray(entry["i_out"]) for entry in dc_values])}
+    """The output (and node) current tables of a stage's one sweep deck, indexed [z][out][in]
+    with a third axis."""
+    if len(dc_values) != 1:
+        raise SpiceError(f"stage {stage.output}: {len(dc_values)} sweep decks, not one")
+    result = {"out": np.asarray(dc_values[0]["i_out"])}
     if stage.node:
-        result["node"] = np.stack([np.asarray(entry["i_node"]) for entry in dc_values])
+        result["node"] = np.asarray(dc_values[0]["i_node"])
+    expected = 3 if third_axis(stage) else 2
+    for name, table in result.items():
+        if table.ndim != expected:
+            raise SpiceError(f"stage {stage.output}: the {name} table has {table.ndim} axes, not {expected}")
     return result
 
 

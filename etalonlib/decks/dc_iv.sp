@@ -16,10 +16,10 @@ ${node_source}
 
 ${instance}
 
-* NESTED SWEEP, INPUT INSIDE
+* NESTED SWEEP, INPUT INSIDE, ONE PLOT FOR EACH VALUE OF A THIRD AXIS
 .control
-dc vin ${start} ${stop} ${step} vout ${start} ${stop} ${step}
-write ${rawfile} ${vectors}
+set appendwrite
+${sweeps}
 quit
 .endc
 .end
