@@ -181,13 +181,14 @@ ccsreport:
 csmcheck: $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) csm check --cases $(CSM_CELLS:%=tests/cases/csm/%.json) \
 	  --models $(BUILD)/csm --meas $(BUILD)/meas --runs $(BUILD)/csm/play --pending signoff/pending \
-	  --library $(BUILD)/csm/etalonlib_csm_$(CORNER).sp --report $(BUILD)/reports/csm_$(CORNER).md
+	  --library $(BUILD)/csm/etalonlib_csm_$(CORNER).sp --report $(BUILD)/reports/csm_$(CORNER).md \
+	  --json $(BUILD)/csm/check.json
 
 # Charge-matching Ceff, its Thevenin variant and OpenSTA's delay calculators on the same cases, from
 # the transistor runs of make csmcheck
 ceff: csmcheck
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) ceff --cases $(CSM_CELLS:%=tests/cases/csm/%.json) \
-	  --models $(BUILD)/csm --runs $(BUILD)/csm/play --lib $(LIB) --work $(BUILD)/ceff \
+	  --models $(BUILD)/csm --runs $(BUILD)/csm/play --played $(BUILD)/csm/check.json --lib $(LIB) --work $(BUILD)/ceff \
 	  --report $(BUILD)/reports/ceff_$(CORNER).md --json $(BUILD)/ceff/study.json
 
 ceffreport:
@@ -222,9 +223,14 @@ histograms:
 decks:
 	$(ETALONLIB) --build $(BUILD) decks
 
-# The tests read the current-source models, so they are built first
-check: $(VENV)/installed $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
-	$(BIN)/pytest -q
+# The current-source models are built while the tests that do not read them run, because the
+# tests keep one core busy and the model decks the other; tests/test_csm_playback.py runs after.
+check: $(VENV)/installed $(LIB)
+	$(MAKE) csm & models=$$!; \
+	$(BIN)/pytest -q --ignore=tests/test_csm_playback.py; tests=$$?; \
+	wait $$models; built=$$?; \
+	test $$tests = 0 && test $$built = 0
+	$(BIN)/pytest -q tests/test_csm_playback.py
 	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck ceff unseen defaults
 
 clean:

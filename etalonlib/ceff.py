@@ -142,17 +142,28 @@ def response(a_matrix, b_vector, ramp, t):
     """State of a linear circuit x' = A x + b u with u a unit ramp of the given duration from 0,
     at each time t, by its eigenvalues: the integral of e^(A(t-s)) s ds is
     A^-2 (e^(At) - I) - A^-1 t."""
+    return ramp_response(a_matrix, b_vector, ramp)(t)
+
+
+def ramp_response(a_matrix, b_vector, ramp):
+    """The function of time that response evaluates, with the eigenvalues taken once."""
     values, vectors = np.linalg.eig(a_matrix)
     inverse = np.linalg.inv(vectors)
     a_inverse = np.linalg.inv(a_matrix)
+    left = a_inverse @ a_inverse @ vectors
+    settled = a_inverse @ a_inverse @ b_vector
+    drift = a_inverse @ b_vector
+    weights = inverse @ b_vector
 
     def part(time):
         if time <= 0:
             return np.zeros(len(b_vector))
-        exponential = (vectors @ np.diag(np.exp(values * time)) @ inverse).real
-        return (a_inverse @ a_inverse @ (exponential - np.eye(len(b_vector))) - a_inverse * time) @ b_vector
+        return (left @ (np.exp(values * time) * weights)).real - settled - drift * time
 
-    return np.array([(part(time) - part(time - ramp)) / ramp for time in np.atleast_1d(t)])
+    def state(t):
+        return np.array([(part(time) - part(time - ramp)) / ramp for time in np.atleast_1d(t)])
+
+    return state
 
 
 def pi_matrices(rd, c1, r, c2):
@@ -207,8 +218,10 @@ def thevenin_prediction(tables, slew, c1, r, c2, derate, thresholds):
     a_matrix, b_vector = pi_matrices(fit["rd"], c1, r, c2)
     slowest = max(fit["rd"] * (c1 + c2), r * c2, 1e-15)
 
+    state = ramp_response(a_matrix, b_vector, fit["ramp"])
+
     def far(t):
-        return float(response(a_matrix, b_vector, fit["ramp"], t)[0][1])
+        return float(state(t)[0][1])
 
     times = far_times(far, fit["ramp"] + 60 * slowest + fit["ramp"])
     return {"ceff": ceff, "rounds": len(history) - 1, **fit,
@@ -321,26 +334,50 @@ def binned(rows, methods):
     return table
 
 
-def run_study(case_files, models_folder, runs_folder, library_path, jobs=None, opensta=None):
-    """Every case of the files: the transistor run and the model run (from the run cache once
-    make csmcheck has run), both charge-matching predictions, and the OpenSTA results that the
-    opensta callback gives for the cases and their measured pin slews."""
+def played_results(path):
+    """Results of etalonlib csm check --json by cell and case name."""
+    from etalonlib.records import read_json
+
+    found = {}
+    for result in read_json(path, "current-source model results").get("results", []):
+        found[(result["cell"], result["case"])] = result
+    if not found:
+        raise ValueError(f"{path}: no result of any case")
+    return found
+
+
+def run_study(case_files, models_folder, runs_folder, library_path, jobs=None, opensta=None, played=None):
+    """Every case of the files: the transistor run and the model run, both charge-matching
+    predictions, and the OpenSTA results that the opensta callback gives for the cases and their
+    measured pin slews. The runs come from the results that make csmcheck wrote (played), or
+    from the run folders, where ngspice runs any case not in the run cache."""
     from etalonlib.csm import check
     from etalonlib.csm.cases import read_cases
 
     library = Library(library_path)
+    known = played_results(played) if played else None
     rows, every_case, slews = [], [], {}
     for path in case_files:
         header, cases = read_cases(path)
-        models = check.load_models(models_folder, header["cell"])
-        runs, _ = check.run_cases(cases, models, runs_folder, jobs, label=f"ceff {header['cell']}")
+        if known is None:
+            models = check.load_models(models_folder, header["cell"])
+            runs, _ = check.run_cases(cases, models, runs_folder, jobs, label=f"ceff {header['cell']}")
         for case in cases:
-            model = check.model_for(case, models)
-            if "not_modelled" in model:
-                raise ValueError(f"case {case.name}: no current-source model ({model['not_modelled']})")
-            figures = check.judge_case(case, model, runs[case.name])["figures"]
+            if known is not None:
+                result = known.get((case.cell, case.name))
+                if result is None or result["fingerprint"] != check.fingerprint(case):
+                    raise ValueError(f"{played}: no result of case {case.cell}/{case.name} as {path} gives it; "
+                                     "run make csmcheck again")
+            else:
+                model = check.model_for(case, models)
+                if "not_modelled" in model:
+                    raise ValueError(f"case {case.name}: no current-source model ({model['not_modelled']})")
+                result = check.judge_case(case, model, runs[case.name])
+            if not result["figures"]:
+                raise ValueError(f"case {case.cell}/{case.name}: no current-source model figures ({result['problems']})")
+            figures = result["figures"]
             reference = {name: figures[name]["reference"] for name in ("far_delay", "far_slew", "pin_slew")}
-            output_edge = model["output_edge"]
+            output_edge = result["output_edge"]
             methods = {name: judged(value, reference)
                        for name, value in predict(library, case, output_edge, reference["pin_slew"]).items()}
             methods["csm"] = judged({name: figures[name]["csm"] for name in FIGURES}, reference)

@@ -37,7 +37,7 @@ def run(far_delay=100 * PS, far_slew=40 * PS):
 def one_stage(node=None, related_pin="A", pin="Y"):
     """A model record of one stage, with the stack node given as its netlist name."""
     nodes = {related_pin: "in", pin: "out"} | ({node: "nd"} if node else {})
-    return {"range": [-0.2, 1.4], "nodes": nodes,
+    return {"range": [-0.2, 1.4], "nodes": nodes, "output_edge": "fall",
             "stages": [{"output": pin, "inputs": [related_pin], "node": node}]}
 
 

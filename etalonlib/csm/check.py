@@ -1,3 +1,5 @@
+import hashlib
+import json
 import math
 from pathlib import Path
 
@@ -122,6 +124,7 @@ def judge_case(case, model, runs):
     misses = [name for name, entry in compared.items() if entry["miss"]]
     cost = runs["csm"]["wall_s"] / runs["reference"]["wall_s"]
     return {"case": case.name, "cell": case.cell, "group": group_name(case), "input_edge": case.input_edge,
+            "output_edge": model["output_edge"], "fingerprint": fingerprint(case),
             "key": model_key(case.cell, case.related_pin, case.pin, dict(case.side), case.input_edge),
             "kind": case.kind, "figures": compared, "misses": misses, "problems": problems,
             "passed": not misses and not problems, "cost_ratio": cost,
@@ -133,6 +136,13 @@ def unmodelled_case(case, reason):
             "key": model_key(case.cell, case.related_pin, case.pin, dict(case.side), case.input_edge),
             "kind": case.kind, "figures": {}, "misses": [], "problems": [f"not modelled: {reason}"],
             "passed": False, "cost_ratio": None, "analysis_ratio": None}
+
+
+def fingerprint(case):
+    """Digest of everything a case file says about a case, so that a result is not read back for
+    a case that has changed since."""
+    text = json.dumps(vars(case), sort_keys=True, default=repr)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 # GROUPS
