@@ -994,4 +994,16 @@ Building the charge-matching study found the cases below.
      - low
      - Each unvalued reason starts with its kind and a colon.
      - tests/test_ceff.py test_report_counts_two_unconverged_cases_under_one_reason.
+   * - E5
+     - CI on a clean clone at 3ed4425 passed but took 3783 s on 2 cores (make lib 1491 s, make check
+       1825 s, sign-off 458 s), past the 60-minute limit. The model decks took 528 s, the playback
+       498 s and the study 161 s, most of it reading 1490 runs back from the run cache and fitting
+       Thevenin drivers.
+     - high
+     - A stage's third axis is swept inside one DC deck and one small-signal deck, so ngspice
+       starts twice a stage, not 50 times, and the tables agree with the earlier ones within
+       1e-19 A. make check builds the models while the tests that do not read them run. The gate
+       writes every case's figures to build/csm/check.json, which the study reads back, checking a
+       digest of each case. A network's eigenvalues are taken once.
+     - CI time per stage in the closing note.
 

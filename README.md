@@ -11,7 +11,7 @@ This release holds eight cells: sg13g2_inv_2, sg13g2_buf_8, sg13g2_nand2_1, sg13
                   # liberty-parser, CCS, ccs_ceff, current-source model and unseen-point gates, and the
                   # default-group and effective-capacitance findings
 
-Both commands do all set-up on a fresh clone. `make check` first builds the current-source models of the eight cells (`make csm`, into build/csm/), and its gate `make csmcheck` plays the committed cases of tests/cases/csm/ back on them and on the kit's netlist. `etalonlib csm play --cases FILE` runs any case file in the same format. `make grids` refines the committed indices in grids/typ/ and is not part of the build. `make histograms` writes doc/reports/reference_typ.md from the reference check of the last sign-off run, and `make ccsreport` writes doc/reports/ccs_typ.md from the CCS, ccs_ceff and receiver reports of the last `make check`. `make csmreport` writes doc/reports/csm_typ.md from the report of the last `make csmcheck`. `make ceff` (part of `make check`) compares charge-matching effective capacitance, in a ramp and a Thevenin variant, and OpenSTA's delay calculators with the same transistor runs, as a finding; `make ceffreport` writes doc/reports/ceff_typ.md from it, and `make plots` draws its errors against the shielding factor into build/plots/ with matplotlib (installed into the venv on first use).
+Both commands do all set-up on a fresh clone. `make check` builds the current-source models of the eight cells (`make csm`, into build/csm/) while the tests that do not read them run, and its gate `make csmcheck` plays the committed cases of tests/cases/csm/ back on them and on the kit's netlist. `etalonlib csm play --cases FILE` runs any case file in the same format. `make grids` refines the committed indices in grids/typ/ and is not part of the build. `make histograms` writes doc/reports/reference_typ.md from the reference check of the last sign-off run, and `make ccsreport` writes doc/reports/ccs_typ.md from the CCS, ccs_ceff and receiver reports of the last `make check`. `make csmreport` writes doc/reports/csm_typ.md from the report of the last `make csmcheck`. `make ceff` (part of `make check`) compares charge-matching effective capacitance, in a ramp and a Thevenin variant, and OpenSTA's delay calculators with the same transistor runs, as a finding; `make ceffreport` writes doc/reports/ceff_typ.md from it, and `make plots` draws its errors against the shielding factor into build/plots/ with matplotlib (installed into the venv on first use).
 
 ## Tools
 
