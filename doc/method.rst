@@ -985,5 +985,5 @@ seed. The files of the eight cells hold 744 cases.
 
 sg13g2_buf_8 drives loads up to half its max_capacitance, so its full-swing times run from 23 ps
 at 2.4 fF to 699 ps at 1.1 pF, and the R that gives a shielding factor of 1 runs from about
-10 kohm at a few femtofarads down to about 1 kohm at 360 fF of C2. Its 24 cases hold R from 47 ohm
+10 kohm at a few femtofarads of C2 down to about 1.9 kohm at 360 fF. Its 24 cases hold R from 47 ohm
 to 9.9 kohm and S from 0.011 to 0.97.
