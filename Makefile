@@ -185,8 +185,9 @@ csmcheck: $(LIB) $(CSM_CELLS:%=$(BUILD)/csm/%/models.json)
 	  --json $(BUILD)/csm/check.json
 
 # Charge-matching Ceff, its Thevenin variant and OpenSTA's delay calculators on the same cases, from
-# the transistor runs of make csmcheck
-ceff: csmcheck
+# the figures of the last make csmcheck
+ceff: $(LIB)
+	test -f $(BUILD)/csm/check.json || { echo "$(BUILD)/csm/check.json is missing; run make csmcheck first" >&2; exit 1; }
 	$(ETALONLIB) --build $(BUILD) --corner $(CORNER) ceff --cases $(CSM_CELLS:%=tests/cases/csm/%.json) \
 	  --models $(BUILD)/csm --runs $(BUILD)/csm/play --played $(BUILD)/csm/check.json --lib $(LIB) --work $(BUILD)/ceff \
 	  --report $(BUILD)/reports/ceff_$(CORNER).md --json $(BUILD)/ceff/study.json
@@ -225,13 +226,22 @@ decks:
 
 # The current-source models are built while the tests that do not read them run, because the
 # tests keep one core busy and the model decks the other; tests/test_csm_playback.py runs after.
-check: $(VENV)/installed $(LIB)
+# The playback gate runs beside the gates that keep one core busy, and the Ceff study beside the
+# unseen-point gate, for the same reason.
+check: $(VENV)/installed $(LIB) $(SCALED)
 	$(MAKE) csm & models=$$!; \
 	$(BIN)/pytest -q --ignore=tests/test_csm_playback.py; tests=$$?; \
 	wait $$models; built=$$?; \
 	test $$tests = 0 && test $$built = 0
 	$(BIN)/pytest -q tests/test_csm_playback.py
-	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff csmcheck ceff unseen defaults
+	$(MAKE) csmcheck & played=$$!; \
+	$(MAKE) omissions capcheck receivercheck mapcheck roundtrip dcalc peer ccscheck ccsceff defaults; gates=$$?; \
+	wait $$played; csm=$$?; \
+	test $$gates = 0 && test $$csm = 0
+	$(MAKE) ceff & study=$$!; \
+	$(MAKE) unseen; unseen=$$?; \
+	wait $$study; ceff=$$?; \
+	test $$unseen = 0 && test $$ceff = 0
 
 clean:
 	rm -rf $(BUILD)

@@ -1002,8 +1002,12 @@ Building the charge-matching study found the cases below.
      - high
      - A stage's third axis is swept inside one DC deck and one small-signal deck, so ngspice
        starts twice a stage, not 50 times, and the tables agree with the earlier ones within
-       1e-19 A. make check builds the models while the tests that do not read them run. The gate
-       writes every case's figures to build/csm/check.json, which the study reads back, checking a
-       digest of each case. A network's eigenvalues are taken once.
+       1e-19 A. make check builds the models while the tests that do not read them run, plays the
+       cases while the gates that keep one core busy run, and runs the study beside the
+       unseen-point gate. The gate writes every case's figures to build/csm/check.json, which the
+       study reads back, checking a digest of each case. A network's eigenvalues are taken once.
+       A second clean-clone run at 427bb95 was stopped after make lib had taken 1675 s for the
+       same decks that took 1129 s two days of runs before, so the machine's own speed varies by
+       about half.
      - CI time per stage in the closing note.
 
