@@ -1006,8 +1006,8 @@ Building the charge-matching study found the cases below.
        cases while the gates that keep one core busy run, and runs the study beside the
        unseen-point gate. The gate writes every case's figures to build/csm/check.json, which the
        study reads back, checking a digest of each case. A network's eigenvalues are taken once.
-       A second clean-clone run at 427bb95 was stopped after make lib had taken 1675 s for the
-       same decks that took 1129 s two days of runs before, so the machine's own speed varies by
-       about half.
+       A second clean-clone run at 427bb95 was stopped after make lib had taken 1675 s. The same
+       step took 1129 s in the 2-core run at ed381a3 on the same machine, so its speed varies by
+       about half from run to run.
      - CI time per stage in the closing note.
 
