@@ -7,9 +7,9 @@ from pathlib import Path
 
 from etalonlib import mapping
 from etalonlib.arcs import parse_function
-from etalonlib.ccsceff import spef_header, spef_net
+from etalonlib.ccsceff import CcsCeffError, spef_header, spef_net
+from etalonlib.ccsceff import _table as ccs_table
 from etalonlib.liberty import LibertyError, parse_file
-from etalonlib.liberty.tree import read_table
 from etalonlib.liberty.units import library_unit
 from etalonlib.mapping import MappingError, _exit_text, _require_file, _run
 
@@ -21,7 +21,6 @@ REDUCED = ("dmp_ceff_elmore", "ccs_ceff")  # calculators that must report a pi m
 UNLOADED = ("unit",)  # calculators that time without the net, whose net capacitance reads 0
 THRESHOLDS = {"slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
               "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0}
-AXES = ("input_net_transition", "total_output_net_capacitance")
 DIGITS = 7  # significant digits of the SPEF capacitances and resistances
 MATCH = 1e-5  # relative, OpenSTA's input slew, pi model and net capacitance against ours
 END = 1e-9  # relative, the index ends
@@ -121,19 +120,10 @@ def _timing(cell, case, where):
 
 def _table(library, timing, name, units, where):
     """Index_1 (s), index_2 (F) and values (s) of one table of a timing group."""
-    table = timing.group(name)
-    if table is None:
-        raise CeffStaError(f"{where}: no {name}")
-    template = library.group("lu_table_template", table.args[0]) if table.args else None
-    if template is not None and (template.get("variable_1"), template.get("variable_2")) != AXES:
-        raise CeffStaError(f"{where}: {name} is not indexed by {', '.join(AXES)}")
     try:
-        indices, values = read_table(table, template)
-    except LibertyError as error:
-        raise CeffStaError(f"{where}: {error}") from error
-    if len(indices) != 2:
-        raise CeffStaError(f"{where}: {name} has {len(indices)} indices, not 2")
-    return indices[0] * units["time"], indices[1] * units["capacitance"], values * units["time"]
+        return ccs_table(library, timing, name, units, where)
+    except CcsCeffError as error:
+        raise CeffStaError(str(error)) from error
 
 
 def _outside(value, index, what, unit, scale):

@@ -59,9 +59,9 @@ def is_on(device, side, related_pin):
 def channel_path(start, target, devices, blocked):
     """Nodes of a channel path of the given devices from start to target that passes no supply
     and no blocked node, or None."""
-    before, todo = {start: None}, [start]
-    while todo:
-        node = todo.pop(0)
+    before, queue = {start: None}, [start]
+    while queue:
+        node = queue.pop(0)
         if node == target:
             path = [node]
             while before[path[-1]] is not None:
@@ -73,8 +73,22 @@ def channel_path(start, target, devices, blocked):
             for here, there in ((device.drain, device.source), (device.source, device.drain)):
                 if here == node and there not in before:
                     before[there] = node
-                    todo.append(there)
+                    queue.append(there)
     return None
+
+
+def stack_paths(switching, conducting, output):
+    """Channel path from each terminal of a switching device on the output's side to the output,
+    through the other conducting devices, by the terminal it starts at."""
+    paths = {}
+    for device in switching:
+        others = [other for other in conducting if other is not device]
+        for terminal, far in ((device.drain, device.source), (device.source, device.drain)):
+            if terminal not in SUPPLY_NODES:
+                path = channel_path(terminal, output, others, blocked={far})
+                if path is not None:
+                    paths[terminal] = path
+    return paths
 
 
 def stage_axes(devices, related_pin, pin, side, input_edge):
@@ -94,14 +108,7 @@ def stage_axes(devices, related_pin, pin, side, input_edge):
     if any(pin in (device.drain, device.source) for device in switching):
         return Axes(related_pin, pin, None, f"{switching[0].name} touches {pin}")
 
-    paths = {}
-    for device in switching:
-        others = [other for other in conducting if other is not device]
-        for terminal, far in ((device.drain, device.source), (device.source, device.drain)):
-            if terminal not in SUPPLY_NODES:
-                path = channel_path(terminal, pin, others, blocked={far})
-                if path is not None:
-                    paths[terminal] = path
+    paths = stack_paths(switching, conducting, pin)
     if len(paths) != 1:
         raise KitError(f"{related_pin} {input_edge}: the switching devices reach {pin} through "
                        f"{len(paths)} stack nodes ({', '.join(sorted(paths)) or 'none'}), not one")
@@ -288,14 +295,7 @@ def block_stage(block, output, switching, before, after, related_pin):
     node, stack, reason = None, (), f"{name} touches {output}"
     if not any(output in (device.drain, device.source) for device in turning_on):
         conducting = [device for device in block if device.kind == kind and conducts(device, after[device.gate])]
-        paths = {}
-        for device in turning_on:
-            others = [other for other in conducting if other is not device]
-            for terminal, far in ((device.drain, device.source), (device.source, device.drain)):
-                if terminal not in SUPPLY_NODES:
-                    path = channel_path(terminal, output, others, blocked={far})
-                    if path is not None:
-                        paths[terminal] = path
+        paths = stack_paths(turning_on, conducting, output)
         if len(paths) != 1:
             raise TooManyAxes(f"stage {output}: the turning-on devices reach it through {len(paths)} stack "
                               f"nodes ({', '.join(sorted(paths)) or 'none'}), not one")
